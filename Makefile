@@ -1,0 +1,76 @@
+# SLATE: `make` builds the library, `make check` runs the tests and the whole sign-off.
+
+CELLS := inv_1 tap_1 conb_1
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON3 ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CARGO ?= cargo
+SLATEGEN := gen/target/release/slategen
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+GEN_SOURCES := $(wildcard gen/src/*.rs) gen/Cargo.toml gen/Cargo.lock
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
+
+.PHONY: all lib gen venv lef-update reports check test test-gen test-py signoff clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+lib: $(GDS) $(LEF)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gen: $(SLATEGEN)
+
+$(SLATEGEN): $(GEN_SOURCES)
+	$(CARGO) build --release --locked --quiet --manifest-path gen/Cargo.toml
+
+build/gds/%.gds: cells/%.spice tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
+	$(SLATEGEN) --python $(PYTHON) --out build $<
+
+# redraw one cell, whatever is on disk (a fault's build uses this)
+gds-%: $(SLATEGEN) $(VENV)/.done
+	$(SLATEGEN) --python $(PYTHON) --out build cells/$*.spice
+
+build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
+	@mkdir -p build/lef
+	SLATE_CELL=$* SLATE_MAG=build/mag SLATE_LEF=$@ $(MAGIC) scripts/lef.tcl > build/lef/$*.magic.log 2>&1 || (cat build/lef/$*.magic.log; exit 1)
+
+build/lef/site.lef: lef/site.lef
+	@mkdir -p build/lef
+	cp $< $@
+
+# committed views, refreshed from the build
+lef-update: $(LEF)
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+reports: $(GDS)
+	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
+
+check: test signoff
+
+test: test-gen test-py
+
+test-gen: $(VENV)/.done
+	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
+
+test-py: lib
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
+	diff reports/margins.txt build/reports/margins.txt
+
+signoff: lib
+	signoff run signoff/slate.toml
+
+clean:
+	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template

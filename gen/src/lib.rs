@@ -1,0 +1,218 @@
+// SLATE's cell generator: read, fold, place, route, draw and write.
+
+pub mod draw;
+pub mod fold;
+pub mod gds;
+pub mod geom;
+pub mod mag;
+pub mod netlist;
+pub mod place;
+pub mod route;
+pub mod solver;
+pub mod tech;
+
+use geom::{Cell, Label, LabelLayer, Layer, Rect};
+use netlist::Netlist;
+use serde_json::json;
+use solver::{Runner, Status};
+use std::path::Path;
+
+/// Pin labels on li1, at a track crossing of each signal port.
+pub fn label_ports(cell: &mut Cell, netlist: &Netlist, tech: &tech::Tech) -> Result<(), String> {
+    let half = tech.li1_width / 2;
+    // a tap cell joins its wells to the rails, so it has no well ports of its own
+    cell.labels.retain(|l| netlist.is_port(&l.text));
+    for (index, port) in netlist.ports.iter().enumerate() {
+        let number = index + 1;
+        let body = port == "VPB" || port == "VNB";
+        if Netlist::is_rail(port) || body {
+            for label in cell.labels.iter_mut().filter(|l| &l.text == port) {
+                label.port = number;
+            }
+            continue;
+        }
+        let mut spots: Vec<(i64, i64)> = Vec::new();
+        for s in cell.shapes.iter().filter(|s| s.layer == Layer::Li1 && s.net.as_deref() == Some(port)) {
+            for t in 1..tech.tracks - 1 {
+                let y = tech.track_y(t);
+                if s.rect.y0 > y - half || s.rect.y1 < y + half {
+                    continue;
+                }
+                let mut x = (s.rect.x0 / (tech.site / 2)) * (tech.site / 2);
+                while x <= s.rect.x1 {
+                    if s.rect.x0 <= x - half && s.rect.x1 >= x + half {
+                        spots.push((t, x));
+                    }
+                    x += tech.site / 2;
+                }
+            }
+        }
+        spots.sort();
+        let &(t, x) = spots.first().ok_or_else(|| format!("{}: port {} has no li1 on a track", netlist.name, port))?;
+        let driven = netlist.devices.iter().any(|d| &d.drain == port || &d.source == port);
+        cell.labels.push(Label {
+            layer: LabelLayer::Li1,
+            rect: Rect::around(x, tech.track_y(t), half, half),
+            text: port.clone(),
+            port: number,
+            class: "signal",
+            direction: if driven { "output" } else { "input" },
+            abutment: false,
+        });
+    }
+    for label in &cell.labels {
+        if label.port == 0 {
+            return Err(format!("{}: {} is drawn but is no port of the schematic", netlist.name, label.text));
+        }
+    }
+    Ok(())
+}
+
+#[derive(Debug)]
+pub struct Report {
+    pub records: Vec<serde_json::Value>,
+}
+
+impl Report {
+    pub fn add(&mut self, name: &str, status: &Status, work: f64, limit: f64, vars: usize, constraints: usize, extra: serde_json::Value) {
+        self.records.push(json!({
+            "model": name, "status": status.to_string(), "work": work, "limit": limit,
+            "vars": vars, "constraints": constraints, "detail": extra,
+        }));
+    }
+}
+
+/// A placement written by hand: `width W`, then `N|P POSITION DEVICE LEFT_NET` lines.
+pub fn read_placement(path: &Path, fingers: &[fold::Finger], netlist: &Netlist) -> Result<place::Placement, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read the placement ({})", path.display(), e))?;
+    let mut width = None;
+    let mut entries = Vec::new();
+    for (i, line) in text.lines().enumerate() {
+        let at = |m: String| format!("{}:{}: {}", path.display(), i + 1, m);
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.is_empty() || fields[0].starts_with('#') {
+            continue;
+        }
+        match fields.as_slice() {
+            ["width", w] => width = Some(w.parse::<i64>().map_err(|_| at(format!("bad width '{}'", w)))?),
+            [row @ ("N" | "P"), pos, device, left] => {
+                let pos: i64 = pos.parse().map_err(|_| at(format!("bad position '{}'", pos)))?;
+                let index = netlist.devices.iter().position(|d| d.name == *device).ok_or_else(|| at(format!("no device {}", device)))?;
+                let finger = fingers.iter().position(|f| f.device == index).ok_or_else(|| at(format!("{} has no finger", device)))?;
+                let f = &fingers[finger];
+                if fingers.iter().filter(|g| g.device == index).count() != 1 {
+                    return Err(at(format!("{} is folded; place only single fingers by hand", device)));
+                }
+                if (*row == "N") != (f.kind == netlist::Kind::N) {
+                    return Err(at(format!("{} is not in row {}", device, row)));
+                }
+                let flipped = if f.source == *left { false } else if f.drain == *left { true } else {
+                    return Err(at(format!("{} has no terminal on {}", device, left)));
+                };
+                entries.push((if *row == "N" { 0 } else { 1 }, pos, finger, flipped));
+            }
+            _ => return Err(at(format!("cannot read '{}'", line.trim()))),
+        }
+    }
+    let width = width.ok_or_else(|| format!("{}: no width line", path.display()))?;
+    let mut slots: [Vec<Option<(usize, bool)>>; 2] = [vec![None; width as usize], vec![None; width as usize]];
+    for (row, pos, finger, flipped) in entries {
+        if pos < 1 || pos > width - 2 || slots[row][pos as usize].is_some() {
+            return Err(format!("{}: position {} in row {} is taken or off the cell", path.display(), pos, row));
+        }
+        slots[row][pos as usize] = Some((finger, flipped));
+    }
+    if fingers.len() != slots.iter().flatten().filter(|s| s.is_some()).count() {
+        return Err(format!("{}: every finger must be placed", path.display()));
+    }
+    Ok(place::Placement { width, slots })
+}
+
+pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Report, fixed: Option<&Path>) -> Result<Cell, String> {
+    let netlist = netlist::read(path)?;
+    if netlist.devices.is_empty() {
+        if tech.tap_cells.contains(&netlist.name) {
+            let mut cell = draw::draw_tap(&netlist, tech);
+            label_ports(&mut cell, &netlist, tech)?;
+            return Ok(cell);
+        }
+        return Err(format!("{}: {} has no devices and is not a tap cell of the template", netlist.path, netlist.name));
+    }
+    let fingers = fold::fold(&netlist, tech)?;
+    let n_count = fingers.iter().filter(|f| f.kind == netlist::Kind::N).count() as i64;
+    let p_count = fingers.len() as i64 - n_count;
+    let start = n_count.max(p_count) + 2;
+    let mut last = String::new();
+    let mut router = route::Router { tech, runner, records: Vec::new() };
+
+    if let Some(file) = fixed {
+        let placement = read_placement(file, &fingers, &netlist)?;
+        let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
+        let outcome = router.route(&netlist, &frame.cell, "fixed");
+        for r in router.records.drain(..) {
+            report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"bound": r.bound, "cost": r.cost}));
+        }
+        return match outcome? {
+            route::Outcome::Routed { shapes, .. } => {
+                let mut cell = frame.cell;
+                cell.shapes.extend(shapes);
+                label_ports(&mut cell, &netlist, tech)?;
+                Ok(cell)
+            }
+            route::Outcome::Infeasible => Err(format!("{}: the placement in {} does not route", netlist.name, file.display())),
+        };
+    }
+
+    for widening in 0..=tech.solver.widenings as i64 {
+        let width = start + widening;
+        let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
+        for attempt in 0..tech.solver.placements {
+            let mut pm = place::build(&netlist.name, &fingers, width, &cuts);
+            let name = format!("{}/place/w{}/a{}", netlist.name, width, attempt);
+            pm.model.name = name.clone();
+            let model = &pm.model;
+            let answer = runner.solve(model, tech.solver.place_limit)?;
+            report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width}));
+            match answer.status {
+                Status::Optimal => {}
+                Status::Infeasible => {
+                    last = format!("placement at {} sites is INFEASIBLE", width);
+                    break;
+                }
+                other => {
+                    return Err(format!(
+                        "{}: placement at {} sites ended {} after {:.2} of its {:.2} deterministic limit ({} variables, {} constraints); only a proved optimum is used",
+                        netlist.name, width, other, answer.work, answer.limit, model.var_count(), model.constraint_count()
+                    ))
+                }
+            }
+            let placement = pm.decode(&fingers, &answer);
+            let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
+            let before = router.records.len();
+            let outcome = router.route(&netlist, &frame.cell, &format!("w{}a{}", width, attempt));
+            for r in router.records.drain(before..) {
+                report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"bound": r.bound, "cost": r.cost}));
+            }
+            match outcome? {
+                route::Outcome::Routed { shapes, cost, proved } => {
+                    let mut cell = frame.cell;
+                    cell.shapes.extend(shapes);
+                    label_ports(&mut cell, &netlist, tech)?;
+                    report.records.push(json!({"result": {"width": width, "cost": cost, "proved_within_step": proved,
+                        "contacts": frame.columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}}));
+                    return Ok(cell);
+                }
+                route::Outcome::Infeasible => {
+                    last = format!("routing of placement {} at {} sites is INFEASIBLE", attempt, width);
+                    cuts.push(placement.sequence(&fingers));
+                    cuts.push(placement.mirrored_sequence(&fingers));
+                }
+            }
+        }
+    }
+    Err(format!(
+        "{}: no routable layout after {} widenings from {} sites; last: {}",
+        netlist.name, tech.solver.widenings, start, last
+    ))
+}
+

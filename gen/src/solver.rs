@@ -1,0 +1,228 @@
+// Constraint models, written as JSON and solved by solver/solve.py.
+
+use serde_json::{json, Value};
+use std::path::PathBuf;
+use std::process::Command;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Var(pub usize);
+
+/// A literal: the variable, and true for its positive sense.
+#[derive(Clone, Copy, Debug)]
+pub struct Lit(pub Var, pub bool);
+
+impl Var {
+    pub fn yes(self) -> Lit {
+        Lit(self, true)
+    }
+    pub fn no(self) -> Lit {
+        Lit(self, false)
+    }
+}
+
+#[derive(Default)]
+pub struct Model {
+    pub name: String,
+    bounds: Vec<(i64, i64)>,
+    constraints: Vec<Value>,
+    objective: Vec<(i64, Var)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Status {
+    Optimal,
+    Feasible,
+    Infeasible,
+    Unknown,
+    Invalid(String),
+}
+
+pub struct Answer {
+    pub status: Status,
+    pub values: Vec<i64>,
+    pub work: f64,
+    pub limit: f64,
+    pub solver: String,
+}
+
+impl Answer {
+    pub fn value(&self, var: Var) -> i64 {
+        self.values[var.0]
+    }
+    pub fn is(&self, var: Var) -> bool {
+        self.values[var.0] != 0
+    }
+}
+
+fn lits(list: &[Lit]) -> Value {
+    Value::Array(list.iter().map(|l| json!([l.0 .0, l.1])).collect())
+}
+
+impl Model {
+    pub fn new(name: &str) -> Model {
+        Model {
+            name: name.to_string(),
+            ..Default::default()
+        }
+    }
+
+    pub fn var_count(&self) -> usize {
+        self.bounds.len()
+    }
+
+    pub fn constraint_count(&self) -> usize {
+        self.constraints.len()
+    }
+
+    pub fn boolean(&mut self) -> Var {
+        self.int(0, 1)
+    }
+
+    pub fn int(&mut self, lb: i64, ub: i64) -> Var {
+        self.bounds.push((lb, ub));
+        Var(self.bounds.len() - 1)
+    }
+
+    pub fn linear(&mut self, terms: &[(i64, Var)], lb: i64, ub: i64) {
+        self.linear_if(terms, lb, ub, &[]);
+    }
+
+    pub fn linear_if(&mut self, terms: &[(i64, Var)], lb: i64, ub: i64, when: &[Lit]) {
+        let t: Vec<Value> = terms.iter().map(|(c, v)| json!([c, v.0])).collect();
+        let mut con = json!({"type": "linear", "terms": t, "lb": lb, "ub": ub});
+        if !when.is_empty() {
+            con["if"] = lits(when);
+        }
+        self.constraints.push(con);
+    }
+
+    pub fn clause(&mut self, list: &[Lit]) {
+        self.constraints.push(json!({"type": "clause", "lits": lits(list)}));
+    }
+
+    pub fn at_most_one(&mut self, list: &[Lit]) {
+        if list.len() > 1 {
+            self.constraints.push(json!({"type": "at_most_one", "lits": lits(list)}));
+        }
+    }
+
+    pub fn exactly_one(&mut self, list: &[Lit]) {
+        self.constraints.push(json!({"type": "exactly_one", "lits": lits(list)}));
+    }
+
+    /// a implies b
+    pub fn implies(&mut self, a: Lit, b: Lit) {
+        self.clause(&[Lit(a.0, !a.1), b]);
+    }
+
+    /// target = OR(list), for booleans
+    pub fn or_eq(&mut self, target: Var, list: &[Var]) {
+        for v in list {
+            self.implies(v.yes(), target.yes());
+        }
+        let mut c: Vec<Lit> = list.iter().map(|v| v.yes()).collect();
+        c.push(target.no());
+        self.clause(&c);
+    }
+
+    /// target = AND(list), for booleans
+    pub fn and_eq(&mut self, target: Var, list: &[Lit]) {
+        for l in list {
+            self.implies(target.yes(), *l);
+        }
+        let mut c: Vec<Lit> = list.iter().map(|l| Lit(l.0, !l.1)).collect();
+        c.push(target.yes());
+        self.clause(&c);
+    }
+
+    pub fn minimize(&mut self, terms: &[(i64, Var)]) {
+        self.objective = terms.to_vec();
+    }
+
+    pub fn to_json(&self, limit: f64, seed: i64) -> Value {
+        json!({
+            "name": self.name,
+            "vars": self.bounds.iter().map(|(l, u)| json!([l, u])).collect::<Vec<_>>(),
+            "constraints": self.constraints,
+            "objective": self.objective.iter().map(|(c, v)| json!([c, v.0])).collect::<Vec<_>>(),
+            "limit": limit,
+            "seed": seed,
+        })
+    }
+}
+
+/// How models reach the solver.
+#[derive(Clone)]
+pub struct Runner {
+    pub python: PathBuf,
+    pub script: PathBuf,
+    pub solver: String,
+    pub work_dir: PathBuf,
+    pub seed: i64,
+}
+
+impl Runner {
+    pub fn solve(&self, model: &Model, limit: f64) -> Result<Answer, String> {
+        std::fs::create_dir_all(&self.work_dir)
+            .map_err(|e| format!("{}: {}", self.work_dir.display(), e))?;
+        let stem = model.name.replace('/', "_");
+        let model_path = self.work_dir.join(format!("{}.model.json", stem));
+        let answer_path = self.work_dir.join(format!("{}.answer.json", stem));
+        let _ = std::fs::remove_file(&answer_path);
+        std::fs::write(&model_path, model.to_json(limit, self.seed).to_string())
+            .map_err(|e| format!("{}: {}", model_path.display(), e))?;
+        let output = Command::new(&self.python)
+            .arg(&self.script)
+            .arg(&model_path)
+            .arg(&answer_path)
+            .arg("--solver")
+            .arg(&self.solver)
+            .output()
+            .map_err(|e| format!("cannot run {} {}: {}", self.python.display(), self.script.display(), e))?;
+        if !output.status.success() {
+            return Err(format!(
+                "{}: the solver did not run: {}",
+                model.name,
+                String::from_utf8_lossy(&output.stderr).trim()
+            ));
+        }
+        let text = std::fs::read_to_string(&answer_path)
+            .map_err(|e| format!("{}: no answer from the solver ({})", answer_path.display(), e))?;
+        let value: Value = serde_json::from_str(&text)
+            .map_err(|e| format!("{}: garbled answer ({})", answer_path.display(), e))?;
+        let status = match value["status"].as_str() {
+            Some("OPTIMAL") => Status::Optimal,
+            Some("FEASIBLE") => Status::Feasible,
+            Some("INFEASIBLE") => Status::Infeasible,
+            Some("UNKNOWN") => Status::Unknown,
+            Some(other) => Status::Invalid(other.to_string()),
+            None => return Err(format!("{}: the answer has no status", answer_path.display())),
+        };
+        let values = match value["values"].as_array() {
+            Some(list) => list.iter().map(|v| v.as_i64().unwrap_or(0)).collect(),
+            None => Vec::new(),
+        };
+        if matches!(status, Status::Optimal | Status::Feasible) && values.len() != model.var_count() {
+            return Err(format!("{}: the answer holds {} values for {} variables", answer_path.display(), values.len(), model.var_count()));
+        }
+        Ok(Answer {
+            status,
+            values,
+            work: value["work"].as_f64().unwrap_or(0.0),
+            limit,
+            solver: value["solver"].as_str().unwrap_or("").to_string(),
+        })
+    }
+}
+
+impl std::fmt::Display for Status {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Status::Optimal => write!(f, "OPTIMAL"),
+            Status::Feasible => write!(f, "FEASIBLE"),
+            Status::Infeasible => write!(f, "INFEASIBLE"),
+            Status::Unknown => write!(f, "UNKNOWN"),
+            Status::Invalid(s) => write!(f, "{}", s),
+        }
+    }
+}

@@ -1,0 +1,381 @@
+// Library template, read from tech/slate.toml. Lengths are held in nm.
+
+use serde::Deserialize;
+use std::path::Path;
+
+fn nm(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}
+
+#[derive(Deserialize)]
+struct Raw {
+    grid: RawGrid,
+    row: RawRow,
+    rail: RawRail,
+    gate: RawGate,
+    pad: RawPad,
+    diff: RawDiff,
+    rules: RawRules,
+    well: RawWell,
+    implant: RawImplant,
+    npc: RawNpc,
+    tap: RawTap,
+    route: Route,
+    solver: Solver,
+}
+
+#[derive(Deserialize)]
+struct RawGrid {
+    step: f64,
+}
+
+#[derive(Deserialize)]
+struct RawRow {
+    height: f64,
+    site: String,
+    site_width: f64,
+    track_pitch: f64,
+    track_offset: f64,
+    tracks: i64,
+}
+
+#[derive(Deserialize)]
+struct RawRail {
+    met1_width: f64,
+    li1_width: f64,
+    mcon_pitch: f64,
+}
+
+#[derive(Deserialize)]
+struct RawGate {
+    length: f64,
+    endcap: f64,
+}
+
+#[derive(Deserialize)]
+struct RawPad {
+    width: f64,
+    height: f64,
+    lower_licon: f64,
+    row_step: f64,
+    pin_top: f64,
+}
+
+#[derive(Deserialize)]
+struct RawDiff {
+    n_bottom: f64,
+    p_top: f64,
+    edge_inset: f64,
+    end_enclosure: f64,
+    side_enclosure: f64,
+    min_width: f64,
+    two_contacts: f64,
+}
+
+#[derive(Deserialize)]
+struct RawRules {
+    licon: f64,
+    licon_space: f64,
+    licon_to_gate: f64,
+    diff_past_gate: f64,
+    pc_to_diff: f64,
+    pc_to_pdiff: f64,
+    li1_licon_enclosure: f64,
+    li1_width: f64,
+    li1_space: f64,
+    poly_space: f64,
+    mcon: f64,
+    mcon_space: f64,
+    met1_mcon_enclosure: f64,
+    met1_mcon_end: f64,
+    met1_space: f64,
+    met1_min_area: f64,
+    diff_space: f64,
+    nwell_p_enclosure: f64,
+    nwell_n_space: f64,
+    implant_enclosure: f64,
+    pc_to_psdm: f64,
+    npc_pc_enclosure: f64,
+    npc_diffcont_space: f64,
+}
+
+#[derive(Deserialize)]
+struct RawWell {
+    nwell_bottom: f64,
+    nwell_overhang: f64,
+}
+
+#[derive(Deserialize)]
+struct RawImplant {
+    boundary: f64,
+    edge_band: f64,
+}
+
+#[derive(Deserialize)]
+struct RawNpc {
+    bottom: f64,
+    top: f64,
+}
+
+#[derive(Deserialize)]
+struct RawTap {
+    cells: Vec<String>,
+    width: f64,
+    p_bottom: f64,
+    n_top: f64,
+    contacts: i64,
+    contact_enclosure: f64,
+}
+
+#[derive(Deserialize, Clone)]
+pub struct Route {
+    pub li1_h_cost: i64,
+    pub li1_v_cost: i64,
+    pub met1_h_cost: i64,
+    pub met1_v_cost: i64,
+    pub mcon_cost: i64,
+    pub bound_step: i64,
+    pub bound_steps: i64,
+    #[serde(default = "all_tracks")]
+    pub tracks: Vec<i64>,
+}
+
+fn all_tracks() -> Vec<i64> {
+    (1..=7).collect()
+}
+
+#[derive(Deserialize, Clone)]
+pub struct Solver {
+    pub seed: i64,
+    pub workers: i64,
+    pub place_limit: f64,
+    pub route_limit: f64,
+    pub placements: usize,
+    pub widenings: usize,
+}
+
+/// Every number the generator uses, in nm.
+#[derive(Clone)]
+pub struct Tech {
+    pub grid: i64,
+    pub height: i64,
+    pub site_name: String,
+    pub site: i64,
+    pub track_pitch: i64,
+    pub track_offset: i64,
+    pub tracks: i64,
+    pub rail_met1: i64,
+    pub rail_li1: i64,
+    pub rail_mcon_pitch: i64,
+    pub gate_length: i64,
+    pub endcap: i64,
+    pub pad_width: i64,
+    pub pad_height: i64,
+    pub lower_licon: i64,
+    pub row_step: i64,
+    pub pin_top: i64,
+    pub n_bottom: i64,
+    pub p_top: i64,
+    pub edge_inset: i64,
+    pub end_enclosure: i64,
+    pub side_enclosure: i64,
+    pub min_width: i64,
+    pub two_contacts: i64,
+    pub licon: i64,
+    pub licon_space: i64,
+    pub licon_to_gate: i64,
+    pub diff_past_gate: i64,
+    pub pc_to_diff: i64,
+    pub pc_to_pdiff: i64,
+    pub li1_enclosure: i64,
+    pub li1_width: i64,
+    pub li1_space: i64,
+    pub poly_space: i64,
+    pub mcon: i64,
+    pub mcon_space: i64,
+    pub met1_enclosure: i64,
+    pub met1_end: i64,
+    pub met1_space: i64,
+    pub met1_min_area: i64,
+    pub diff_space: i64,
+    pub nwell_p_enclosure: i64,
+    pub nwell_n_space: i64,
+    pub implant_enclosure: i64,
+    pub pc_to_psdm: i64,
+    pub npc_enclosure: i64,
+    pub npc_diffcont_space: i64,
+    pub nwell_bottom: i64,
+    pub nwell_overhang: i64,
+    pub implant_boundary: i64,
+    pub implant_band: i64,
+    pub npc_bottom: i64,
+    pub npc_top: i64,
+    pub tap_cells: Vec<String>,
+    pub tap_width: i64,
+    pub tap_p_bottom: i64,
+    pub tap_n_top: i64,
+    pub tap_contacts: i64,
+    pub tap_enclosure: i64,
+    pub route: Route,
+    pub solver: Solver,
+}
+
+impl Tech {
+    pub fn load(path: &Path) -> Result<Tech, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("{}: cannot read the template ({})", path.display(), e))?;
+        Tech::parse(&text).map_err(|e| format!("{}: {}", path.display(), e))
+    }
+
+    pub fn parse(text: &str) -> Result<Tech, String> {
+        let raw: Raw = toml::from_str(text).map_err(|e| e.to_string())?;
+        let tech = Tech {
+            grid: nm(raw.grid.step),
+            height: nm(raw.row.height),
+            site_name: raw.row.site,
+            site: nm(raw.row.site_width),
+            track_pitch: nm(raw.row.track_pitch),
+            track_offset: nm(raw.row.track_offset),
+            tracks: raw.row.tracks,
+            rail_met1: nm(raw.rail.met1_width),
+            rail_li1: nm(raw.rail.li1_width),
+            rail_mcon_pitch: nm(raw.rail.mcon_pitch),
+            gate_length: nm(raw.gate.length),
+            endcap: nm(raw.gate.endcap),
+            pad_width: nm(raw.pad.width),
+            pad_height: nm(raw.pad.height),
+            lower_licon: nm(raw.pad.lower_licon),
+            row_step: nm(raw.pad.row_step),
+            pin_top: nm(raw.pad.pin_top),
+            n_bottom: nm(raw.diff.n_bottom),
+            p_top: nm(raw.diff.p_top),
+            edge_inset: nm(raw.diff.edge_inset),
+            end_enclosure: nm(raw.diff.end_enclosure),
+            side_enclosure: nm(raw.diff.side_enclosure),
+            min_width: nm(raw.diff.min_width),
+            two_contacts: nm(raw.diff.two_contacts),
+            licon: nm(raw.rules.licon),
+            licon_space: nm(raw.rules.licon_space),
+            licon_to_gate: nm(raw.rules.licon_to_gate),
+            diff_past_gate: nm(raw.rules.diff_past_gate),
+            pc_to_diff: nm(raw.rules.pc_to_diff),
+            pc_to_pdiff: nm(raw.rules.pc_to_pdiff),
+            li1_enclosure: nm(raw.rules.li1_licon_enclosure),
+            li1_width: nm(raw.rules.li1_width),
+            li1_space: nm(raw.rules.li1_space),
+            poly_space: nm(raw.rules.poly_space),
+            mcon: nm(raw.rules.mcon),
+            mcon_space: nm(raw.rules.mcon_space),
+            met1_enclosure: nm(raw.rules.met1_mcon_enclosure),
+            met1_end: nm(raw.rules.met1_mcon_end),
+            met1_space: nm(raw.rules.met1_space),
+            met1_min_area: (raw.rules.met1_min_area * 1e6).round() as i64,
+            diff_space: nm(raw.rules.diff_space),
+            nwell_p_enclosure: nm(raw.rules.nwell_p_enclosure),
+            nwell_n_space: nm(raw.rules.nwell_n_space),
+            implant_enclosure: nm(raw.rules.implant_enclosure),
+            pc_to_psdm: nm(raw.rules.pc_to_psdm),
+            npc_enclosure: nm(raw.rules.npc_pc_enclosure),
+            npc_diffcont_space: nm(raw.rules.npc_diffcont_space),
+            nwell_bottom: nm(raw.well.nwell_bottom),
+            nwell_overhang: nm(raw.well.nwell_overhang),
+            implant_boundary: nm(raw.implant.boundary),
+            implant_band: nm(raw.implant.edge_band),
+            npc_bottom: nm(raw.npc.bottom),
+            npc_top: nm(raw.npc.top),
+            tap_cells: raw.tap.cells,
+            tap_width: nm(raw.tap.width),
+            tap_p_bottom: nm(raw.tap.p_bottom),
+            tap_n_top: nm(raw.tap.n_top),
+            tap_contacts: raw.tap.contacts,
+            tap_enclosure: nm(raw.tap.contact_enclosure),
+            route: raw.route,
+            solver: raw.solver,
+        };
+        tech.check()?;
+        Ok(tech)
+    }
+
+    fn check(&self) -> Result<(), String> {
+        if self.height != self.track_pitch * self.tracks {
+            return Err(format!(
+                "row height {} nm is not {} tracks of {} nm",
+                self.height, self.tracks, self.track_pitch
+            ));
+        }
+        if self.nmos_limit() < self.min_width || self.pmos_limit() < self.min_width {
+            return Err("the finger limits fall below the narrowest finger".into());
+        }
+        Ok(())
+    }
+
+    /// Height of met1 track k.
+    pub fn track_y(&self, k: i64) -> i64 {
+        self.track_offset + self.track_pitch * k
+    }
+
+    /// Bottom of the licon in pad row 0 (lower) or 1 (upper).
+    pub fn pad_licon(&self, row: usize) -> i64 {
+        self.lower_licon + self.row_step * row as i64
+    }
+
+    /// Widest NMOS finger: the diffusion must stay pc_to_diff below the lower pad licon.
+    pub fn nmos_limit(&self) -> i64 {
+        self.pad_licon(0) - self.pc_to_diff - self.n_bottom
+    }
+
+    /// Widest PMOS finger: pc_to_pdiff above the upper pad licon, and the psdm edge
+    /// pc_to_psdm above it with the implant enclosure of the diffusion.
+    pub fn pmos_limit(&self) -> i64 {
+        let licon_top = self.pad_licon(1) + self.licon;
+        let by_diff = licon_top + self.pc_to_pdiff;
+        let by_implant = self.implant_boundary + self.implant_enclosure;
+        self.p_top - by_diff.max(by_implant)
+    }
+
+    /// Licons that fit in a diffusion of this height, stacked at licon pitch.
+    pub fn contacts_in(&self, height: i64) -> i64 {
+        let pitch = self.licon + self.licon_space;
+        let room = height - 2 * self.side_enclosure + self.licon_space;
+        (room / pitch).max(0)
+    }
+
+    pub fn gate_x(&self, position: i64) -> i64 {
+        self.site / 2 + self.site * position
+    }
+
+    pub fn column_x(&self, column: i64) -> i64 {
+        self.site * column
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/slate.toml")).unwrap();
+        Tech::parse(&text).unwrap()
+    }
+
+    #[test]
+    fn finger_limits_follow_the_rules() {
+        let t = tech();
+        assert_eq!(t.nmos_limit(), 650);
+        assert_eq!(t.pmos_limit(), 1105);
+    }
+
+    #[test]
+    fn contact_counts() {
+        let t = tech();
+        assert_eq!(t.contacts_in(420), 1);
+        assert_eq!(t.contacts_in(585), 1);
+        assert_eq!(t.contacts_in(590), 2);
+        assert_eq!(t.contacts_in(930), 3);
+    }
+
+    #[test]
+    fn garbled_template_fails() {
+        assert!(Tech::parse("[row]\nheight = \"tall\"\n").is_err());
+    }
+}

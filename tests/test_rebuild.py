@@ -1,0 +1,82 @@
+"""Two builds of the library from the same sources must give the same bytes."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "tests")
+SLATEGEN = os.path.join(ROOT, "gen", "target", "release", "slategen")
+VIEWS = ("gds", "mag")
+
+
+def library_cells():
+    with open(os.path.join(ROOT, "Makefile")) as handle:
+        for line in handle:
+            match = re.match(r"CELLS\s*:?=(.*)", line)
+            if match:
+                return match.group(1).split()
+    raise AssertionError("the Makefile has no CELLS line")
+
+
+def first_difference(first, second):
+    """Offset of the first byte that differs, or None when the files are equal."""
+    with open(first, "rb") as handle:
+        one = handle.read()
+    with open(second, "rb") as handle:
+        two = handle.read()
+    if one == two:
+        return None
+    for offset, (a, b) in enumerate(zip(one, two)):
+        if a != b:
+            return offset
+    return min(len(one), len(two))
+
+
+class RebuildTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        os.makedirs(OUTPUT, exist_ok=True)
+        cls.folder = tempfile.mkdtemp(prefix="rebuild_", dir=OUTPUT)
+        cls.addClassCleanup(shutil.rmtree, cls.folder)
+
+        spice = [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in library_cells()]
+        cls.builds = []
+        for name in ("first", "second"):
+            out = os.path.join(cls.folder, name)
+            done = subprocess.run(
+                [SLATEGEN, "--python", sys.executable, "--out", out, *spice],
+                cwd=ROOT, capture_output=True, text=True,
+            )
+            if done.returncode != 0:
+                raise AssertionError(f"slategen exited {done.returncode}\n{done.stderr}")
+            cls.builds.append(out)
+
+    def test_same_bytes(self):
+        first, second = self.builds
+        for cell in library_cells():
+            for view in VIEWS:
+                with self.subTest(cell=cell, view=view):
+                    name = os.path.join(view, f"{cell}.{view}")
+                    offset = first_difference(os.path.join(first, name), os.path.join(second, name))
+                    self.assertIsNone(offset, f"{name}: the two builds differ at byte {offset}")
+
+    def test_flipped_byte(self):
+        original = os.path.join(self.builds[0], "gds", "inv_1.gds")
+        copy = os.path.join(self.folder, "flipped.gds")
+        with open(original, "rb") as handle:
+            data = bytearray(handle.read())
+        middle = len(data) // 2
+        data[middle] ^= 0xFF
+        with open(copy, "wb") as handle:
+            handle.write(data)
+
+        self.assertEqual(first_difference(original, copy), middle)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,128 @@
+"""Statuses and exit codes of solver/solve.py under both solvers."""
+
+import itertools
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "tests")
+SCRIPT = os.path.join(ROOT, "solver", "solve.py")
+SOLVERS = ("cpsat", "z3")
+
+
+def model(variables, constraints, objective=None, limit=10.0):
+    result = {"name": "test", "vars": variables, "constraints": constraints, "limit": limit, "seed": 1}
+    if objective:
+        result["objective"] = objective
+    return result
+
+
+def pigeonhole(pigeons, holes, limit):
+    # Pairwise clauses, because CP-SAT proves the at_most_one form
+    # infeasible in presolve, whatever the limit.
+    var = lambda pigeon, hole: pigeon * holes + hole
+    constraints = [
+        {"type": "clause", "lits": [[var(pigeon, hole), True] for hole in range(holes)]}
+        for pigeon in range(pigeons)
+    ]
+    constraints += [
+        {"type": "clause", "lits": [[var(first, hole), False], [var(second, hole), False]]}
+        for hole in range(holes)
+        for first, second in itertools.combinations(range(pigeons), 2)
+    ]
+    return model([[0, 1]] * (pigeons * holes), constraints, limit=limit)
+
+
+class SolveTest(unittest.TestCase):
+    def setUp(self):
+        os.makedirs(OUTPUT, exist_ok=True)
+        self.folder = tempfile.mkdtemp(prefix="solve_", dir=OUTPUT)
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.answer_path = os.path.join(self.folder, "answer.json")
+
+    def write(self, name, text):
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def run_solve(self, path, solver="cpsat", python=(sys.executable,)):
+        return subprocess.run(
+            [*python, SCRIPT, path, self.answer_path, "--solver", solver],
+            cwd=ROOT, capture_output=True, text=True,
+        )
+
+    def solve(self, problem, solver):
+        done = self.run_solve(self.write("model.json", json.dumps(problem)), solver)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        with open(self.answer_path) as handle:
+            return json.load(handle)
+
+    # Statuses
+
+    def test_infeasible(self):
+        problem = model(
+            [[0, 1], [0, 1]],
+            [
+                {"type": "exactly_one", "lits": [[0, True], [1, True]]},
+                {"type": "linear", "terms": [[1, 0], [1, 1]], "lb": 2, "ub": 2},
+            ],
+        )
+        for solver in SOLVERS:
+            with self.subTest(solver=solver):
+                self.assertEqual(self.solve(problem, solver)["status"], "INFEASIBLE")
+
+    def test_optimal(self):
+        # minimum of 3x + 2y with x + y >= 7 and x >= 2 is 16 at (2, 5)
+        problem = model(
+            [[0, 10], [0, 10]],
+            [
+                {"type": "linear", "terms": [[1, 0], [1, 1]], "lb": 7, "ub": 20},
+                {"type": "linear", "terms": [[1, 0]], "lb": 2, "ub": 10},
+            ],
+            objective=[[3, 0], [2, 1]],
+        )
+        for solver in SOLVERS:
+            with self.subTest(solver=solver):
+                answer = self.solve(problem, solver)
+                self.assertEqual(answer["status"], "OPTIMAL")
+                self.assertEqual(answer["objective"], 16)
+                self.assertEqual(answer["values"], [2, 5])
+
+    def test_limit_reached(self):
+        problem = pigeonhole(12, 11, limit=0.001)
+        for solver in SOLVERS:
+            with self.subTest(solver=solver):
+                self.assertEqual(self.solve(problem, solver)["status"], "UNKNOWN")
+
+    # No solve possible
+
+    def test_missing_model(self):
+        path = os.path.join(self.folder, "absent.json")
+        done = self.run_solve(path)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn(path, done.stderr)
+        self.assertFalse(os.path.exists(self.answer_path))
+
+    def test_garbled_model(self):
+        path = self.write("garbled.json", '{"name": "cut", "vars": [[0, 1]')
+        done = self.run_solve(path)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn(path, done.stderr)
+        self.assertFalse(os.path.exists(self.answer_path))
+
+    def test_no_ortools(self):
+        path = self.write("model.json", json.dumps(model([[0, 1]], [])))
+        # -S leaves out site-packages, so ortools cannot be imported
+        done = self.run_solve(path, python=(sys.executable, "-S"))
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("ortools is not installed", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

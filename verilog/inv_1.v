@@ -1,0 +1,14 @@
+// inv_1: Y = !A
+`timescale 1ns / 1ps
+module inv_1 (
+`ifdef USE_POWER_PINS
+    input VPWR,
+    input VGND,
+    input VPB,
+    input VNB,
+`endif
+    input A,
+    output Y
+);
+  assign Y = ~A;
+endmodule
