@@ -29,7 +29,7 @@ def load(path):
         raise SolveError(f"{path}: cannot read the model ({error.strerror})")
     except json.JSONDecodeError as error:
         raise SolveError(f"{path}:{error.lineno}: garbled model ({error.msg})")
-    for key in ("name", "vars", "constraints", "limit", "seed"):
+    for key in ("name", "vars", "constraints", "limit", "seed", "workers"):
         if key not in model:
             raise SolveError(f"{path}: the model has no '{key}'")
     return model
@@ -66,7 +66,7 @@ def solve_cpsat(model):
         cp.Minimize(sum(coef * variables[index] for coef, index in model["objective"]))
 
     solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
+    solver.parameters.num_workers = int(model["workers"])
     solver.parameters.random_seed = int(model["seed"])
     solver.parameters.max_deterministic_time = float(model["limit"])
     status = solver.StatusName(solver.Solve(cp))

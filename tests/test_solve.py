@@ -16,7 +16,7 @@ SOLVERS = ("cpsat", "z3")
 
 
 def model(variables, constraints, objective=None, limit=10.0):
-    result = {"name": "test", "vars": variables, "constraints": constraints, "limit": limit, "seed": 1}
+    result = {"name": "test", "vars": variables, "constraints": constraints, "limit": limit, "seed": 1, "workers": 1}
     if objective:
         result["objective"] = objective
     return result

@@ -22,6 +22,9 @@ pub fn fold_device(device: &Device, tech: &Tech) -> Result<Vec<i64>, String> {
         Kind::P => tech.pmos_limit(),
     };
     let width = device.width;
+    if device.length != tech.gate_length {
+        return Err(format!("{} has l={:.3} um; every SLATE gate is {:.3} um long", device.name, device.length as f64 / 1000.0, tech.gate_length as f64 / 1000.0));
+    }
     if width % tech.grid != 0 {
         return Err(format!("{} is {} nm wide, off the {} nm grid", device.name, width, tech.grid));
     }

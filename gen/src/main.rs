@@ -49,7 +49,7 @@ fn options(args: &[String]) -> Result<Options, String> {
     }
     Ok(Options {
         tech,
-        runner: Runner { python, script, solver, work_dir: out.join("gen"), seed: 0 },
+        runner: Runner { python, script, solver, work_dir: out.join("gen"), seed: 0, workers: 1 },
         out,
         schematics,
         placement,
@@ -74,6 +74,7 @@ fn main() {
     };
     let mut runner = opts.runner.clone();
     runner.seed = tech.solver.seed;
+    runner.workers = tech.solver.workers;
     let mut failed = false;
     for path in &opts.schematics {
         let began = Instant::now();

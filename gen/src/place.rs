@@ -245,7 +245,7 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
     }
 
     // contact of net n in row r at column c: finger at c-1 facing right, or at c facing left
-    let mut contact = |m: &mut Model, r: usize, net: &str, c: i64| -> Option<Var> {
+    let contact = |m: &mut Model, r: usize, net: &str, c: i64| -> Option<Var> {
         let mut list = Vec::new();
         for f in 0..fingers.len() {
             if row_index(fingers[f].kind) != r {

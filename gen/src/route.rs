@@ -28,7 +28,6 @@ struct Elem {
     k: i64,
     t: i64,
     cost: i64,
-    tracks: Vec<i64>,
 }
 
 struct Fixed {
@@ -107,19 +106,19 @@ fn grid(cell: &Cell, tech: &Tech) -> Grid {
         let y = tech.track_y(t);
         for &k in &columns {
             let x = k * pitch;
-            push(Elem { layer: Layer::Li1, kind: Kind::Node, rect: Rect::around(x, y, half_li, half_li), k, t, cost: 0, tracks: vec![t] }, &mut elems);
-            push(Elem { layer: Layer::Met1, kind: Kind::Node, rect: Rect::around(x, y, m1_x, m1_y), k, t, cost: 0, tracks: vec![] }, &mut elems);
-            push(Elem { layer: Layer::Mcon, kind: Kind::Via, rect: Rect::around(x, y, half_mcon, half_mcon), k, t, cost: r.mcon_cost, tracks: vec![] }, &mut elems);
+            push(Elem { layer: Layer::Li1, kind: Kind::Node, rect: Rect::around(x, y, half_li, half_li), k, t, cost: 0 }, &mut elems);
+            push(Elem { layer: Layer::Met1, kind: Kind::Node, rect: Rect::around(x, y, m1_x, m1_y), k, t, cost: 0 }, &mut elems);
+            push(Elem { layer: Layer::Mcon, kind: Kind::Via, rect: Rect::around(x, y, half_mcon, half_mcon), k, t, cost: r.mcon_cost }, &mut elems);
             if columns.contains(&(k + 1)) {
                 let x1 = x + pitch;
-                push(Elem { layer: Layer::Li1, kind: Kind::HEdge, rect: Rect::new(x - half_li, y - half_li, x1 + half_li, y + half_li), k, t, cost: r.li1_h_cost, tracks: vec![t] }, &mut elems);
-                push(Elem { layer: Layer::Met1, kind: Kind::HEdge, rect: Rect::new(x - m1_x, y - m1_y, x1 + m1_x, y + m1_y), k, t, cost: r.met1_h_cost, tracks: vec![] }, &mut elems);
+                push(Elem { layer: Layer::Li1, kind: Kind::HEdge, rect: Rect::new(x - half_li, y - half_li, x1 + half_li, y + half_li), k, t, cost: r.li1_h_cost }, &mut elems);
+                push(Elem { layer: Layer::Met1, kind: Kind::HEdge, rect: Rect::new(x - m1_x, y - m1_y, x1 + m1_x, y + m1_y), k, t, cost: r.met1_h_cost }, &mut elems);
             }
             if tracks.contains(&(t + 1)) {
                 let y1 = tech.track_y(t + 1);
-                push(Elem { layer: Layer::Li1, kind: Kind::VEdge, rect: Rect::new(x - half_li, y - half_li, x + half_li, y1 + half_li), k, t, cost: r.li1_v_cost, tracks: vec![t, t + 1] }, &mut elems);
+                push(Elem { layer: Layer::Li1, kind: Kind::VEdge, rect: Rect::new(x - half_li, y - half_li, x + half_li, y1 + half_li), k, t, cost: r.li1_v_cost }, &mut elems);
                 if k % 2 == 0 {
-                    push(Elem { layer: Layer::Met1, kind: Kind::VEdge, rect: Rect::new(x - m1_vx, y - m1_vy, x + m1_vx, y1 + m1_vy), k, t, cost: r.met1_v_cost, tracks: vec![] }, &mut elems);
+                    push(Elem { layer: Layer::Met1, kind: Kind::VEdge, rect: Rect::new(x - m1_vx, y - m1_vy, x + m1_vx, y1 + m1_vy), k, t, cost: r.met1_v_cost }, &mut elems);
                 }
             }
         }

@@ -139,7 +139,7 @@ impl Model {
         self.objective = terms.to_vec();
     }
 
-    pub fn to_json(&self, limit: f64, seed: i64) -> Value {
+    pub fn to_json(&self, limit: f64, seed: i64, workers: i64) -> Value {
         json!({
             "name": self.name,
             "vars": self.bounds.iter().map(|(l, u)| json!([l, u])).collect::<Vec<_>>(),
@@ -147,6 +147,7 @@ impl Model {
             "objective": self.objective.iter().map(|(c, v)| json!([c, v.0])).collect::<Vec<_>>(),
             "limit": limit,
             "seed": seed,
+            "workers": workers,
         })
     }
 }
@@ -159,6 +160,7 @@ pub struct Runner {
     pub solver: String,
     pub work_dir: PathBuf,
     pub seed: i64,
+    pub workers: i64,
 }
 
 impl Runner {
@@ -169,7 +171,7 @@ impl Runner {
         let model_path = self.work_dir.join(format!("{}.model.json", stem));
         let answer_path = self.work_dir.join(format!("{}.answer.json", stem));
         let _ = std::fs::remove_file(&answer_path);
-        std::fs::write(&model_path, model.to_json(limit, self.seed).to_string())
+        std::fs::write(&model_path, model.to_json(limit, self.seed, self.workers).to_string())
             .map_err(|e| format!("{}: {}", model_path.display(), e))?;
         let output = Command::new(&self.python)
             .arg(&self.script)

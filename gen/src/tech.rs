@@ -127,7 +127,7 @@ struct RawTap {
     contact_enclosure: f64,
 }
 
-#[derive(Deserialize, Clone)]
+#[derive(Deserialize, Clone, Debug)]
 pub struct Route {
     pub li1_h_cost: i64,
     pub li1_v_cost: i64,
@@ -144,7 +144,7 @@ fn all_tracks() -> Vec<i64> {
     (1..=7).collect()
 }
 
-#[derive(Deserialize, Clone)]
+#[derive(Deserialize, Clone, Debug)]
 pub struct Solver {
     pub seed: i64,
     pub workers: i64,
@@ -155,7 +155,7 @@ pub struct Solver {
 }
 
 /// Every number the generator uses, in nm.
-#[derive(Clone)]
+#[derive(Clone, Debug)]
 pub struct Tech {
     pub grid: i64,
     pub height: i64,
@@ -296,17 +296,53 @@ impl Tech {
         Ok(tech)
     }
 
+    /// The template against the kit's rules it was derived from.
     fn check(&self) -> Result<(), String> {
-        if self.height != self.track_pitch * self.tracks {
-            return Err(format!(
-                "row height {} nm is not {} tracks of {} nm",
-                self.height, self.tracks, self.track_pitch
-            ));
+        let mut faults = Vec::new();
+        let mut need = |ok: bool, what: &str| {
+            if !ok {
+                faults.push(what.to_string());
+            }
+        };
+        need(self.height == self.track_pitch * self.tracks, "the row height is not a whole number of tracks");
+        need(self.nmos_limit() >= self.min_width && self.pmos_limit() >= self.min_width, "a finger limit falls below the narrowest finger");
+
+        // gates, contacts and the cell edge
+        need(self.site / 2 - self.gate_length / 2 - self.licon / 2 >= self.licon_to_gate, "diffusion licon too close to the gate");
+        let inset = self.site - self.licon / 2 - self.end_enclosure;
+        need(inset >= self.edge_inset, "diffusion closer to the cell edge than edge_inset");
+        need(2 * self.edge_inset >= self.diff_space, "abutted diffusions closer than the diffusion spacing");
+
+        // pads: neighbours in the two rows keep the poly margin corner to corner
+        let across = self.site - self.pad_width;
+        let up = self.row_step - self.pad_height;
+        need(across * across + up.max(0) * up.max(0) >= self.poly_space * self.poly_space, "neighbouring pads closer than the poly margin");
+        need(self.pad_licon(1) + self.licon + self.pc_to_psdm <= self.implant_boundary, "upper pad licon too close to psdm");
+
+        // wells around the widest fingers
+        let n_top = self.n_bottom + self.nmos_limit();
+        let p_bottom = self.p_top - self.pmos_limit();
+        need(self.nwell_bottom - n_top >= self.nwell_n_space, "nwell too close to the NMOS");
+        need(p_bottom - self.nwell_bottom >= self.nwell_p_enclosure, "nwell encloses the PMOS too little");
+        need(self.implant_boundary - n_top >= self.implant_enclosure, "nsdm encloses the NMOS too little");
+
+        // npc holds Magic's own npc and keeps off the diffusion licons
+        let n_licon_top = self.n_bottom + self.side_enclosure + self.contacts_in(self.nmos_limit()) * (self.licon + self.licon_space) - self.licon_space;
+        let p_licon_bottom = self.p_top - self.side_enclosure - self.contacts_in(self.pmos_limit()) * (self.licon + self.licon_space) + self.licon_space;
+        need(self.npc_bottom <= self.pad_licon(0) - self.npc_enclosure && self.npc_top >= self.pad_licon(1) + self.licon + self.npc_enclosure, "npc does not hold both pad rows");
+        need(self.npc_bottom - n_licon_top >= self.npc_diffcont_space && p_licon_bottom - self.npc_top >= self.npc_diffcont_space, "npc too close to a diffusion licon");
+
+        // the smallest met1 the router draws: one edge between two mcon landings
+        let m1_len = self.site / 2 + self.mcon + 2 * self.met1_end;
+        let m1_tall = self.mcon + 2 * self.met1_enclosure;
+        need(m1_len * m1_tall >= self.met1_min_area, "the shortest met1 wire is under the met1 area rule");
+        need(self.track_pitch - m1_tall >= self.met1_space, "met1 on neighbouring tracks closer than met1 spacing");
+
+        if faults.is_empty() {
+            Ok(())
+        } else {
+            Err(format!("the template breaks its rules: {}", faults.join("; ")))
         }
-        if self.nmos_limit() < self.min_width || self.pmos_limit() < self.min_width {
-            return Err("the finger limits fall below the narrowest finger".into());
-        }
-        Ok(())
     }
 
     /// Height of met1 track k.
@@ -372,6 +408,16 @@ mod tests {
         assert_eq!(t.contacts_in(585), 1);
         assert_eq!(t.contacts_in(590), 2);
         assert_eq!(t.contacts_in(930), 3);
+    }
+
+    #[test]
+    fn template_breaking_a_rule_fails() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/slate.toml")).unwrap();
+        // upper pad row 5 nm closer: the pad corners come under the poly margin
+        let err = Tech::parse(&text.replace("row_step = 0.38", "row_step = 0.375")).unwrap_err();
+        assert!(err.contains("poly margin"), "{}", err);
+        let err = Tech::parse(&text.replace("nwell_bottom = 1.515", "nwell_bottom = 1.285")).unwrap_err();
+        assert!(err.contains("nwell too close"), "{}", err);
     }
 
     #[test]

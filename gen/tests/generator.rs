@@ -25,6 +25,7 @@ fn runner(name: &str, python: PathBuf) -> solver::Runner {
         solver: "cpsat".into(),
         work_dir: work(name),
         seed: 1,
+        workers: 1,
     }
 }
 

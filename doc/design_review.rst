@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each
+finding below came with a failing case worked through the plan. The table keeps the
+case, its severity, what was done and what now covers it. Rows R1 to R9 are the
+operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases
+of the second review, which were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A fault whose build reruns extraction, characterisation or the block fails in the
+       build, which signoff counts as no catch, so every fault would miss.
+     - high
+     - A fault's build redraws the patched cell alone (``make gds-CELL``, after
+       ``cargo build`` where the generator is patched).
+     - Nothing yet. Each fault comes with the part it tests and is proved with
+       ``signoff run --only faults`` then.
+   * - R2
+     - Pads of neighbouring gates at 0.48 pitch sit 0.21 apart, exactly poly.2, and li1
+       on neighbouring half-site columns sits 0.07 apart, which a 0.48 grid never sees.
+       The kit's deck passes both.
+     - high
+     - Two pad rows 0.38 apart, alternating by gate position (0.216 corner to corner).
+       The router works on half-site columns and writes every li1 spacing under
+       0.175 um into its model. ``checks/margins.py`` fails any poly spacing under
+       0.215 um or li1 spacing under 0.175 um.
+     - ``tests/test_margins.py`` (0.210 and 0.215, 0.170 and 0.175, two gaps in both
+       orders), ``reports/margins.txt`` for every cell, ``tests/test_template.py``.
+   * - R3
+     - A 0.75 um NMOS folded at a 0.74 um limit gives fingers of 0.375 um, which have no
+       model bin. A 1.13 um PMOS folds into 0.565 um fingers on single contacts.
+     - medium
+     - The fewest fingers under the limit, each 0.42 um or more, else the cell fails with
+       the width in the message. The fewest fingers are the widest, so two-contact
+       fingers (0.59 um) are taken wherever a count gives them.
+     - ``fold`` unit tests in ``gen/src/fold.rs``: at the limit, the limit plus 5 nm,
+       and 0.84 um.
+   * - R4
+     - ``signoff extract`` takes only configured cells, and the hs maj3_1 has no netlist
+       on the machine, so the study and compare benches cannot run as planned.
+     - high
+     - Our own Magic extraction of the study inverters and of maj3_1, renamed outside
+       the kit's names, with binding compare rows.
+     - Not built yet (pending rows ``release1:study:sizing`` and
+       ``release1:bench:compare``).
+   * - R5
+     - Eight retries spent on relabellings and mirror images of one placement, no bound
+       on widening, and an unpinned solver that may pick another equal-cost layout.
+     - medium
+     - Interchangeable fingers keep their index order, every tried placement cuts its
+       net sequence and its mirror image, INFEASIBLE placement widens, at most three
+       widenings, ortools pinned, one worker and a fixed seed.
+     - ``gen/tests/generator.rs`` (inv_2-like enumeration, unroutable and unplaceable
+       cells), ``tests/test_rebuild.py`` (byte-identical rebuild).
+   * - R6
+     - The flow purges the spare cells and the conb_1 that ties them, so ``routed``
+       fails on a missing row cell.
+     - high
+     - Netlist through ``SYNTH_NETLIST_FILES``, ``set_dont_touch`` before the floorplan,
+       and a master-list step after routing.
+     - Not built yet (pending ``slate:routed`` and ``release1:block:ncl_add4``).
+   * - R7
+     - A contact 0.24 um from the edge leaves 0.23 um between the diffusions of inv_1 and
+       its mirror, under difftap.3.
+     - high
+     - Gates on site centres, contacts on site edges, and no gate at either end position,
+       so every diffusion is 0.335 um inside the edge.
+     - signoff ``abutment`` in every run, ``tests/test_template.py`` (the template cell
+       between two taps through both decks).
+   * - R8
+     - Two locked rows named a bench (``inv_study``) that the plan lacked, and the plan
+       called the pending list locked.
+     - high
+     - ``inv_study`` is part of the plan, and ``signoff/pending`` is the project's own.
+     - signoff ``spec`` in every run, with those rows pending until the study lands.
+   * - R9
+     - Magic regrows nsdm, psdm and npc when it writes GDS, so Magic's GDS of our .mag
+       differs from ours on the implants.
+     - medium
+     - Our implants and npc go into the .mag as ``MASKHINTS_`` properties that contain
+       Magic's regrowth.
+     - ``tests/test_views.py``: XOR of Magic's GDS against ours on every layer, for every
+       cell and the template cell.
+   * - B1
+     - The gap between the diffusions holds the two pad rows and nothing else, a pad row
+       on a met1 track comes too close to the PMOS, an li1 strap between contacted gates
+       comes too close to their pads, and a wide li1 rail leaves the widest NMOS on one
+       contact.
+     - high
+     - Pad rows off the met1 grid, a 0.17 um li1 rail, and N to P straps only at ends,
+       breaks, strap columns or as vertical met1. Finger limits derived in
+       ``doc/template.rst``.
+     - ``tests/test_template.py``: a test cell with contacted neighbours, a strap column
+       and a met1 strap through the kit's KLayout deck, Magic's full DRC and the margin
+       check.
+   * - B2
+     - th22_1 has no routable placement without a break, and ranking by breaks first with
+       one-site widening spends every attempt on placements that cannot route.
+     - high
+     - Strap legality is a constraint of placement, and widening lets placement add a
+       break or strap column. Expected widths are in ``doc/template.rst``.
+     - The constraint is in ``gen/src/place.rs``. The th22_1 and th23_1 build test comes
+       with those cells.
+   * - B3
+     - A th23_1 routing model is thousands of Booleans, and proving the least wire length
+       on one worker within the budget is doubtful.
+     - high
+     - Half-site grid with geometric exclusions, routing as decisions under a wire-length
+       bound tightened in fixed steps, a deterministic limit per solve, and the attempts
+       stated in ``doc/generator.rst``.
+     - ``gen/tests/generator.rs`` (a solve cut off by its limit fails the cell), the
+       generation figures in ``doc/generator.rst``.
+   * - B4
+     - signoff spreads over every core, so its 2-core time is more than twice its 8-core
+       time and the CI budget could pass 60 minutes.
+     - medium
+     - The whole run is timed on this machine and under ``taskset -c 0,1``.
+     - ``doc/budget.rst``.
+   * - B5
+     - No sky130_fd_sc_hs transistor netlist exists on the machine, and the hs Liberty
+       has no slow corner.
+     - medium
+     - As R4, with the slow corner compared by simulation only.
+     - Not built yet (pending ``release1:bench:compare``).
+   * - C1
+     - A tap_1 that lost its well tie still draws no current from VPWR to VGND, so the
+       leakage row passes it, and LVS has no device in it to compare.
+     - high
+     - The rails bench must force a small current through each tie and bind the voltage
+       drop before it writes the leakage figure. Until the block exists, signoff's
+       ``routed`` check (which compares every transistor's body) is the only other place
+       a lost tie would show.
+     - Not built yet (pending ``release1:case:tap_ties``).
+   * - C2
+     - Only the inverter is sized both ways, and a hysteresis gate has two switching
+       thresholds (an input rising with the other at 1, falling with the other at 0), so
+       a single V_M is undefined for it, while th22_1 and th23w2_1 are drawn before the
+       study.
+     - high
+     - Every logic cell's pull-up is sized both ways, with the centring target defined for
+       the rising and the falling threshold of the hysteresis cells, before its layout is
+       fixed.
+     - Not built yet (pending ``release1:case:threshold_sizing``).

@@ -1,0 +1,62 @@
+# SLATE
+
+SLATE (Sky130 Loose-rule Asynchronous Threshold Elements) is an open library of
+null-convention (NCL) threshold gates for SKY130. The cells sit on the 3.33 um row of
+the kit's sky130_fd_sc_hs library, with its 0.48 um `unit` site and 0.37 um met1 pitch,
+and lean toward yield: doubled diffusion contacts, poly and li1 spacings one grid step
+above the minimum, and fully static gates.
+
+Every cell is drawn by our own generator, `slategen` (Rust, in `gen/`), from a schematic
+written by hand in `cells/`. It places the transistors and routes li1 and met1 by solving
+constraint models with OR-Tools CP-SAT (z3 can be selected instead), and writes the cell
+as a Magic `.mag` and as GDS. Magic writes the LEF from the `.mag`.
+
+## Set-up
+
+On a fresh machine of the kind this project runs on:
+
+    make          # builds the library (the block joins it when it lands)
+    make check    # runs the tests and the whole sign-off
+
+`.ci/run` does the same from a clean clone and prints `signoff/pending` at the end.
+
+## Sign-off
+
+The sign-off is the command `signoff`, which this project needs on the machine. It is
+configured in `signoff/slate.toml`, which includes the locked specification
+`signoff/slate.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, a row
+each with its reason, and no release is cut while that list holds a row.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `cells/NAME.spice` | schematics |
+| `verilog/NAME.v` | functional models |
+| `lef/` | LEF written by Magic, and the site |
+| `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
+| `gen/`, `solver/solve.py` | the generator and its solver front end (`doc/generator.rst`) |
+| `checks/` | the margin check |
+| `reports/` | committed reports of the checks |
+| `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) |
+| `tests/` | tests; `tests/cases/` holds inputs written here |
+| `signoff/` | sign-off configuration and the pending list |
+| `doc/` | template, generator, design review and time budget |
+
+## Tools and packages
+
+The build uses tools that come with the machine: Magic, KLayout, ngspice and `signoff`,
+the SKY130 PDK under `$PDK_ROOT`, Rust (cargo) and Python 3.11. `.ci/run` installs the
+rest:
+
+| package | from | why |
+|---|---|---|
+| ortools 9.15.6755 | PyPI | CP-SAT solves the placement and routing models |
+| z3-solver 4.15.4.0 | PyPI | the second solver, to cross-check a model |
+| klayout 0.30.8 | PyPI | the margin check and the GDS tests, in the build's own virtual environment |
+| serde, serde_json, toml | crates.io | the generator reads the template and writes models |
+| make, gcc | Debian | the build and the Rust linker |
+
+Versions are pinned (`requirements.txt`, `gen/Cargo.lock`), so a rebuild solves the same
+models and draws the same layout.
