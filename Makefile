@@ -3,7 +3,9 @@
 CELLS := inv_1 tap_1 conb_1
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder of the SKY130 PDK)
+endif
 PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -16,7 +18,7 @@ GEN_SOURCES := $(wildcard gen/src/*.rs) gen/Cargo.toml gen/Cargo.lock
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
-.PHONY: all lib gen venv lef-update reports check test test-gen test-py signoff clean
+.PHONY: all lib gen venv lef-update reports bench check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -56,6 +58,11 @@ lef-update: $(LEF)
 
 reports: $(GDS)
 	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
+
+# generation time and deterministic work of every cell, drawn afresh
+bench: $(SLATEGEN) $(VENV)/.done
+	$(SLATEGEN) --python $(PYTHON) --out build/bench $(CELLS:%=cells/%.spice)
+	$(PYTHON) scripts/genstats.py $(CELLS:%=build/bench/gen/%.json)
 
 check: test signoff
 

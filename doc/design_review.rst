@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each
+Before design work the plan went to reviewers who had no part in it, and each
 finding below came with a failing case worked through the plan. The table keeps the
 case, its severity, what was done and what now covers it. Rows R1 to R9 are the
 operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases

@@ -9,7 +9,7 @@ import unittest
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech"
+PDK = os.environ["PDK_ROOT"] + "/sky130A/libs.tech"
 PYTHON = os.path.join(ROOT, "build/venv/bin/python")
 SLATEGEN = os.path.join(ROOT, "gen/target/release/slategen")
 

@@ -13,7 +13,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "tests")
 SLATEGEN = os.path.join(ROOT, "gen", "target", "release", "slategen")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+MAGICRC = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 TEMPLATE = os.path.join(ROOT, "tests", "cases", "template_cell")
 METAL1 = (68, 20)
 

@@ -40,6 +40,7 @@ pub enum Status {
 pub struct Answer {
     pub status: Status,
     pub values: Vec<i64>,
+    pub objective: Option<f64>,
     pub work: f64,
     pub limit: f64,
     pub solver: String,
@@ -210,6 +211,7 @@ impl Runner {
         Ok(Answer {
             status,
             values,
+            objective: value["objective"].as_f64(),
             work: value["work"].as_f64().unwrap_or(0.0),
             limit,
             solver: value["solver"].as_str().unwrap_or("").to_string(),

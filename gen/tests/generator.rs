@@ -1,6 +1,6 @@
 // Generator tests that run the solver: statuses, widening and placement enumeration.
 
-use slategen::{fold, netlist, place, solver, tech, Report};
+use slategen::{draw, fold, netlist, place, route, solver, tech, Report};
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -120,4 +120,38 @@ fn missing_ortools_fails_the_cell() {
     let run = runner("no_ortools", wrapper);
     let (message, _) = generate("cells/inv_1.spice", &tech, &run).unwrap_err();
     assert!(message.contains("ortools is not installed"), "{}", message);
+}
+
+#[test]
+fn z3_and_cpsat_agree_on_conb_1() {
+    let tech = template(&[]);
+    let cpsat = runner("cross_cpsat", python());
+    let mut z3 = runner("cross_z3", python());
+    z3.solver = "z3".into();
+    let path = root().join("cells/conb_1.spice");
+    let netlist = netlist::read(&path).unwrap();
+    let fingers = fold::fold(&netlist, &tech).unwrap();
+
+    // the same placement model has the same least objective under both
+    let pm = place::build("conb_1", &fingers, 4, &[]);
+    let a = cpsat.solve(&pm.model, tech.solver.place_limit).unwrap();
+    let b = z3.solve(&pm.model, tech.solver.place_limit).unwrap();
+    assert_eq!((a.status.clone(), b.status.clone()), (solver::Status::Optimal, solver::Status::Optimal));
+    assert_eq!(a.objective, b.objective);
+
+    // and one placement routes to the same least wire length
+    let placement = pm.decode(&fingers, &a);
+    let frame = draw::draw(&netlist, &fingers, &placement, &tech).unwrap();
+    let mut costs = Vec::new();
+    for run in [&cpsat, &z3] {
+        let mut router = route::Router { tech: &tech, runner: run, records: Vec::new() };
+        match router.route(&netlist, &frame.cell, "cross").unwrap() {
+            route::Outcome::Routed { cost, proved, .. } => {
+                assert!(proved);
+                costs.push(cost);
+            }
+            route::Outcome::Infeasible => panic!("conb_1 does not route"),
+        }
+    }
+    assert_eq!(costs[0], costs[1]);
 }
