@@ -72,7 +72,7 @@ test-gen: $(VENV)/.done
 	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
 
 test-py: lib
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt
 

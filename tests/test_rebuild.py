@@ -1,26 +1,14 @@
 """Two builds of the library from the same sources must give the same bytes."""
 
 import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT = os.path.join(ROOT, "build", "tests")
-SLATEGEN = os.path.join(ROOT, "gen", "target", "release", "slategen")
+from tests.common import OUTPUT, ROOT, SLATEGEN, library_cells, run
+
 VIEWS = ("gds", "mag")
-
-
-def library_cells():
-    with open(os.path.join(ROOT, "Makefile")) as handle:
-        for line in handle:
-            match = re.match(r"CELLS\s*:?=(.*)", line)
-            if match:
-                return match.group(1).split()
-    raise AssertionError("the Makefile has no CELLS line")
 
 
 def first_difference(first, second):
@@ -48,12 +36,7 @@ class RebuildTest(unittest.TestCase):
         cls.builds = []
         for name in ("first", "second"):
             out = os.path.join(cls.folder, name)
-            done = subprocess.run(
-                [SLATEGEN, "--python", sys.executable, "--out", out, *spice],
-                cwd=ROOT, capture_output=True, text=True,
-            )
-            if done.returncode != 0:
-                raise AssertionError(f"slategen exited {done.returncode}\n{done.stderr}")
+            run([SLATEGEN, "--python", sys.executable, "--out", out, *spice])
             cls.builds.append(out)
 
     def test_same_bytes(self):

@@ -3,19 +3,18 @@
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import unittest
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ["PDK_ROOT"] + "/sky130A/libs.tech"
-PYTHON = os.path.join(ROOT, "build/venv/bin/python")
-SLATEGEN = os.path.join(ROOT, "gen/target/release/slategen")
+from tests.common import MAGICRC, OUTPUT, PDK_TECH, ROOT, SLATEGEN, run
 
 
-def run(args, **extra):
-    return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, **extra)
+def outcome(args, **env):
+    """Run a tool whose exit status the test reads itself."""
+    return subprocess.run(args, cwd=ROOT, env={**os.environ, **env}, capture_output=True, text=True)
 
 
 def row_of(cells, path):
@@ -39,15 +38,13 @@ def row_of(cells, path):
 class TemplateCell(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        os.makedirs(os.path.join(ROOT, "build/tests"), exist_ok=True)
-        cls.out = tempfile.mkdtemp(prefix="template.", dir=os.path.join(ROOT, "build/tests"))
+        os.makedirs(OUTPUT, exist_ok=True)
+        cls.out = tempfile.mkdtemp(prefix="template.", dir=OUTPUT)
         for extra, schematic in (
             (["--placement", "tests/cases/template_cell.place"], "tests/cases/template_cell.spice"),
             ([], "cells/tap_1.spice"),
         ):
-            done = run([SLATEGEN, "--python", PYTHON, "--out", cls.out] + extra + [schematic])
-            if done.returncode:
-                raise AssertionError(done.stderr)
+            run([SLATEGEN, "--python", sys.executable, "--out", cls.out] + extra + [schematic])
         cls.cell = os.path.join(cls.out, "gds/template_cell.gds")
         tap = os.path.join(cls.out, "gds/tap_1.gds")
         cls.row = os.path.join(cls.out, "template_row.gds")
@@ -55,8 +52,8 @@ class TemplateCell(unittest.TestCase):
 
     def test_kit_klayout_deck(self):
         report = os.path.join(self.out, "klayout.lyrdb")
-        deck = PDK + "/klayout/drc/sky130A_mr.drc"
-        done = run(["klayout", "-b", "-r", deck, "-rd", f"input={self.row}", "-rd", "topcell=template_row",
+        deck = os.path.join(PDK_TECH, "klayout", "drc", "sky130A_mr.drc")
+        done = outcome(["klayout", "-b", "-r", deck, "-rd", f"input={self.row}", "-rd", "topcell=template_row",
                     "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"])
         self.assertEqual(done.returncode, 0, done.stderr[-2000:])
         with open(report) as handle:
@@ -66,14 +63,14 @@ class TemplateCell(unittest.TestCase):
         self.assertEqual(items, [])
 
     def test_magic_full_drc(self):
-        env = dict(os.environ, SLATE_GDS=self.row, SLATE_CELL="template_row")
-        done = run(["magic", "-dnull", "-noconsole", "-rcfile", PDK + "/magic/sky130A.magicrc", "scripts/drc.tcl"], env=env)
+        done = outcome(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "scripts/drc.tcl"],
+                       SLATE_GDS=self.row, SLATE_CELL="template_row")
         counts = re.findall(r"^DRC (\d+)$", done.stdout, re.M)
         self.assertEqual(len(counts), 1, done.stdout[-2000:] + done.stderr[-2000:])
         self.assertEqual(int(counts[0]), 0, done.stdout)
 
     def test_margins(self):
-        done = run([PYTHON, "checks/margins.py", self.cell])
+        done = outcome([sys.executable, "checks/margins.py", self.cell])
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         self.assertIn("PASS", done.stdout)
 

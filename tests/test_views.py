@@ -1,40 +1,17 @@
 """Magic's GDS of every generated .mag must match slategen's own GDS."""
 
 import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT = os.path.join(ROOT, "build", "tests")
-SLATEGEN = os.path.join(ROOT, "gen", "target", "release", "slategen")
-MAGICRC = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+from tests.common import MAGICRC, OUTPUT, ROOT, SLATEGEN, library_cells, run
+
 TEMPLATE = os.path.join(ROOT, "tests", "cases", "template_cell")
 METAL1 = (68, 20)
-
-
-def library_cells():
-    with open(os.path.join(ROOT, "Makefile")) as handle:
-        for line in handle:
-            match = re.match(r"CELLS\s*:?=(.*)", line)
-            if match:
-                return match.group(1).split()
-    raise AssertionError("the Makefile has no CELLS line")
-
-
-def run(command, **env):
-    done = subprocess.run(
-        command, cwd=ROOT, env={**os.environ, **env},
-        stdin=subprocess.DEVNULL, capture_output=True, text=True,
-    )
-    if done.returncode != 0:
-        raise AssertionError(f"{' '.join(command)} exited {done.returncode}\n{done.stdout}{done.stderr}")
-    return done
 
 
 def magic_gds(mag_folder, cell, gds):

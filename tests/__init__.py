@@ -1,0 +1,1 @@
+"""SLATE tests, run with make test."""
