@@ -155,3 +155,16 @@ fn z3_and_cpsat_agree_on_conb_1() {
     }
     assert_eq!(costs[0], costs[1]);
 }
+
+#[test]
+fn hand_placement_that_joins_two_nets_fails() {
+    let tech = template(&[]);
+    let run = runner("bad_placement", python());
+    let good = std::fs::read_to_string(root().join("tests/cases/template_cell.place")).unwrap();
+    // XMB flipped: its Z faces XMA's X across their shared contact
+    let bad = work("bad_placement_file").join("template_cell.place");
+    std::fs::write(&bad, good.replace("N 2 XMB X", "N 2 XMB Z")).unwrap();
+    let mut report = Report { records: Vec::new() };
+    let err = slategen::generate(&root().join("tests/cases/template_cell.spice"), &tech, &run, &mut report, Some(&bad)).unwrap_err();
+    assert!(err.contains("share a diffusion but face X and Z"), "{}", err);
+}
