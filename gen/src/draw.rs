@@ -139,6 +139,17 @@ pub fn draw(netlist: &Netlist, fingers: &[Finger], placement: &Placement, tech: 
             cell.add(Layer::Diff, Rect::new(x0, y0, x1, y1), None);
             let (left, right) = sides(&fingers[f], flip);
 
+            // a shared diffusion carries one net, whoever placed the fingers
+            if let Some((q, g, gflip)) = next {
+                let (facing, _) = sides(&fingers[g], gflip);
+                if q - p <= 2 && facing != right {
+                    return Err(format!(
+                        "{}: positions {} and {} share a diffusion but face {} and {}",
+                        netlist.name, p, q, right, facing
+                    ));
+                }
+            }
+
             // strap column between this finger and the next
             if let Some((q, g, _)) = next {
                 if q == p + 2 {

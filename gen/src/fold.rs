@@ -152,6 +152,15 @@ mod tests {
     }
 
     #[test]
+    fn gate_length_other_than_the_template_fails() {
+        let t = tech();
+        let mut long = device(Kind::N, 420);
+        long.length = 155;
+        let err = fold_device(&long, &t).unwrap_err();
+        assert!(err.contains("l=0.155 um"), "{}", err);
+    }
+
+    #[test]
     fn narrow_device_fails_with_its_width() {
         let t = tech();
         let err = fold_device(&device(Kind::N, 400), &t).unwrap_err();

@@ -126,18 +126,6 @@ pub fn read_placement(path: &Path, fingers: &[fold::Finger], netlist: &Netlist) 
         return Err(format!("{}: every finger must be placed", path.display()));
     }
 
-    // fingers one or two positions apart share their diffusion, as in the placement model
-    for row in &slots {
-        let placed: Vec<(usize, (usize, bool))> = row.iter().enumerate().filter_map(|(p, s)| s.map(|s| (p, s))).collect();
-        for pair in placed.windows(2) {
-            let ((p, (f, ff)), (q, (g, gf))) = (pair[0], pair[1]);
-            let (_, right) = place::sides(&fingers[f], ff);
-            let (left, _) = place::sides(&fingers[g], gf);
-            if q - p <= 2 && right != left {
-                return Err(format!("{}: positions {} and {} share a diffusion but face {} and {}", path.display(), p, q, right, left));
-            }
-        }
-    }
     Ok(place::Placement { width, slots })
 }
 
