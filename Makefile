@@ -1,6 +1,8 @@
 # SLATE: `make` builds the library, `make check` runs the tests and the whole sign-off.
 
-CELLS := inv_1 tap_1 conb_1
+CELLS := inv_1 tap_1 conb_1 th12_1 th22_1 th23w2_1
+# generator cases that are no library cells yet
+CASES := th23_1 th33_1
 
 SHELL := /bin/bash
 ifndef PDK_ROOT
@@ -59,10 +61,13 @@ lef-update: $(LEF)
 reports: $(GDS)
 	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
 
-# generation time and deterministic work of every cell, drawn afresh
+# generation figures of every cell and generator case, each drawn afresh in its own run on one core
+BENCH_CORE ?= 0
+BENCH := $(CELLS:%=cells/%.spice) $(CASES:%=tests/cases/%.spice)
 bench: $(SLATEGEN) $(VENV)/.done
-	$(SLATEGEN) --python $(PYTHON) --out build/bench $(CELLS:%=cells/%.spice)
-	$(PYTHON) scripts/genstats.py $(CELLS:%=build/bench/gen/%.json)
+	rm -rf build/bench
+	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --out build/bench $$schematic || exit 1; done
+	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),build/bench/gen/$(basename $(notdir $(s))).json)
 
 check: test signoff
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Solve one slategen model (JSON) with OR-Tools CP-SAT or z3 and write the answer as JSON.
+"""Solve slategen models with OR-Tools CP-SAT or z3 and write each answer as JSON.
 
 usage: solve.py MODEL.json ANSWER.json [--solver cpsat|z3]
+       solve.py --serve        (one JSON request a line on stdin, "ok" or "error: ..." back)
 
 Exit status 0 means the answer file holds a status; 2 means no solve was possible
 (a missing package or an unreadable model), and the message on stderr says why.
@@ -9,6 +10,7 @@ Exit status 0 means the answer file holds a status; 2 means no solve was possibl
 
 import json
 import sys
+import time
 
 
 class SolveError(Exception):
@@ -83,6 +85,67 @@ def solve_cpsat(model):
     return answer
 
 
+def solve_cpsat_text(path, name, limit, seed, workers):
+    """A model that slategen wrote as CP-SAT's own text format."""
+    try:
+        from ortools.sat.python import cp_model
+    except ImportError:
+        raise SolveError("ortools is not installed in this Python (pip install the pinned ortools)")
+    import ortools
+
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SolveError(f"{path}: cannot read the model ({error.strerror})")
+    began = time.monotonic()
+    cp = cp_model.CpModel()
+    if not cp.proto.parse_text_format(text):
+        raise SolveError(f"{path}: garbled model")
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = int(workers)
+    solver.parameters.random_seed = int(seed)
+    solver.parameters.max_deterministic_time = float(limit)
+    status = solver.StatusName(solver.Solve(cp))
+    response = solver.response_proto
+    answer = {
+        "status": status,
+        "solver": f"cp-sat {ortools.__version__}",
+        "work": response.deterministic_time,
+        "limit": float(limit),
+    }
+    if status in ("OPTIMAL", "FEASIBLE"):
+        answer["values"] = list(response.solution)
+        if cp.proto.has_objective():
+            answer["objective"] = response.objective_value
+    answer["seconds"] = round(time.monotonic() - began, 3)
+    return answer
+
+
+def serve(stdin, stdout):
+    """Answer requests until stdin closes, so that one process serves a whole cell."""
+    for line in stdin:
+        try:
+            request = json.loads(line)
+            if request["model"].endswith(".pbtxt"):
+                if request["solver"] != "cpsat":
+                    raise SolveError(f"{request['model']}: only CP-SAT reads the text format")
+                answer = solve_cpsat_text(request["model"], request["name"], request["limit"],
+                                          request["seed"], request["workers"])
+            else:
+                model = load(request["model"])
+                answer = solve_cpsat(model) if request["solver"] == "cpsat" else solve_z3(model)
+            with open(request["answer"], "w") as handle:
+                json.dump(answer, handle)
+            stdout.write("ok\n")
+        except SolveError as error:
+            stdout.write(f"error: {error}\n")
+        except (ValueError, KeyError, TypeError) as error:
+            stdout.write(f"error: unreadable request ({error})\n")
+        stdout.flush()
+    return 0
+
+
 def solve_z3(model):
     try:
         import z3
@@ -135,6 +198,8 @@ def solve_z3(model):
 
 
 def main(argv):
+    if argv == ["--serve"]:
+        return serve(sys.stdin, sys.stdout)
     args = [arg for arg in argv if not arg.startswith("--")]
     solver = "cpsat"
     if "--solver" in argv:

@@ -124,5 +124,56 @@ class SolveTest(unittest.TestCase):
         self.assertIn("ortools is not installed", done.stderr)
 
 
+    # One process serving requests
+
+    def serve(self, requests, python=(sys.executable,)):
+        lines = "".join(json.dumps(request) + "\n" for request in requests)
+        done = subprocess.run([*python, SCRIPT, "--serve"], cwd=ROOT, input=lines, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return done.stdout.splitlines()
+
+    def request(self, path, answer, solver="cpsat"):
+        return {"model": path, "answer": answer, "solver": solver, "name": "test", "limit": 10.0, "seed": 1, "workers": 1}
+
+    def test_serve_text_and_json_models(self):
+        # 3x + 2y with x + y >= 7 and x >= 2, as CP-SAT text and as JSON: 16 at (2, 5) in both
+        text = self.write("model.pbtxt", "variables { domain: [0, 10] } variables { domain: [0, 10] } "
+                          "constraints { linear { vars: [0, 1] coeffs: [1, 1] domain: [7, 20] } } "
+                          "constraints { linear { vars: [0] coeffs: [1] domain: [2, 10] } } "
+                          "objective { vars: [0, 1] coeffs: [3, 2] }")
+        problem = model([[0, 10], [0, 10]], [
+            {"type": "linear", "terms": [[1, 0], [1, 1]], "lb": 7, "ub": 20},
+            {"type": "linear", "terms": [[1, 0]], "lb": 2, "ub": 10},
+        ], objective=[[3, 0], [2, 1]])
+        first, second = (os.path.join(self.folder, name) for name in ("first.json", "second.json"))
+        replies = self.serve([self.request(text, first), self.request(self.write("model.json", json.dumps(problem)), second)])
+        self.assertEqual(replies, ["ok", "ok"])
+        for path in (first, second):
+            with open(path) as handle:
+                answer = json.load(handle)
+            self.assertEqual((answer["status"], answer["objective"], answer["values"]), ("OPTIMAL", 16, [2, 5]))
+
+    def test_serve_goes_on_after_a_garbled_model(self):
+        garbled = self.write("garbled.pbtxt", "variables { domin: [0, 1] }")
+        good = self.write("good.pbtxt", "variables { domain: [1, 1] }")
+        replies = self.serve([self.request(garbled, self.answer_path), "not a request",
+                              self.request(good, os.path.join(self.folder, "good.json"))])
+        self.assertEqual(len(replies), 3)
+        self.assertTrue(replies[0].startswith("error: ") and garbled in replies[0], replies[0])
+        self.assertTrue(replies[1].startswith("error: unreadable request"), replies[1])
+        self.assertEqual(replies[2], "ok")
+        self.assertFalse(os.path.exists(self.answer_path))
+
+    def test_serve_text_model_needs_cpsat(self):
+        good = self.write("good.pbtxt", "variables { domain: [1, 1] }")
+        replies = self.serve([self.request(good, self.answer_path, solver="z3")])
+        self.assertTrue(replies[0].startswith("error: ") and "only CP-SAT" in replies[0], replies[0])
+
+    def test_serve_without_ortools(self):
+        good = self.write("good.pbtxt", "variables { domain: [1, 1] }")
+        replies = self.serve([self.request(good, self.answer_path)], python=(sys.executable, "-S"))
+        self.assertEqual(replies, ["error: ortools is not installed in this Python (pip install the pinned ortools)"])
+
+
 if __name__ == "__main__":
     unittest.main()

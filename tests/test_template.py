@@ -17,11 +17,11 @@ def outcome(args, **env):
     return subprocess.run(args, cwd=ROOT, env={**os.environ, **env}, capture_output=True, text=True)
 
 
-def row_of(cells, path):
+def row_of(cells, path, name="template_row"):
     """Abut the cells left to right in one row and write it flat."""
     row = db.Layout()
     row.dbu = 0.001
-    top = row.create_cell("template_row")
+    top = row.create_cell(name)
     x = 0
     for gds in cells:
         part = db.Layout()

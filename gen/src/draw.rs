@@ -178,6 +178,10 @@ pub fn draw(netlist: &Netlist, fingers: &[Finger], placement: &Placement, tech: 
     for (_, _, net, _) in &column_nets {
         *locations.entry(net.clone()).or_insert(0) += 1;
     }
+    // a series node of two fingers that share its only contact column needs no contact
+    let needed = |net: &String| {
+        Netlist::is_rail(net) || netlist.is_port(net) || fingers.iter().any(|f| &f.gate == net) || locations[net] > 1
+    };
 
     // contacts and their li1 strips
     let mut columns = Vec::new();
@@ -186,9 +190,7 @@ pub fn draw(netlist: &Netlist, fingers: &[Finger], placement: &Placement, tech: 
     let track1_top = tech.track_y(1) + tech.li1_width / 2;
     let track7_bottom = tech.track_y(tech.tracks - 2) - tech.li1_width / 2;
     for (row, cols, net, height) in &column_nets {
-        let gate_use = fingers.iter().any(|f| &f.gate == net);
-        let needed = Netlist::is_rail(net) || netlist.is_port(net) || gate_use || locations[net] > 1;
-        if !needed {
+        if !needed(net) {
             continue;
         }
         let on_wrong_rail = (*row == 0 && net == POWER) || (*row == 1 && net == GROUND);

@@ -140,18 +140,27 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         return Err(format!("{}: {} has no devices and is not a tap cell of the template", netlist.path, netlist.name));
     }
     let fingers = fold::fold(&netlist, tech)?;
-    let n_count = fingers.iter().filter(|f| f.kind == netlist::Kind::N).count() as i64;
-    let p_count = fingers.len() as i64 - n_count;
-    let start = n_count.max(p_count) + 2;
+    let start = place::least_width(&fingers);
+    let last_width = start + tech.solver.extra_sites;
     let mut last = String::new();
     let mut router = route::Router { tech, runner, records: Vec::new() };
 
     if let Some(file) = fixed {
         let placement = read_placement(file, &fingers, &netlist)?;
         let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
+        // a placement given by hand must keep the rules of the placement model as well
+        let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, Some(&placement));
+        pm.model.name = format!("{}/place/fixed", netlist.name);
+        let answer = runner.solve(&pm.model, tech.solver.place_limit)?;
+        report.add(&pm.model.name, &answer.status, answer.work, answer.limit, pm.model.var_count(), pm.model.constraint_count(), json!({"width": placement.width, "seconds": answer.seconds}));
+        match answer.status {
+            Status::Optimal => {}
+            Status::Infeasible => return Err(format!("{}: the placement in {} breaks a rule of the placement model (straps, nets passing, or contacts held between another net's)", netlist.name, file.display())),
+            other => return Err(format!("{}: checking the placement in {} ended {}", netlist.name, file.display(), other)),
+        }
         let outcome = router.route(&netlist, &frame.cell, "fixed");
         for r in router.records.drain(..) {
-            report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"bound": r.bound, "cost": r.cost}));
+            report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"least": r.least, "cost": r.cost, "seconds": r.seconds}));
         }
         return match outcome? {
             route::Outcome::Routed { shapes, .. } => {
@@ -160,20 +169,19 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                 label_ports(&mut cell, &netlist, tech)?;
                 Ok(cell)
             }
-            route::Outcome::Infeasible => Err(format!("{}: the placement in {} does not route", netlist.name, file.display())),
+            route::Outcome::Infeasible(why) => Err(format!("{}: the placement in {} does not route ({})", netlist.name, file.display(), why)),
         };
     }
 
-    for widening in 0..=tech.solver.widenings as i64 {
-        let width = start + widening;
+    for width in start..=last_width {
         let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
         for attempt in 0..tech.solver.placements {
-            let mut pm = place::build(&netlist.name, &fingers, width, &cuts);
+            let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &cuts, &tech.place, None);
             let name = format!("{}/place/w{}/a{}", netlist.name, width, attempt);
             pm.model.name = name.clone();
             let model = &pm.model;
             let answer = runner.solve(model, tech.solver.place_limit)?;
-            report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width}));
+            report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width, "seconds": answer.seconds}));
             match answer.status {
                 Status::Optimal => {}
                 Status::Infeasible => {
@@ -192,19 +200,19 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
             let before = router.records.len();
             let outcome = router.route(&netlist, &frame.cell, &format!("w{}a{}", width, attempt));
             for r in router.records.drain(before..) {
-                report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"bound": r.bound, "cost": r.cost}));
+                report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"least": r.least, "cost": r.cost, "seconds": r.seconds}));
             }
             match outcome? {
                 route::Outcome::Routed { shapes, cost, proved } => {
                     let mut cell = frame.cell;
                     cell.shapes.extend(shapes);
                     label_ports(&mut cell, &netlist, tech)?;
-                    report.records.push(json!({"result": {"width": width, "cost": cost, "proved_within_step": proved,
+                    report.records.push(json!({"result": {"width": width, "cost": cost, "settled": proved,
                         "contacts": frame.columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}}));
                     return Ok(cell);
                 }
-                route::Outcome::Infeasible => {
-                    last = format!("routing of placement {} at {} sites is INFEASIBLE", attempt, width);
+                route::Outcome::Infeasible(why) => {
+                    last = format!("routing of placement {} at {} sites is INFEASIBLE ({})", attempt, width, why);
                     cuts.push(placement.sequence(&fingers));
                     cuts.push(placement.mirrored_sequence(&fingers));
                 }
@@ -212,8 +220,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         }
     }
     Err(format!(
-        "{}: no routable layout after {} widenings from {} sites; last: {}",
-        netlist.name, tech.solver.widenings, start, last
+        "{}: no routable layout from {} to {} sites; last: {}",
+        netlist.name, start, last_width, last
     ))
 }
-

@@ -49,7 +49,7 @@ fn options(args: &[String]) -> Result<Options, String> {
     }
     Ok(Options {
         tech,
-        runner: Runner { python, script, solver, work_dir: out.join("gen"), seed: 0, workers: 1 },
+        runner: Runner::new(python, script, &solver, out.join("gen"), 0, 1),
         out,
         schematics,
         placement,
@@ -105,6 +105,19 @@ fn main() {
                 }
             }
             Err(e) => {
+                // the failed cell keeps its summary too, so the solves that led there can be read
+                let seconds = began.elapsed().as_secs_f64();
+                let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum::<f64>() + 0.0;
+                let name = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+                let summary = json!({"cell": name, "failed": e, "seconds": seconds, "work": work,
+                    "solver": runner.solver, "solves": report.records});
+                let folder = opts.out.join("gen");
+                let file = folder.join(format!("{}.json", name));
+                let written = std::fs::create_dir_all(&folder)
+                    .and_then(|_| std::fs::write(&file, serde_json::to_string_pretty(&summary).unwrap()));
+                if let Err(w) = written {
+                    eprintln!("slategen: {}: {}", file.display(), w);
+                }
                 eprintln!("slategen: {}", e);
                 failed = true;
             }

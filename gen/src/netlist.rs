@@ -206,6 +206,20 @@ pub fn parse(text: &str, file: &str) -> Result<Netlist, String> {
             return Err(at(format!("{} has its gate on the rail {}; tie it through a transistor", device.name, device.gate)));
         }
     }
+    // a net inside the cell joins at least two terminals; one alone is a floating node
+    let mut terminals: HashMap<&str, Vec<&Device>> = HashMap::new();
+    for device in &devices {
+        for net in [&device.drain, &device.gate, &device.source] {
+            terminals.entry(net.as_str()).or_default().push(device);
+        }
+    }
+    for device in &devices {
+        for net in [&device.drain, &device.gate, &device.source] {
+            if terminals[net.as_str()].len() == 1 && !ports.iter().any(|p| p == net) {
+                return Err(format!("{}:{}: net {} of {} reaches no other terminal and is no port", file, device.line, net, device.name));
+            }
+        }
+    }
     if !devices.is_empty() {
         for port in &ports {
             let used = devices.iter().any(|d| {
@@ -271,6 +285,21 @@ mod tests {
         let text = INV.replace("VPWR Y", "VPWR Y Z");
         let err = parse(&text, "inv.spice").unwrap_err();
         assert!(err.starts_with("inv.spice:2:") && err.contains("Z"), "{}", err);
+    }
+
+    #[test]
+    fn single_terminal_gate_net_names_file_and_line() {
+        // a typo in one gate name leaves that gate on a net of its own
+        let text = INV.replace("XP Y A VPWR", "XP Y AA VPWR");
+        let err = parse(&text, "inv.spice").unwrap_err();
+        assert!(err.starts_with("inv.spice:4:") && err.contains("net AA"), "{}", err);
+    }
+
+    #[test]
+    fn two_terminal_internal_net_is_read() {
+        let text = INV.replace("XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n",
+            "XN Y A S VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXS S A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n");
+        assert_eq!(parse(&text, "inv.spice").unwrap().devices.len(), 3);
     }
 
     #[test]

@@ -9,7 +9,8 @@
 use crate::fold::Finger;
 use crate::netlist::{Kind, Netlist};
 use crate::solver::{Lit, Model, Var};
-use std::collections::BTreeSet;
+use crate::tech::Place;
+use std::collections::{BTreeMap, BTreeSet};
 
 pub const ROWS: [Kind; 2] = [Kind::N, Kind::P];
 
@@ -44,10 +45,7 @@ impl Placement {
         let mut seq = Vec::new();
         for row in 0..2 {
             for slot in &self.slots[row] {
-                seq.push(slot.map(|(f, flip)| {
-                    let (l, r) = sides(&fingers[f], flip);
-                    (fingers[f].gate.clone(), l.to_string(), r.to_string())
-                }));
+                seq.push(slot.map(|(f, flip)| signature(fingers, f, flip)));
             }
         }
         seq
@@ -57,10 +55,7 @@ impl Placement {
         let mut seq = Vec::new();
         for row in 0..2 {
             for slot in self.slots[row].iter().rev() {
-                seq.push(slot.map(|(f, flip)| {
-                    let (l, r) = sides(&fingers[f], flip);
-                    (fingers[f].gate.clone(), r.to_string(), l.to_string())
-                }));
+                seq.push(slot.map(|(f, flip)| signature(fingers, f, !flip)));
             }
         }
         seq
@@ -81,12 +76,28 @@ pub struct PlaceModel {
     width: i64,
 }
 
-fn signature(f: &Finger, flipped: bool) -> (String, String, String) {
-    let (l, r) = sides(f, flipped);
-    (f.gate.clone(), l.to_string(), r.to_string())
+/// A finger's slot as a cut sees it. Fingers of one row that join the same two nets through
+/// different gates form a parallel group, and the cut names the group instead of the gate,
+/// so that a placement is not tried again with its parallel gates permuted.
+pub fn signature(fingers: &[Finger], f: usize, flipped: bool) -> (String, String, String) {
+    let finger = &fingers[f];
+    let (l, r) = sides(finger, flipped);
+    let parallel = fingers.iter().any(|g| g.kind == finger.kind && g.gate != finger.gate && pair(g) == pair(finger));
+    let gate = if parallel { format!("parallel {} {}", pair(finger).0, pair(finger).1) } else { finger.gate.clone() };
+    (gate, l.to_string(), r.to_string())
 }
 
-pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> PlaceModel {
+fn pair(f: &Finger) -> (&str, &str) {
+    if f.source <= f.drain {
+        (&f.source, &f.drain)
+    } else {
+        (&f.drain, &f.source)
+    }
+}
+
+/// The placement model at one width. A pinned placement (one given by hand) fixes every
+/// finger, and the symmetry rules that only prune relabellings and mirror images are left out.
+pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts: &[Vec<Slot>], rules: &Place, pinned: Option<&Placement>) -> PlaceModel {
     let mut m = Model::new(&format!("{}/place/w{}", name, width));
     let positions: Vec<i64> = (1..width - 1).collect();
     let pw = width as usize;
@@ -193,6 +204,9 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
 
     // interchangeable fingers keep their index order
     for f in 0..fingers.len() {
+        if pinned.is_some() {
+            break;
+        }
         for g in f + 1..fingers.len() {
             if fingers[f].class == fingers[g].class {
                 let mut terms: Vec<(i64, Var)> = Vec::new();
@@ -202,6 +216,29 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
                 }
                 m.linear(&terms, -(width * 2), -1);
                 break;
+            }
+        }
+    }
+
+    // of a placement and its mirror image, only the one with the first finger in the left half
+    if !fingers.is_empty() && pinned.is_none() {
+        let terms: Vec<(i64, Var)> = positions.iter().map(|&p| (2 * p, occ[0][p as usize].unwrap())).collect();
+        m.linear(&terms, 0, width - 1);
+    }
+
+    if let Some(given) = pinned {
+        for row in 0..2 {
+            for (p, slot) in given.slots[row].iter().enumerate() {
+                if let Some((f, flipped)) = slot {
+                    let o = if *flipped && fingers[*f].source != fingers[*f].drain { 1 } else { 0 };
+                    match a(*f, p as i64, o) {
+                        Some(v) => m.clause(&[v.yes()]),
+                        None => {
+                            let dead = m.int(0, 0);
+                            m.linear(&[(1, dead)], 1, 1);
+                        }
+                    }
+                }
             }
         }
     }
@@ -231,7 +268,7 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
                             }
                             for o in 0..2 {
                                 if let Some(v) = a(f, p, o) {
-                                    if signature(&fingers[f], o == 1) == *sig {
+                                    if signature(fingers, f, o == 1) == *sig {
                                         terms.push((1, v));
                                     }
                                 }
@@ -273,8 +310,113 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
         Some(v)
     };
 
+    let mut contacts: BTreeMap<(usize, String, i64), Var> = BTreeMap::new();
+    let mut done: BTreeSet<(usize, String)> = BTreeSet::new();
+    for f in fingers {
+        for net in [&f.source, &f.drain] {
+            let r = row_index(f.kind);
+            if Netlist::is_rail(net) || !done.insert((r, net.clone())) {
+                continue;
+            }
+            for c in 1..width {
+                if let Some(v) = contact(&mut m, r, net, c) {
+                    contacts.insert((r, net.clone(), c), v);
+                }
+            }
+        }
+    }
+    let contact_at = |r: usize, net: &str, c: i64| -> Option<Var> { contacts.get(&(r, net.to_string(), c)).copied() };
+
+    // sites with no gate in either row
+    let mut open: Vec<Var> = Vec::new();
+    for p in 0..width {
+        let v = m.boolean();
+        if p >= 1 && p <= width - 2 {
+            m.implies(v.yes(), occupied[0][p as usize].unwrap().no());
+            m.implies(v.yes(), occupied[1][p as usize].unwrap().no());
+        }
+        open.push(v);
+    }
+
+    // Within a row, a diffusion contact with a gate on both sides leaves only through an mcon
+    // on met1, so it must not sit between two contacts of another net, whose route would
+    // cross its own on met1. A contact beside a site with no gate can leave on li1 there.
+    // This is stricter than routing needs where the outer net can itself leave on li1, but
+    // the exact rule made th23_1's placement model too dear to decide.
+    for (r, kind) in ROWS.iter().enumerate() {
+        let mut row_nets: Vec<String> = Vec::new();
+        for f in fingers.iter().filter(|f| f.kind == *kind) {
+            for net in [&f.source, &f.drain] {
+                if !Netlist::is_rail(net) && !row_nets.contains(net) {
+                    row_nets.push(net.clone());
+                }
+            }
+        }
+        let mut drawn: BTreeMap<(String, i64), Var> = BTreeMap::new();
+        for net in &row_nets {
+            let terminals = fingers.iter().filter(|f| f.kind == *kind).map(|f| (f.source == *net) as usize + (f.drain == *net) as usize).sum::<usize>();
+            let elsewhere = ports.contains(net)
+                || fingers.iter().any(|f| f.gate == *net || (f.kind != *kind && (f.source == *net || f.drain == *net)));
+            let columns: Vec<(i64, Var)> = (1..width).filter_map(|c| contact_at(r, net, c).map(|v| (c, v))).collect();
+            // a series node of two fingers needs no contact while they share one
+            let split = if elsewhere || terminals > 2 {
+                None
+            } else {
+                let split = m.boolean();
+                let mut terms: Vec<(i64, Var)> = columns.iter().map(|&(_, v)| (1, v)).collect();
+                terms.push((-1, split));
+                m.linear(&terms, 0, 1);
+                Some(split)
+            };
+            for &(c, v) in &columns {
+                let d = match split {
+                    None => v,
+                    Some(split) => {
+                        let d = m.boolean();
+                        m.clause(&[v.no(), split.no(), d.yes()]);
+                        d
+                    }
+                };
+                drawn.insert((net.clone(), c), d);
+            }
+        }
+        for a in &row_nets {
+            // contacts of a before and after each column
+            let mut before: Vec<Option<Var>> = vec![None; pw + 1];
+            let mut after: Vec<Option<Var>> = vec![None; pw + 1];
+            for c in 1..width {
+                let v = m.boolean();
+                if let Some(&d) = drawn.get(&(a.clone(), c - 1)) {
+                    m.implies(d.yes(), v.yes());
+                }
+                if let Some(prev) = before[(c - 1) as usize] {
+                    m.implies(prev.yes(), v.yes());
+                }
+                before[c as usize] = Some(v);
+            }
+            for c in (1..width).rev() {
+                let v = m.boolean();
+                if let Some(&d) = drawn.get(&(a.clone(), c + 1)) {
+                    m.implies(d.yes(), v.yes());
+                }
+                if let Some(next) = after[(c + 1) as usize] {
+                    m.implies(next.yes(), v.yes());
+                }
+                after[c as usize] = Some(v);
+            }
+            for b in row_nets.iter().filter(|b| *b != a) {
+                for c in 1..width {
+                    if let Some(&d) = drawn.get(&(b.clone(), c)) {
+                        m.clause(&[d.no(), before[c as usize].unwrap().no(), after[c as usize].unwrap().no(), open[(c - 1) as usize].yes(), open[c as usize].yes()]);
+                    }
+                }
+            }
+        }
+    }
+
     // every net on both diffusions owns a strap: a cell end, an empty column, or met1
     let mut straps_on_met1: Vec<Var> = Vec::new();
+    let mut met1_straps: Vec<(String, Vec<(i64, Var)>)> = Vec::new();
     let both: BTreeSet<String> = fingers
         .iter()
         .filter(|f| f.kind == Kind::N)
@@ -288,11 +430,11 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
         let mut nc: [Vec<Option<Var>>; 2] = [vec![None; pw + 1], vec![None; pw + 1]];
         for r in 0..2 {
             for c in 1..width {
-                nc[r][c as usize] = contact(&mut m, r, net, c);
+                nc[r][c as usize] = contact_at(r, net, c);
             }
         }
         let mut li1_options: Vec<Var> = Vec::new();
-        let mut options: Vec<Var> = Vec::new();
+        let mut options: Vec<(i64, Var)> = Vec::new();
         for c in [1, width - 1] {
             if let (Some(n), Some(p)) = (nc[0][c as usize], nc[1][c as usize]) {
                 let v = m.boolean();
@@ -323,51 +465,99 @@ pub fn build(name: &str, fingers: &[Finger], width: i64, cuts: &[Vec<Slot>]) -> 
             m.and_eq(v, &[n_empty, p_empty, has[0].yes(), has[1].yes()]);
             li1_options.push(v);
         }
+        // a met1 strap is a chosen column where both rows have the net's contact
+        let mut chosen: Vec<Var> = Vec::new();
         for c in 1..width {
             if let (Some(n), Some(p)) = (nc[0][c as usize], nc[1][c as usize]) {
                 let v = m.boolean();
-                m.and_eq(v, &[n.yes(), p.yes()]);
-                options.push(v);
+                m.implies(v.yes(), n.yes());
+                m.implies(v.yes(), p.yes());
+                options.push((c, v));
+                chosen.push(v);
             }
         }
         let any_li1 = m.boolean();
         m.or_eq(any_li1, &li1_options);
-        let mut all: Vec<Lit> = options.iter().map(|v| v.yes()).collect();
-        all.push(any_li1.yes());
-        m.clause(&all);
         let met1 = m.boolean();
+        m.or_eq(met1, &chosen);
         m.clause(&[any_li1.yes(), met1.yes()]);
         straps_on_met1.push(met1);
+        met1_straps.push((net.clone(), options));
     }
 
-    // estimated wire: the span of each net in half-site columns
-    let mut objective: Vec<(i64, Var)> = straps_on_met1.iter().map(|v| (1000, *v)).collect();
+    // where each net is present, by half-column: gates at 2p + 1, contacts at 2c
     let nets: BTreeSet<String> = fingers
         .iter()
         .flat_map(|f| [f.gate.clone(), f.source.clone(), f.drain.clone()])
         .filter(|n| !Netlist::is_rail(n))
         .collect();
+    let half_columns = 2 * width + 1;
+    let mut present: BTreeMap<String, Vec<Vec<Var>>> = BTreeMap::new();
     for net in &nets {
-        let lo = m.int(0, 2 * width);
-        let hi = m.int(0, 2 * width);
-        for f in 0..fingers.len() {
-            for o in 0..2 {
-                let (l, r) = sides(&fingers[f], o == 1);
-                for &p in &positions {
-                    let Some(v) = a(f, p, o) else { continue };
-                    for (term, col) in [(&fingers[f].gate as &str, 2 * p + 1), (l, 2 * p), (r, 2 * p + 2)] {
-                        if term == net {
-                            m.linear_if(&[(1, lo)], 0, col, &[v.yes()]);
-                            m.linear_if(&[(1, hi)], col, 2 * width, &[v.yes()]);
-                        }
-                    }
+        let mut at: Vec<Vec<Var>> = vec![Vec::new(); half_columns as usize];
+        for &p in &positions {
+            for f in 0..fingers.len() {
+                if fingers[f].gate == *net {
+                    at[(2 * p + 1) as usize].push(occ[f][p as usize].unwrap());
                 }
             }
         }
-        m.linear(&[(1, hi), (-1, lo)], 0, 2 * width);
-        objective.push((1, hi));
-        objective.push((-1, lo));
+        for r in 0..2 {
+            for c in 1..width {
+                if let Some(v) = contact_at(r, net, c) {
+                    at[(2 * c) as usize].push(v);
+                }
+            }
+        }
+        present.insert(net.clone(), at);
     }
+
+    // a net passes over a half-column when it is present on both sides of it
+    let mut passing: BTreeMap<(String, i64), Var> = BTreeMap::new();
+    for (net, at) in &present {
+        let mut left: Vec<Option<Var>> = vec![None; half_columns as usize];
+        let mut right: Vec<Option<Var>> = vec![None; half_columns as usize];
+        for h in 1..half_columns {
+            let v = m.boolean();
+            for &x in &at[(h - 1) as usize] {
+                m.implies(x.yes(), v.yes());
+            }
+            if let Some(prev) = left[(h - 1) as usize] {
+                m.implies(prev.yes(), v.yes());
+            }
+            left[h as usize] = Some(v);
+        }
+        for h in (0..half_columns - 1).rev() {
+            let v = m.boolean();
+            for &x in &at[(h + 1) as usize] {
+                m.implies(x.yes(), v.yes());
+            }
+            if let Some(next) = right[(h + 1) as usize] {
+                m.implies(next.yes(), v.yes());
+            }
+            right[h as usize] = Some(v);
+        }
+        for h in 1..half_columns - 1 {
+            let over = m.boolean();
+            m.clause(&[left[h as usize].unwrap().no(), right[h as usize].unwrap().no(), over.yes()]);
+            passing.insert((net.clone(), h), over);
+        }
+    }
+    for h in 1..half_columns - 1 {
+        let over: Vec<(i64, Var)> = nets.iter().map(|net| (1, passing[&(net.clone(), h)])).collect();
+        m.linear(&over, 0, rules.passing);
+    }
+    // a met1 strap fills its column on nearly every track
+    for (net, options) in &met1_straps {
+        for &(c, v) in options {
+            let over: Vec<(i64, Var)> = nets.iter().filter(|other| *other != net).map(|other| (1, passing[&(other.clone(), 2 * c)])).collect();
+            m.linear_if(&over, 0, rules.passing_strap, &[v.yes()]);
+        }
+    }
+
+    // The fewest met1 straps is the whole objective. A wire estimate on top of it made the
+    // optimum of th23_1 far dearer to prove, and the router shortens each net itself.
+    let objective: Vec<(i64, Var)> = straps_on_met1.iter().map(|v| (1, *v)).collect();
     m.minimize(&objective);
 
     PlaceModel { model: m, assign, width }
@@ -390,4 +580,44 @@ impl PlaceModel {
         }
         Placement { width: self.width, slots }
     }
+}
+
+/// The narrowest cell that can hold the fingers: each row needs at least as many diffusion
+/// segments as its nets and fingers need trails (half the odd-degree nets of each connected
+/// part, or one), and segments are two empty positions apart; positions 0 and W-1 stay empty.
+pub fn least_width(fingers: &[Finger]) -> i64 {
+    let mut widest = 0;
+    for kind in ROWS {
+        let row: Vec<&Finger> = fingers.iter().filter(|f| f.kind == kind).collect();
+        if row.is_empty() {
+            continue;
+        }
+        let mut nets: Vec<&str> = row.iter().flat_map(|f| [f.source.as_str(), f.drain.as_str()]).collect();
+        nets.sort();
+        nets.dedup();
+        let index = |n: &str| nets.iter().position(|x| *x == n).unwrap();
+        let mut part: Vec<usize> = (0..nets.len()).collect();
+        fn root(part: &mut Vec<usize>, mut i: usize) -> usize {
+            while part[i] != i {
+                i = part[i];
+            }
+            i
+        }
+        let mut degree = vec![0usize; nets.len()];
+        for f in &row {
+            let (a, b) = (index(&f.source), index(&f.drain));
+            degree[a] += 1;
+            degree[b] += 1;
+            let (ra, rb) = (root(&mut part, a), root(&mut part, b));
+            part[ra] = rb;
+        }
+        let mut odd: BTreeMap<usize, usize> = BTreeMap::new();
+        for i in 0..nets.len() {
+            let r = root(&mut part, i);
+            *odd.entry(r).or_insert(0) += degree[i] % 2;
+        }
+        let trails: usize = odd.values().map(|&o| (o / 2).max(1)).sum();
+        widest = widest.max(row.len() as i64 + 2 * (trails as i64 - 1) + 2);
+    }
+    widest
 }

@@ -1,8 +1,11 @@
 // Constraint models, written as JSON and solved by solver/solve.py.
 
 use serde_json::{json, Value};
+use std::fmt::Write as _;
+use std::io::{BufRead, BufReader, Write};
 use std::path::PathBuf;
-use std::process::Command;
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::{Arc, Mutex};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Var(pub usize);
@@ -25,6 +28,8 @@ pub struct Model {
     pub name: String,
     bounds: Vec<(i64, i64)>,
     constraints: Vec<Value>,
+    /// the same constraints in CP-SAT text format
+    text: Vec<String>,
     objective: Vec<(i64, Var)>,
 }
 
@@ -44,6 +49,8 @@ pub struct Answer {
     pub work: f64,
     pub limit: f64,
     pub solver: String,
+    /// wall time of the solve as the solver process saw it; for the record only
+    pub seconds: f64,
 }
 
 impl Answer {
@@ -57,6 +64,13 @@ impl Answer {
 
 fn lits(list: &[Lit]) -> Value {
     Value::Array(list.iter().map(|l| json!([l.0 .0, l.1])).collect())
+}
+
+fn proto_lits(list: &[Lit]) -> String {
+    list.iter()
+        .map(|l| if l.1 { l.0 .0 as i64 } else { -(l.0 .0 as i64) - 1 }.to_string())
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 impl Model {
@@ -91,24 +105,33 @@ impl Model {
     pub fn linear_if(&mut self, terms: &[(i64, Var)], lb: i64, ub: i64, when: &[Lit]) {
         let t: Vec<Value> = terms.iter().map(|(c, v)| json!([c, v.0])).collect();
         let mut con = json!({"type": "linear", "terms": t, "lb": lb, "ub": ub});
+        let vars = terms.iter().map(|(_, v)| v.0.to_string()).collect::<Vec<_>>().join(", ");
+        let coeffs = terms.iter().map(|(c, _)| c.to_string()).collect::<Vec<_>>().join(", ");
+        let mut text = format!("constraints {{ linear {{ vars: [{}] coeffs: [{}] domain: [{}, {}] }}", vars, coeffs, lb, ub);
         if !when.is_empty() {
             con["if"] = lits(when);
+            let _ = write!(text, " enforcement_literal: [{}]", proto_lits(when));
         }
+        text.push_str(" }");
         self.constraints.push(con);
+        self.text.push(text);
     }
 
     pub fn clause(&mut self, list: &[Lit]) {
         self.constraints.push(json!({"type": "clause", "lits": lits(list)}));
+        self.text.push(format!("constraints {{ bool_or {{ literals: [{}] }} }}", proto_lits(list)));
     }
 
     pub fn at_most_one(&mut self, list: &[Lit]) {
         if list.len() > 1 {
             self.constraints.push(json!({"type": "at_most_one", "lits": lits(list)}));
+            self.text.push(format!("constraints {{ at_most_one {{ literals: [{}] }} }}", proto_lits(list)));
         }
     }
 
     pub fn exactly_one(&mut self, list: &[Lit]) {
         self.constraints.push(json!({"type": "exactly_one", "lits": lits(list)}));
+        self.text.push(format!("constraints {{ exactly_one {{ literals: [{}] }} }}", proto_lits(list)));
     }
 
     /// a implies b
@@ -140,6 +163,26 @@ impl Model {
         self.objective = terms.to_vec();
     }
 
+    /// The model as CP-SAT's CpModelProto in protobuf text format.
+    pub fn to_cpsat_text(&self) -> String {
+        let list = |v: Vec<i64>| v.iter().map(|x| x.to_string()).collect::<Vec<_>>().join(", ");
+        let mut out = String::new();
+        let _ = writeln!(out, "name: \"{}\"", self.name);
+        for (lb, ub) in &self.bounds {
+            let _ = writeln!(out, "variables {{ domain: [{}, {}] }}", lb, ub);
+        }
+        for c in &self.text {
+            out.push_str(c);
+            out.push('\n');
+        }
+        if !self.objective.is_empty() {
+            let vars = list(self.objective.iter().map(|(_, v)| v.0 as i64).collect());
+            let coeffs = list(self.objective.iter().map(|(c, _)| *c).collect());
+            let _ = writeln!(out, "objective {{ vars: [{}] coeffs: [{}] }}", vars, coeffs);
+        }
+        out
+    }
+
     pub fn to_json(&self, limit: f64, seed: i64, workers: i64) -> Value {
         json!({
             "name": self.name,
@@ -153,7 +196,8 @@ impl Model {
     }
 }
 
-/// How models reach the solver.
+/// How models reach the solver: one solve.py process per runner, which takes one request
+/// a line, so the Python start and the import of the solver are paid once per cell.
 #[derive(Clone)]
 pub struct Runner {
     pub python: PathBuf,
@@ -162,33 +206,82 @@ pub struct Runner {
     pub work_dir: PathBuf,
     pub seed: i64,
     pub workers: i64,
+    server: Arc<Mutex<Option<Server>>>,
+}
+
+struct Server {
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+}
+
+impl Drop for Server {
+    fn drop(&mut self) {
+        let _ = self.child.kill();
+        let _ = self.child.wait();
+    }
 }
 
 impl Runner {
+    pub fn new(python: PathBuf, script: PathBuf, solver: &str, work_dir: PathBuf, seed: i64, workers: i64) -> Runner {
+        Runner { python, script, solver: solver.to_string(), work_dir, seed, workers, server: Arc::new(Mutex::new(None)) }
+    }
+
+    fn start(&self) -> Result<Server, String> {
+        let mut child = Command::new(&self.python)
+            .arg(&self.script)
+            .arg("--serve")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::inherit())
+            .spawn()
+            .map_err(|e| format!("cannot run {} {}: {}", self.python.display(), self.script.display(), e))?;
+        let input = child.stdin.take().unwrap();
+        let output = BufReader::new(child.stdout.take().unwrap());
+        Ok(Server { child, input, output })
+    }
+
+    /// One request to the solver process; its reply line is "ok" or "error: why".
+    fn ask(&self, request: &Value, model: &str) -> Result<(), String> {
+        let mut guard = self.server.lock().map_err(|_| "the solver process is poisoned".to_string())?;
+        if guard.is_none() {
+            *guard = Some(self.start()?);
+        }
+        let server = guard.as_mut().unwrap();
+        let mut reply = String::new();
+        let sent = writeln!(server.input, "{}", request).and_then(|_| server.input.flush());
+        let read = sent.and_then(|_| server.output.read_line(&mut reply));
+        match read {
+            Ok(n) if n > 0 && reply.trim() == "ok" => Ok(()),
+            Ok(n) if n > 0 => {
+                *guard = None;
+                Err(format!("{}: the solver did not run: {}", model, reply.trim().trim_start_matches("error: ")))
+            }
+            _ => {
+                *guard = None;
+                Err(format!("{}: the solver process ended without an answer", model))
+            }
+        }
+    }
+
     pub fn solve(&self, model: &Model, limit: f64) -> Result<Answer, String> {
         std::fs::create_dir_all(&self.work_dir)
             .map_err(|e| format!("{}: {}", self.work_dir.display(), e))?;
         let stem = model.name.replace('/', "_");
-        let model_path = self.work_dir.join(format!("{}.model.json", stem));
         let answer_path = self.work_dir.join(format!("{}.answer.json", stem));
         let _ = std::fs::remove_file(&answer_path);
-        std::fs::write(&model_path, model.to_json(limit, self.seed, self.workers).to_string())
-            .map_err(|e| format!("{}: {}", model_path.display(), e))?;
-        let output = Command::new(&self.python)
-            .arg(&self.script)
-            .arg(&model_path)
-            .arg(&answer_path)
-            .arg("--solver")
-            .arg(&self.solver)
-            .output()
-            .map_err(|e| format!("cannot run {} {}: {}", self.python.display(), self.script.display(), e))?;
-        if !output.status.success() {
-            return Err(format!(
-                "{}: the solver did not run: {}",
-                model.name,
-                String::from_utf8_lossy(&output.stderr).trim()
-            ));
-        }
+        // CP-SAT reads its own text format, which it parses far faster than Python builds a model
+        let (model_path, text) = if self.solver == "cpsat" {
+            (self.work_dir.join(format!("{}.pbtxt", stem)), model.to_cpsat_text())
+        } else {
+            (self.work_dir.join(format!("{}.model.json", stem)), model.to_json(limit, self.seed, self.workers).to_string())
+        };
+        std::fs::write(&model_path, text).map_err(|e| format!("{}: {}", model_path.display(), e))?;
+        let request = json!({
+            "model": model_path, "answer": answer_path, "solver": self.solver, "name": model.name,
+            "limit": limit, "seed": self.seed, "workers": self.workers,
+        });
+        self.ask(&request, &model.name)?;
         let text = std::fs::read_to_string(&answer_path)
             .map_err(|e| format!("{}: no answer from the solver ({})", answer_path.display(), e))?;
         let value: Value = serde_json::from_str(&text)
@@ -215,6 +308,7 @@ impl Runner {
             work: value["work"].as_f64().unwrap_or(0.0),
             limit,
             solver: value["solver"].as_str().unwrap_or("").to_string(),
+            seconds: value["seconds"].as_f64().unwrap_or(0.0),
         })
     }
 }

@@ -20,6 +20,7 @@ struct Raw {
     implant: RawImplant,
     npc: RawNpc,
     tap: RawTap,
+    place: Place,
     route: Route,
     solver: Solver,
 }
@@ -128,14 +129,20 @@ struct RawTap {
 }
 
 #[derive(Deserialize, Clone, Debug)]
+pub struct Place {
+    pub passing: i64,
+    pub passing_strap: i64,
+}
+
+#[derive(Deserialize, Clone, Debug)]
 pub struct Route {
     pub li1_h_cost: i64,
     pub li1_v_cost: i64,
     pub met1_h_cost: i64,
     pub met1_v_cost: i64,
     pub mcon_cost: i64,
-    pub bound_step: i64,
-    pub bound_steps: i64,
+    pub passes: usize,
+    pub region_margin: i64,
     #[serde(default = "all_tracks")]
     pub tracks: Vec<i64>,
 }
@@ -151,7 +158,7 @@ pub struct Solver {
     pub place_limit: f64,
     pub route_limit: f64,
     pub placements: usize,
-    pub widenings: usize,
+    pub extra_sites: i64,
 }
 
 /// Every number the generator uses, in nm.
@@ -216,6 +223,7 @@ pub struct Tech {
     pub tap_n_top: i64,
     pub tap_contacts: i64,
     pub tap_enclosure: i64,
+    pub place: Place,
     pub route: Route,
     pub solver: Solver,
 }
@@ -289,6 +297,7 @@ impl Tech {
             tap_n_top: nm(raw.tap.n_top),
             tap_contacts: raw.tap.contacts,
             tap_enclosure: nm(raw.tap.contact_enclosure),
+            place: raw.place,
             route: raw.route,
             solver: raw.solver,
         };

@@ -1,4 +1,4 @@
-// Generator tests that run the solver: statuses, widening and placement enumeration.
+// Generator tests that run the solver
 
 use slategen::{draw, fold, netlist, place, route, solver, tech, Report};
 use std::path::{Path, PathBuf};
@@ -19,14 +19,7 @@ fn work(name: &str) -> PathBuf {
 }
 
 fn runner(name: &str, python: PathBuf) -> solver::Runner {
-    solver::Runner {
-        python,
-        script: root().join("solver/solve.py"),
-        solver: "cpsat".into(),
-        work_dir: work(name),
-        seed: 1,
-        workers: 1,
-    }
+    solver::Runner::new(python, root().join("solver/solve.py"), "cpsat", work(name), 1, 1)
 }
 
 /// The template with some lines replaced, as a test's own copy.
@@ -58,7 +51,7 @@ fn inv_2_enumerates_distinct_placements() {
     let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
     let mut found = 0;
     for attempt in 0..20 {
-        let mut pm = place::build("inv_2_like", &fingers, 4, &cuts);
+        let mut pm = place::build("inv_2_like", &fingers, &netlist.ports, 4, &cuts, &tech.place, None);
         pm.model.name = format!("inv_2_like/a{}", attempt);
         let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
         if answer.status == solver::Status::Infeasible {
@@ -80,33 +73,171 @@ fn inv_2_enumerates_distinct_placements() {
 }
 
 #[test]
-fn unroutable_cell_fails_after_three_widenings() {
+fn unroutable_cell_fails_at_its_widest() {
     // with met1 and li1 on track 1 alone, inv_1's output cannot cross from N to P
-    let tech = template(&[("bound_steps = 6\n", "bound_steps = 6\ntracks = [1]\n")]);
+    let tech = template(&[("passes = 3\n", "passes = 3\ntracks = [1]\n")]);
     let run = runner("unroutable", python());
     let (message, report) = generate("cells/inv_1.spice", &tech, &run).unwrap_err();
-    assert!(message.contains("after 3 widenings"), "{}", message);
-    assert!(message.contains("INFEASIBLE"), "{}", message);
+    assert!(message.contains("from 3 to 7 sites"), "{}", message);
+    assert!(message.contains("INFEASIBLE") && message.contains("cell scope"), "{}", message);
     let mut widths: Vec<i64> = report.records.iter().filter_map(|r| r["detail"]["width"].as_i64()).collect();
     widths.dedup();
-    assert_eq!(widths, vec![3, 4, 5, 6]);
+    assert_eq!(widths, vec![3, 4, 5, 6, 7]);
 }
 
 #[test]
-fn unplaceable_cell_fails_with_the_last_status() {
+fn widening_stops_at_its_bound_in_sites() {
+    // ten gates that no column can share need twelve sites; the trails alone ask seven
+    let cell = "tests/cases/unshared_gates.spice";
+    let run = runner("widening", python());
+    let (message, _) = generate(cell, &template(&[]), &run).unwrap_err();
+    assert!(message.contains("from 7 to 11 sites") && message.contains("placement at 11 sites is INFEASIBLE"), "{}", message);
+    let report = generate(cell, &template(&[("extra_sites = 4", "extra_sites = 5")]), &run).unwrap();
+    let result = report.records.iter().find_map(|r| r["result"]["width"].as_i64());
+    assert_eq!(result, Some(12));
+}
+
+#[test]
+fn least_width_counts_the_trails_of_each_row() {
     let tech = template(&[]);
-    let run = runner("unplaceable", python());
-    let (message, _) = generate("tests/cases/isolated_fingers.spice", &tech, &run).unwrap_err();
-    assert!(message.contains("placement at 9 sites is INFEASIBLE"), "{}", message);
+    for (cell, least) in [
+        ("cells/inv_1.spice", 3),
+        ("cells/conb_1.spice", 4),
+        ("cells/th22_1.spice", 10),
+        ("cells/th23w2_1.spice", 12),
+        ("tests/cases/th23_1.spice", 14),
+        ("tests/cases/unshared_gates.spice", 7),
+    ] {
+        let netlist = netlist::read(&root().join(cell)).unwrap();
+        let fingers = fold::fold(&netlist, &tech).unwrap();
+        assert_eq!(place::least_width(&fingers), least, "{}", cell);
+    }
+}
+
+fn place_status(cell: &str, width: i64, rules: &tech::Place, run: &solver::Runner) -> solver::Status {
+    let tech = template(&[]);
+    let netlist = netlist::read(&root().join(cell)).unwrap();
+    let fingers = fold::fold(&netlist, &tech).unwrap();
+    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], rules, None);
+    pm.model.name = format!("{}/w{}/p{}/s{}", netlist.name, width, rules.passing, rules.passing_strap);
+    run.solve(&pm.model, tech.solver.place_limit).unwrap().status
+}
+
+#[test]
+fn nets_passing_a_column_stay_within_the_tracks() {
+    // th22_1 at ten sites needs four nets over some half-column
+    let run = runner("passing", python());
+    let four = tech::Place { passing: 4, passing_strap: 1 };
+    let three = tech::Place { passing: 3, passing_strap: 1 };
+    assert_eq!(place_status("cells/th22_1.spice", 10, &four, &run), solver::Status::Optimal);
+    assert_eq!(place_status("cells/th22_1.spice", 10, &three, &run), solver::Status::Infeasible);
+}
+
+#[test]
+fn a_met1_strap_column_lets_one_net_pass() {
+    // th12_1 fits six sites only with ZN on a met1 strap that one other net passes over
+    let run = runner("strap_passing", python());
+    let one = tech::Place { passing: 6, passing_strap: 1 };
+    let none = tech::Place { passing: 6, passing_strap: 0 };
+    assert_eq!(place_status("cells/th12_1.spice", 6, &one, &run), solver::Status::Optimal);
+    assert_eq!(place_status("cells/th12_1.spice", 6, &none, &run), solver::Status::Infeasible);
+    assert_eq!(place_status("cells/th12_1.spice", 7, &none, &run), solver::Status::Optimal);
+}
+
+#[test]
+fn a_contact_between_two_of_another_net_needs_an_open_site() {
+    let tech = template(&[]);
+    let run = runner("held_contact", python());
+    // the model's own placement keeps the rule and routes
+    let report = generate("tests/cases/parallel_three.spice", &tech, &run).unwrap();
+    assert!(report.records.iter().any(|r| r["result"]["width"].as_i64() == Some(8)));
+    // Z at column 3 between M at 2 and 4, and M at 4 between Z at 3 and 5, gates on both sides
+    let held = work("held_contact_file").join("parallel_three.place");
+    std::fs::write(&held, "width 8\nN 1 XND VGND\nN 2 XNA M\nN 3 XNB Z\nN 4 XNC M\nP 1 XPD Z\nP 2 XPA VPWR\nP 3 XPB Q1\nP 4 XPC Q2\n").unwrap();
+    let mut report = Report { records: Vec::new() };
+    let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &tech, &run, &mut report, Some(&held)).unwrap_err();
+    assert!(err.contains("breaks a rule of the placement model"), "{}", err);
+}
+
+#[test]
+fn cuts_take_parallel_gates_as_one() {
+    let tech = template(&[]);
+    let run = runner("parallel_cut", python());
+    let netlist = netlist::read(&root().join("cells/th22_1.spice")).unwrap();
+    let fingers = fold::fold(&netlist, &tech).unwrap();
+    let mut pm = place::build("th22_1", &fingers, &netlist.ports, 10, &[], &tech.place, None);
+    pm.model.name = "th22_1/parallel".into();
+    let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
+    let placement = pm.decode(&fingers, &answer);
+    let index = |name: &str| fingers.iter().position(|f| netlist.devices[f.device].name == name).unwrap();
+    let swap = |given: &place::Placement, a: &str, b: &str| {
+        let mut copy = given.clone();
+        for row in copy.slots.iter_mut() {
+            for slot in row.iter_mut() {
+                if let Some((f, flip)) = *slot {
+                    if f == index(a) {
+                        *slot = Some((index(b), flip));
+                    } else if f == index(b) {
+                        *slot = Some((index(a), flip));
+                    }
+                }
+            }
+        }
+        copy
+    };
+    // the hold devices of A and B join the same nets in each row, so the swap is the same cut
+    let hold = swap(&swap(&placement, "XNHA", "XNHB"), "XPHA", "XPHB");
+    assert_eq!(hold.sequence(&fingers), placement.sequence(&fingers));
+    // the series set devices do not, so their swap is another placement
+    let set = swap(&placement, "XNSA", "XNSB");
+    assert_ne!(set.sequence(&fingers), placement.sequence(&fingers));
+}
+
+#[test]
+fn region_scope_widens_to_the_cell_only_when_infeasible() {
+    // with no margin, th12_1's nets cannot reach past their own columns
+    let run = runner("region", python());
+    let report = generate("cells/th12_1.spice", &template(&[("region_margin = 2", "region_margin = 0")]), &run).unwrap();
+    let routes: Vec<(String, String)> = report
+        .records
+        .iter()
+        .filter_map(|r| {
+            let model = r["model"].as_str()?;
+            (model.ends_with("/region") || model.ends_with("/cell")).then(|| (model.to_string(), r["status"].as_str().unwrap().to_string()))
+        })
+        .collect();
+    assert_eq!(routes, vec![
+        ("th12_1/route/w6a0/region".to_string(), "INFEASIBLE".to_string()),
+        ("th12_1/route/w6a0/cell".to_string(), "OPTIMAL".to_string()),
+    ]);
+    // with the template's margin the region alone routes it
+    let report = generate("cells/th12_1.spice", &template(&[]), &run).unwrap();
+    assert!(!report.records.iter().any(|r| r["model"].as_str().map_or(false, |m| m.ends_with("/cell"))));
+}
+
+#[test]
+fn every_net_ends_at_its_least_length_beside_the_others() {
+    let run = runner("passes", python());
+    let report = generate("cells/th22_1.spice", &template(&[]), &run).unwrap();
+    let first = report.records.iter().find(|r| r["model"].as_str().map_or(false, |m| m.ends_with("/region"))).unwrap();
+    let least: Vec<&serde_json::Value> = report.records.iter().filter(|r| r["detail"]["least"] == true).collect();
+    assert!(!least.is_empty());
+    assert!(least.iter().all(|r| r["status"] == "OPTIMAL"));
+    let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
+    assert_eq!(result["settled"], true);
+    assert!(result["cost"].as_i64().unwrap() < first["detail"]["cost"].as_i64().unwrap());
 }
 
 #[test]
 fn solve_cut_off_by_its_limit_fails_the_cell() {
-    let tech = template(&[("route_limit = 60.0", "route_limit = 0.0001")]);
     let run = runner("limit", python());
+    let tech = template(&[("route_limit = 60.0", "route_limit = 0.0001")]);
     let (message, _) = generate("cells/conb_1.spice", &tech, &run).unwrap_err();
     assert!(message.contains("UNKNOWN") && message.contains("deterministic limit"), "{}", message);
     assert!(message.contains("variables"), "{}", message);
+    let tech = template(&[("place_limit = 20.0", "place_limit = 0.0001")]);
+    let (message, _) = generate("cells/th22_1.spice", &tech, &run).unwrap_err();
+    assert!(message.contains("placement at 10 sites ended UNKNOWN"), "{}", message);
 }
 
 #[test]
@@ -133,27 +264,43 @@ fn z3_and_cpsat_agree_on_conb_1() {
     let fingers = fold::fold(&netlist, &tech).unwrap();
 
     // the same placement model has the same least objective under both
-    let pm = place::build("conb_1", &fingers, 4, &[]);
+    let pm = place::build("conb_1", &fingers, &netlist.ports, 4, &[], &tech.place, None);
     let a = cpsat.solve(&pm.model, tech.solver.place_limit).unwrap();
     let b = z3.solve(&pm.model, tech.solver.place_limit).unwrap();
     assert_eq!((a.status.clone(), b.status.clone()), (solver::Status::Optimal, solver::Status::Optimal));
     assert_eq!(a.objective, b.objective);
 
-    // and one placement routes to the same least wire length
+    // and each net alone in that placement has the same least wire length
     let placement = pm.decode(&fingers, &a);
     let frame = draw::draw(&netlist, &fingers, &placement, &tech).unwrap();
-    let mut costs = Vec::new();
-    for run in [&cpsat, &z3] {
-        let mut router = route::Router { tech: &tech, runner: run, records: Vec::new() };
-        match router.route(&netlist, &frame.cell, "cross").unwrap() {
-            route::Outcome::Routed { cost, proved, .. } => {
-                assert!(proved);
-                costs.push(cost);
-            }
-            route::Outcome::Infeasible => panic!("conb_1 does not route"),
-        }
+    let router = route::Router { tech: &tech, runner: &cpsat, records: Vec::new() };
+    for net in ["HI", "K"] {
+        let model = router.least_model(&netlist, &frame.cell, net).unwrap();
+        let a = cpsat.solve(&model, tech.solver.route_limit).unwrap();
+        let b = z3.solve(&model, tech.solver.route_limit).unwrap();
+        assert_eq!((a.status.clone(), b.status.clone()), (solver::Status::Optimal, solver::Status::Optimal), "{}", net);
+        assert!(a.objective.unwrap() > 0.0, "{}", net);
+        assert_eq!(a.objective, b.objective, "{}", net);
     }
-    assert_eq!(costs[0], costs[1]);
+}
+
+#[test]
+fn failed_cell_leaves_its_summary() {
+    let out = work("failed_summary");
+    let tech = out.join("slate.toml");
+    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
+    std::fs::write(&tech, text.replace("passes = 3\n", "passes = 3\ntracks = [1]\n")).unwrap();
+    let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
+        .current_dir(root())
+        .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap(), "cells/inv_1.spice"])
+        .output()
+        .unwrap();
+    assert_eq!(done.status.code(), Some(1));
+    let summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join("gen/inv_1.json")).unwrap()).unwrap();
+    assert!(summary["failed"].as_str().unwrap().contains("from 3 to 7 sites"), "{}", summary["failed"]);
+    let mut widths: Vec<i64> = summary["solves"].as_array().unwrap().iter().filter_map(|r| r["detail"]["width"].as_i64()).collect();
+    widths.dedup();
+    assert_eq!(widths, vec![3, 4, 5, 6, 7]);
 }
 
 #[test]
