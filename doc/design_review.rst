@@ -6,6 +6,7 @@ finding below came with a failing case worked through the plan. The table keeps 
 case, its severity, what was done and what now covers it. Rows R1 to R9 are the
 operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases
 of the second review, which were found by reading the plan and the specification.
+S5 comes from the review of the sizing study, whose other rows arrive with the study.
 
 .. list-table::
    :header-rows: 1
@@ -56,11 +57,13 @@ of the second review, which were found by reading the plan and the specification
      - Eight retries spent on relabellings and mirror images of one placement, no bound
        on widening, and an unpinned solver that may pick another equal-cost layout.
      - medium
-     - Interchangeable fingers keep their index order, every tried placement cuts its
-       net sequence and its mirror image, INFEASIBLE placement widens, at most three
-       widenings, ortools pinned, one worker and a fixed seed.
-     - ``gen/tests/generator.rs`` (inv_2-like enumeration, unroutable and unplaceable
-       cells), ``tests/test_rebuild.py`` (byte-identical rebuild).
+     - Interchangeable fingers keep their index order, only one of a placement and its
+       mirror image is taken, every tried placement cuts its net sequence and its mirror
+       image with parallel gates taken as one, widening stops 4 sites past the least
+       width, ortools pinned, one worker and a fixed seed.
+     - ``gen/tests/generator.rs`` (inv_2-like enumeration, parallel gates in a cut, the
+       widening bound, an unroutable cell), ``tests/test_rebuild.py`` (byte-identical
+       rebuild).
    * - R6
      - The flow purges the spare cells and the conb_1 that ties them, so ``routed``
        fails on a missing row cell.
@@ -106,19 +109,28 @@ of the second review, which were found by reading the plan and the specification
      - th22_1 has no routable placement without a break, and ranking by breaks first with
        one-site widening spends every attempt on placements that cannot route.
      - high
-     - Strap legality is a constraint of placement, and widening lets placement add a
-       break or strap column. Expected widths are in ``doc/template.rst``.
-     - The constraint is in ``gen/src/place.rs``. The th22_1 and th23_1 build test comes
-       with those cells.
+     - Strap legality is a constraint of placement, which starts at the least width the
+       trails of each row allow and widens up to 4 sites past it. Placement also bounds
+       the nets passing each half-column and refuses a gated contact held between two
+       contacts of another net, the two patterns that left every th23w2_1 placement from
+       12 to 15 sites unroutable in a trial of the generator without them. Widths are in ``doc/template.rst``.
+     - ``gen/tests/generator.rs`` (nets passing, the met1 strap column, a held contact, the
+       widening bound, least widths). ``tests/test_cases.py`` builds th23_1 and th33_1 and
+       runs Magic's full DRC on them. th22_1 and th23w2_1 pass signoff ``drc``, ``lvs``
+       and ``abutment`` in every run.
    * - B3
      - A th23_1 routing model is thousands of Booleans, and proving the least wire length
        on one worker within the budget is doubtful.
      - high
-     - Half-site grid with geometric exclusions, routing as decisions under a wire-length
-       bound tightened in fixed steps, a deterministic limit per solve, and the attempts
-       stated in ``doc/generator.rst``.
-     - ``gen/tests/generator.rs`` (a solve cut off by its limit fails the cell), the
-       generation figures in ``doc/generator.rst``.
+     - It was. In a trial, tightening a bound on the total length ended UNKNOWN at the
+       limit for two nets of th23_1. Routing is now a decision for every net together, confined to
+       each net's region first, then passes in which each net alone is rerouted to its
+       proved least length beside the others. Every solve is decided, and the limits and
+       attempts are stated in ``doc/generator.rst``.
+     - ``gen/tests/generator.rs`` (a solve cut off by its limit fails the cell, the region
+       falls back to the cell only when INFEASIBLE, every net ends at its least length,
+       z3 agrees with CP-SAT on each net's least length), the figures of ``make bench``
+       in ``doc/generator.rst``.
    * - B4
      - signoff spreads over every core, so its 2-core time is more than twice its 8-core
        time and the CI budget could pass 60 minutes.
@@ -150,3 +162,13 @@ of the second review, which were found by reading the plan and the specification
        the rising and the falling threshold of the hysteresis cells, before its layout is
        fixed.
      - Not built yet (pending ``release1:case:threshold_sizing``).
+   * - S5
+     - The study doubles the generation of every logic cell, while th22_1 took 127 s to
+       generate and th23_1 did not finish in 300 s, so the generation row of the budget
+       cannot hold.
+     - high
+     - The generator was made to scale (one solver process, CP-SAT's own model format,
+       routable placements, per-net least routes). Only the other version of each cell
+       is drawn for the study, under its own work limit, when the study lands.
+     - ``make bench`` in ``doc/generator.rst``: th22_1 7.8 s, th23w2_1 12.8 s and th23_1
+       41.4 s on one core. The study's own generation time is measured with the study.

@@ -14,7 +14,8 @@ always give the same bytes.
    * - read
      - ``netlist.rs``
      - one ``.subckt`` of ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``
-       instances; every error names the file and line
+       instances. Every error names the file and line, and a net that reaches one
+       terminal and is no port (a mistyped gate name, say) is refused
    * - fold
      - ``fold.rs``
      - the fewest fingers under the finger limit, each 0.42 um or more
@@ -23,7 +24,7 @@ always give the same bytes.
      - column and flip of every finger (a CP model)
    * - route
      - ``route.rs``
-     - li1 and met1 on the half-site grid (a CP model)
+     - li1 and met1 on the half-site grid (CP models)
    * - draw
      - ``draw.rs``
      - diffusions, gates, pads, contacts, wells, implants, rails and labels
@@ -31,10 +32,12 @@ always give the same bytes.
      - ``gds.rs``, ``mag.rs``
      - ``build/gds/NAME.gds`` and ``build/mag/NAME.mag`` from one list of shapes
 
-Usage is ``slategen [--solver cpsat|z3] [--out build] cells/NAME.spice``. A fixed
+Usage is ``slategen [--solver cpsat|z3] [--out build] cells/NAME.spice ...``. A fixed
 placement can be given with ``--placement FILE`` (``tests/cases/template_cell.place``
-is the one in use), which skips the placement model. Every solve is recorded, with its
-status, model size and deterministic work, in ``build/gen/NAME.json``.
+is the one in use). It skips the placement search, but the placement model still checks
+it with every finger pinned. Every solve is recorded, with its status, model size,
+deterministic work and wall time, in ``build/gen/NAME.json``, and a cell that fails
+leaves that record too, with the reason.
 
 Placement
 ---------
@@ -43,13 +46,45 @@ A W-site cell has gate positions 1 to W-2. A Boolean per finger, position and fl
 places every finger once, at most one per row and position, and an N and a P finger in
 one column share their gate. Fingers one or two positions apart in a row share the
 diffusion (a contact column or a one-site strap column), so their facing terminals must
-be the same net. Further apart the diffusion is broken. Fingers of one device, and
-devices with the same nets and width, keep their index order. Every net on both
-diffusions must own a strap: a cell end, an empty strap column, or a column where both
-rows have its contact (a met1 strap). The objective counts met1 straps at 1000 each and
-adds the span of every net in half-site columns. Placement is solved to OPTIMAL.
+be the same net. Further apart the diffusion is broken. A break therefore always leaves
+two empty positions. One empty position is not enough, because two contacted diffusion
+ends 0.48 um apart are 0.19 um apart, under difftap.3 (0.27 um).
 
-The search starts at W = (the larger finger count of the two rows) + 2 sites.
+Every net on both diffusions must own a strap: a cell end, an empty strap column, or a
+column where both rows have its contact (a met1 strap). Two rules keep a placement
+routable:
+
+- Nets passing over a half-column, that is with a terminal on each side of it, must fit
+  the met1 tracks. At most ``passing`` (6) may pass anywhere, and at most
+  ``passing_strap`` (1) other net over a met1 strap, which covers its column from track 1
+  to track 6.
+- A diffusion contact with gates on both sides can only leave its row through an mcon on
+  met1, because li1 beside it comes within 0.07 um of the neighbouring contacts and pads.
+  Such a contact must not sit between two contacts of another net in the same row, whose
+  route would have to cross its own on met1. A contact beside a site with no gate in
+  either row is exempt, because it can leave on li1 through that site.
+
+The second rule is stricter than routing needs. Where the outer net can itself cross on
+li1 at some open site, a held contact still routes, as ``tests/cases/parallel_three.spice``
+shows with a hand placement that routes without the rule and is refused with it. The
+exact rule (all three contacts trapped) made th23_1's placement model too expensive to
+decide within its limit, so we keep the strict one and pay for it in width (see
+``doc/template.rst``).
+
+Interchangeable fingers keep their index order, and of a placement and its mirror image
+only the one with the first finger in the left half is taken. The objective is the
+fewest met1 straps. An estimated wire length used to come second, but proving that
+optimum cost th23_1 more than all its other solves together, and the router shortens
+every net itself.
+
+The search starts at the least width that the rows allow. Each row needs as many
+diffusion segments as its nets and fingers need trails (half the odd-degree nets of each
+connected part, or one), and segments are two positions apart. It then widens one site
+at a time, at most ``extra_sites`` (4) sites past that start. When a placement does not
+route, its net sequence and its mirror image are cut from the model and the next
+placement at that width is tried, up to eight. A cut names a parallel group instead of
+its gates (fingers of one row that join the same two nets through different gates), so
+the same placement with parallel gates permuted is not tried again.
 
 Routing
 -------
@@ -59,21 +94,40 @@ edges both ways, met1 edges along the tracks and across them at contact columns,
 mcon at every node. Each element has its rectangle. Two elements (or an element and a
 fixed shape) closer than the layer spacing (li1 0.175 um, met1 0.14 um, mcon 0.19 um) may
 not carry different nets, and may carry one net only where a third element of that net
-covers the gap between them, so that no notch is left. A unit flow runs from one fixed
-shape of each net to each other fixed shape, and for a signal port that crosses one
-track only, to a node on another track. Islands that a solution leaves are dropped.
+covers the gap between them, so that no notch is left.
 
-Wire length counts li1 edges at 2 (along) and 3 (across), met1 at 6 and 9, and an mcon
-at 4. Routing is a sequence of decisions: is there a routing with wire length at most B?
-The first step has no bound, and each next step sets B to the last length less 4. The
-objective is given to the solver only to steer it toward a short answer. A step is
-decided when it returns a routing (the answer is yes) or INFEASIBLE (no). The sequence
-ends when a step is INFEASIBLE, when the solver proves its answer the least under the
-bound, or after 6 tightened steps, so the layout is within one step (4) of the shortest
-routing whenever it ends by proof.
+Each net is first confined to its region, the half-columns of its own shapes and
+``region_margin`` (2) more on each side. Only when that model is INFEASIBLE is the net
+given the whole cell. Before any solve, a search over the allowed elements of each net
+alone checks that it can reach all its pieces, so a hopeless scope costs no solve.
 
-Limits and attempts
--------------------
+The first routing takes every net together as a decision with no objective. One shared
+flow per net carries a unit from its first piece to each other piece (and, for a signal
+port that crosses one track only, to a node on another track). A model with no objective
+is OPTIMAL as soon as it holds an answer, so this solve is decided either way. Islands
+that the answer leaves are dropped.
+
+Then come up to ``passes`` (3) passes. In each, every net in turn is routed alone, with
+the other nets held and every element near them taken away, to its proved least wire
+length, and the new route is kept when it is shorter. Here each piece gets a unit flow
+of its own, which bounds the length far better than a shared flow. The routing has
+settled when a pass changes nothing. Wire length counts li1 edges at 2 (along) and 3
+(across), met1 at 6 and 9, and an mcon at 4.
+
+The result is a routing in which no net can be shortened while the others stay, which
+is weaker than the least total length. Proving the least total length of a cell, or
+tightening a bound on it, ran into the deterministic limit for as few as two nets of
+th23_1, where each net alone proves its least length in a fraction of a unit.
+
+Solver
+------
+
+``solver/solve.py`` runs as one process per ``slategen`` run and takes one request a
+line, so the Python start and the import of OR-Tools are paid once per run. slategen
+writes each model in CP-SAT's own protobuf text format, which CP-SAT parses in C++;
+building the same model through the Python API took longer than solving it. z3 gets the
+model as JSON. Only OPTIMAL and INFEASIBLE are used. UNKNOWN, or FEASIBLE when the limit
+was reached, fails the cell at once with the model's size and the limit in the message.
 
 .. list-table::
    :header-rows: 1
@@ -81,59 +135,102 @@ Limits and attempts
    * - setting
      - value
    * - solver
-     - OR-Tools CP-SAT 9.15.6755, one worker, seed 1 (z3 with ``--solver z3``)
+     - OR-Tools CP-SAT 9.15.6755, one worker, seed 1, ``cp_model_probing_level`` 0
+       (z3 with ``--solver z3``)
    * - placement limit
      - 20 deterministic units per solve (``max_deterministic_time``; z3: 20 million
        rlimit)
    * - routing limit
-     - 60 deterministic units per step
-   * - routing steps per placement
-     - at most 7 (one unbounded, 6 tightened)
+     - 60 deterministic units per solve
+   * - widths
+     - the least width and up to 4 more sites
    * - placements per width
      - 8
-   * - widenings
-     - 3 (four widths in all)
+   * - routing per placement
+     - region scope, then the cell scope if the region is INFEASIBLE; each scope is one
+       decision and at most 3 passes of one solve per net
 
-A placement that is not proved OPTIMAL, and a routing step that ends UNKNOWN, fail the
-cell at once with the model's size and the limit in the message. When routing is
-INFEASIBLE, the placement's net sequence and its mirror image are cut from the
-placement model and the next placement is tried. When placement is INFEASIBLE, or
-eight placements have failed to route, the cell is widened by one site. After three
-widenings the cell fails with the last status. The generation budget per cell is the
-product of these: 32 placement solves of 20 units and 224 routing steps of 60 units,
-14,080 deterministic units at most.
+Probing level 0 roughly halved the wall time of the th23w2_1 and th23_1 models against
+CP-SAT's default, with the same answers decided. The budget of a cell is the product of
+these: 5 widths of 8 placements, each one placement solve of 20 units and two scopes of
+(1 + 3 N) routing solves of 60 units for N routed nets. For th23_1 (10 routed nets) that
+is about 149,000 units. The measured work below is what the cells take.
 
 Measured
 --------
 
-From ``make lib`` at commit bf720c4 on the development machine (8 cores). The time
-includes one Python start for each solve. ``make bench`` draws every cell afresh and
-prints the same table.
+From ``make bench BENCH_CORE=2`` at commit 5a1f2c0, one core of the development
+machine, each cell in its own run (so each pays one Python start). ``places`` counts
+placement solves, ``vars`` and ``cons`` are the size of the first routing model, and
+``work`` is the sum of CP-SAT's deterministic time.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
+     - places
      - solves
-     - routing model (variables, constraints)
-     - deterministic work
+     - vars
+     - cons
+     - work
      - time (s)
    * - inv_1
      - 3
-     - 2
-     - 288, 588
-     - 0.003
-     - 2.1
+     - 1
+     - 4
+     - 239
+     - 492
+     - 0.005
+     - 1.1
    * - conb_1
      - 4
-     - 2
-     - 1454, 6504
-     - 0.243
-     - 2.2
-   * - tap_1
      - 1
-     - 0
-     - drawn from the template
-     - 0
-     - 0.02
+     - 8
+     - 1,363
+     - 5,497
+     - 0.114
+     - 1.8
+   * - th12_1
+     - 6
+     - 2
+     - 9
+     - 1,517
+     - 6,285
+     - 0.084
+     - 1.9
+   * - th22_1
+     - 10
+     - 1
+     - 20
+     - 4,276
+     - 20,102
+     - 1.627
+     - 7.8
+   * - th23w2_1
+     - 14
+     - 3
+     - 28
+     - 8,334
+     - 40,324
+     - 2.953
+     - 12.8
+   * - th23_1 (case)
+     - 17
+     - 4
+     - 23
+     - 9,915
+     - 47,814
+     - 20.309
+     - 41.4
+   * - th33_1 (case)
+     - 12
+     - 3
+     - 25
+     - 6,513
+     - 31,493
+     - 2.041
+     - 12.8
+
+tap_1 is drawn from the template with no solve. th23_1 spends 14 of its 20 units
+proving that 14, 15 and 16 sites hold no placement.

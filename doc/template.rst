@@ -150,45 +150,67 @@ anything in either flip. The flow places ``tap_1`` every 14 um in each row, insi
 kit's 15 um from any diffusion to a tap. The tap has only the ports VGND and VPWR,
 because it joins VPB to VPWR and VNB to VGND itself.
 
-Expected widths
----------------
+Cell widths
+-----------
+
+Widths of drawn cells and generator cases come from ``make bench`` at commit 5a1f2c0
+(``doc/generator.rst``). The others are estimates until their cells are drawn. The
+least width in the third column is what the rows alone allow (each row's trails, two
+empty positions per break, and the two empty end positions).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
+     - least
      - source
    * - inv_1
+     - 3
      - 3
      - drawn
    * - inv_2
      - 4
+     -
      - estimate: two fingers a side, outputs at both ends
    * - buf_2
      - 5
+     -
      - estimate: inv_1 and inv_2 sharing their rails
    * - conb_1
+     - 4
      - 4
      - drawn
    * - tap_1
      - 1
+     -
      - drawn
    * - fill_1, fill_2
      - 1, 2
+     -
      - by definition
    * - th12_1
      - 6
-     - estimate: NOR2 and inverter, with one strap column for ZN
+     - 5
+     - drawn, with ZN on a met1 strap
    * - th22_1
      - 10
-     - estimate with li1 straps and one break
+     - 10
+     - drawn, one break in each row
    * - th23w2_1
+     - 14
      - 12
-     - estimate
+     - drawn. The estimate was 12. The three hold NMOS between ZN and NH alternate their
+       contacts (ZN NH ZN NH) wherever they share diffusion, so the held-contact rule of
+       placement wants an open site beside them, and no placement at 12 or 13 sites
+       keeps it
    * - th23_1
-     - 16
-     - estimate with li1 straps
+     - 17
+     - 14
+     - generator case (``tests/cases/th23_1.spice``). The estimate was 16. Its three
+       hold NMOS alternate like those of th23w2_1, and its reset and hold-0 PMOS add a
+       second break, so no placement at 14 to 16 sites keeps the held-contact rule
    * - th33_1
      - 12
-     - estimate
+     - 10
+     - generator case (``tests/cases/th33_1.spice``), as estimated

@@ -85,7 +85,7 @@ def solve_cpsat(model):
     return answer
 
 
-def solve_cpsat_text(path, name, limit, seed, workers):
+def solve_cpsat_text(path, name, limit, seed, workers, probing=None):
     """A model that slategen wrote as CP-SAT's own text format."""
     try:
         from ortools.sat.python import cp_model
@@ -106,6 +106,8 @@ def solve_cpsat_text(path, name, limit, seed, workers):
     solver.parameters.num_workers = int(workers)
     solver.parameters.random_seed = int(seed)
     solver.parameters.max_deterministic_time = float(limit)
+    if probing is not None:
+        solver.parameters.cp_model_probing_level = int(probing)
     status = solver.StatusName(solver.Solve(cp))
     response = solver.response_proto
     answer = {
@@ -131,7 +133,7 @@ def serve(stdin, stdout):
                 if request["solver"] != "cpsat":
                     raise SolveError(f"{request['model']}: only CP-SAT reads the text format")
                 answer = solve_cpsat_text(request["model"], request["name"], request["limit"],
-                                          request["seed"], request["workers"])
+                                          request["seed"], request["workers"], request.get("probing"))
             else:
                 model = load(request["model"])
                 answer = solve_cpsat(model) if request["solver"] == "cpsat" else solve_z3(model)

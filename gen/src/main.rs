@@ -75,6 +75,7 @@ fn main() {
     let mut runner = opts.runner.clone();
     runner.seed = tech.solver.seed;
     runner.workers = tech.solver.workers;
+    runner.probing = Some(tech.solver.probing);
     let mut failed = false;
     for path in &opts.schematics {
         let began = Instant::now();

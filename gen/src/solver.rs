@@ -206,6 +206,8 @@ pub struct Runner {
     pub work_dir: PathBuf,
     pub seed: i64,
     pub workers: i64,
+    /// CP-SAT's cp_model_probing_level, where the template sets one
+    pub probing: Option<i64>,
     server: Arc<Mutex<Option<Server>>>,
 }
 
@@ -224,7 +226,7 @@ impl Drop for Server {
 
 impl Runner {
     pub fn new(python: PathBuf, script: PathBuf, solver: &str, work_dir: PathBuf, seed: i64, workers: i64) -> Runner {
-        Runner { python, script, solver: solver.to_string(), work_dir, seed, workers, server: Arc::new(Mutex::new(None)) }
+        Runner { python, script, solver: solver.to_string(), work_dir, seed, workers, probing: None, server: Arc::new(Mutex::new(None)) }
     }
 
     fn start(&self) -> Result<Server, String> {
@@ -279,7 +281,7 @@ impl Runner {
         std::fs::write(&model_path, text).map_err(|e| format!("{}: {}", model_path.display(), e))?;
         let request = json!({
             "model": model_path, "answer": answer_path, "solver": self.solver, "name": model.name,
-            "limit": limit, "seed": self.seed, "workers": self.workers,
+            "limit": limit, "seed": self.seed, "workers": self.workers, "probing": self.probing,
         });
         self.ask(&request, &model.name)?;
         let text = std::fs::read_to_string(&answer_path)

@@ -155,6 +155,7 @@ fn all_tracks() -> Vec<i64> {
 pub struct Solver {
     pub seed: i64,
     pub workers: i64,
+    pub probing: i64,
     pub place_limit: f64,
     pub route_limit: f64,
     pub placements: usize,

@@ -18,8 +18,12 @@ fn work(name: &str) -> PathBuf {
     dir
 }
 
+/// A runner set up as slategen sets it from the template.
 fn runner(name: &str, python: PathBuf) -> solver::Runner {
-    solver::Runner::new(python, root().join("solver/solve.py"), "cpsat", work(name), 1, 1)
+    let tech = template(&[]);
+    let mut run = solver::Runner::new(python, root().join("solver/solve.py"), "cpsat", work(name), tech.solver.seed, tech.solver.workers);
+    run.probing = Some(tech.solver.probing);
+    run
 }
 
 /// The template with some lines replaced, as a test's own copy.
