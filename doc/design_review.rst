@@ -170,5 +170,5 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - The generator was made to scale (one solver process, CP-SAT's own model format,
        routable placements, per-net least routes). Only the other version of each cell
        is drawn for the study, under its own work limit, when the study lands.
-     - ``make bench`` in ``doc/generator.rst``: th22_1 7.8 s, th23w2_1 12.8 s and th23_1
-       41.4 s on one core. The study's own generation time is measured with the study.
+     - ``make bench`` at b0ddc36 in ``doc/generator.rst``: th22_1 8.6 s, th23w2_1 11.0 s
+       and th23_1 33.2 s on one core. The study's own generation time is measured with the study.

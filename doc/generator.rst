@@ -150,8 +150,8 @@ was reached, fails the cell at once with the model's size and the limit in the m
      - region scope, then the cell scope if the region is INFEASIBLE; each scope is one
        decision and at most 3 passes of one solve per net
 
-Probing level 0 roughly halved the wall time of the th23w2_1 and th23_1 models against
-CP-SAT's default, with the same answers decided. The budget of a cell is the product of
+With CP-SAT's default probing, ``make bench`` at commit 8504851 took 18.0 s for th23w2_1
+and 43.1 s for th23_1 on one core, and level 0 brought them to the figures below. The budget of a cell is the product of
 these: 5 widths of 8 placements, each one placement solve of 20 units and two scopes of
 (1 + 3 N) routing solves of 60 units for N routed nets. For th23_1 (10 routed nets) that
 is about 149,000 units. The measured work below is what the cells take.
@@ -159,10 +159,11 @@ is about 149,000 units. The measured work below is what the cells take.
 Measured
 --------
 
-From ``make bench BENCH_CORE=2`` at commit 5a1f2c0, one core of the development
-machine, each cell in its own run (so each pays one Python start). ``places`` counts
-placement solves, ``vars`` and ``cons`` are the size of the first routing model, and
-``work`` is the sum of CP-SAT's deterministic time.
+From ``make bench`` at commit b0ddc36, twice, on core 2 and on core 5 of the development
+machine, each cell in its own run (so each pays one Python start). The two runs gave the
+same layouts and the same work, and both times are given. ``places`` counts placement
+solves, ``vars`` and ``cons`` are the size of the first routing model, and ``work`` is the
+sum of CP-SAT's deterministic time.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +183,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 239
      - 492
      - 0.005
-     - 1.1
+     - 1.1, 1.0
    * - conb_1
      - 4
      - 1
@@ -190,7 +191,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 1,363
      - 5,497
      - 0.114
-     - 1.8
+     - 1.7, 1.6
    * - th12_1
      - 6
      - 2
@@ -198,7 +199,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 1,517
      - 6,285
      - 0.084
-     - 1.9
+     - 1.7, 1.8
    * - th22_1
      - 10
      - 1
@@ -206,7 +207,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 4,276
      - 20,102
      - 1.627
-     - 7.8
+     - 8.6, 7.8
    * - th23w2_1
      - 14
      - 3
@@ -214,7 +215,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 8,334
      - 40,324
      - 2.953
-     - 12.8
+     - 11.0, 10.0
    * - th23_1 (case)
      - 17
      - 4
@@ -222,7 +223,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 9,915
      - 47,814
      - 20.309
-     - 41.4
+     - 33.2, 32.6
    * - th33_1 (case)
      - 12
      - 3
@@ -230,7 +231,7 @@ placement solves, ``vars`` and ``cons`` are the size of the first routing model,
      - 6,513
      - 31,493
      - 2.041
-     - 12.8
+     - 9.9, 10.4
 
 tap_1 is drawn from the template with no solve. th23_1 spends 14 of its 20 units
 proving that 14, 15 and 16 sites hold no placement.
