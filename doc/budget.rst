@@ -2,10 +2,11 @@ Time budget
 ===========
 
 CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over every
-core it finds, so its time is measured twice: with all cores of the development
-machine (8) and pinned to two with ``taskset -c 0,1``. The figures below were taken on
-2026-12-19 at commit bf720c4 with the library of three cells (inv_1, tap_1, conb_1) and
-no block, Liberty or benches yet.
+core it finds, while the generator and the tests run one process at a time, so each
+figure is taken twice: with all cores of the development machine (8) and pinned to two
+with ``taskset -c 0,1``. The figures below were taken on 2026-12-19 at commit b6c3bdb,
+with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two
+generator cases and no block, Liberty or benches yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,15 +16,18 @@ no block, Liberty or benches yet.
      - 2 cores (``taskset -c 0,1``)
      - run
    * - ``signoff run signoff/slate.toml``, whole
-     - 10.8 s and 11.7 s
-     - 14.1 s and 14.3 s
-     - two runs each in the development checkout, after ``make``
+     - 12.9 s
+     - 19.0 s
+     - one run each in the development checkout, after ``make``
    * - ``.ci/run`` on a clean clone, empty HOME
-     - 142 s
-     - 178 s
+     - 282 s
+     - 308 s
      - one run each, which includes creating the virtual environment, fetching the
-       crates, building and testing the generator, and the whole sign-off
+       crates, building and testing the generator (the generator cases and two builds
+       of the library among the tests), and the whole sign-off
 
-The generator's own figures per cell are in ``doc/generator.rst``. The budget is
-measured again whenever a part lands that moves it: the hysteresis cells, the
-characterisation at two corners, and the block flow.
+The two-core figure is close to the eight-core one because most of the time goes to
+solver runs with one worker each. The generator's own figures per cell are in
+``doc/generator.rst``, where th23w2_1 takes about 11 s and th23_1 about 33 s on one
+core. The budget is measured again whenever a part lands that moves it: the sizing
+study, the characterisation at two corners, and the block flow.

@@ -83,7 +83,9 @@ fn unroutable_cell_fails_at_its_widest() {
     let run = runner("unroutable", python());
     let (message, report) = generate("cells/inv_1.spice", &tech, &run).unwrap_err();
     assert!(message.contains("from 3 to 7 sites"), "{}", message);
-    assert!(message.contains("INFEASIBLE") && message.contains("cell scope"), "{}", message);
+    // each scope is found hopeless before any routing solve
+    assert!(message.contains("Y cannot reach all its li1 in the cell scope"), "{}", message);
+    assert!(!report.records.iter().any(|r| r["model"].as_str().map_or(false, |m| m.contains("/route/"))));
     let mut widths: Vec<i64> = report.records.iter().filter_map(|r| r["detail"]["width"].as_i64()).collect();
     widths.dedup();
     assert_eq!(widths, vec![3, 4, 5, 6, 7]);
@@ -116,6 +118,10 @@ fn least_width_counts_the_trails_of_each_row() {
         let fingers = fold::fold(&netlist, &tech).unwrap();
         assert_eq!(place::least_width(&fingers), least, "{}", cell);
     }
+    // one site less holds no placement of th22_1
+    let run = runner("least_width", python());
+    assert_eq!(place_status("cells/th22_1.spice", 9, &tech.place, &run), solver::Status::Infeasible);
+    assert_eq!(place_status("cells/th22_1.spice", 10, &tech.place, &run), solver::Status::Optimal);
 }
 
 fn place_status(cell: &str, width: i64, rules: &tech::Place, run: &solver::Runner) -> solver::Status {

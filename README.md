@@ -36,10 +36,10 @@ each with its reason, and no release is cut while that list holds a row.
 | `verilog/NAME.v` | functional models |
 | `lef/` | LEF written by Magic, and the site |
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
-| `gen/`, `solver/solve.py` | the generator and its solver front end (`doc/generator.rst`) |
+| `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
 | `checks/` | the margin check |
 | `reports/` | committed reports of the checks |
-| `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) |
+| `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | template, generator, design review and time budget |
