@@ -47,17 +47,18 @@ places every finger once, at most one per row and position, and an N and a P fin
 one column share their gate. Fingers one or two positions apart in a row share the
 diffusion (a contact column or a one-site strap column), so their facing terminals must
 be the same net. Further apart the diffusion is broken. A break therefore always leaves
-two empty positions. One empty position is not enough, because two contacted diffusion
-ends 0.48 um apart are 0.19 um apart, under difftap.3 (0.27 um).
+two empty positions. One empty position is not enough, because the two contacted
+diffusion ends beside it are 0.19 um apart, under difftap.3 (0.27 um).
 
 Every net on both diffusions must own a strap: a cell end, an empty strap column, or a
 column where both rows have its contact (a met1 strap). Two rules keep a placement
 routable:
 
 - Nets passing over a half-column, that is with a terminal on each side of it, must fit
-  the met1 tracks. At most ``passing`` (6) may pass anywhere, and at most
-  ``passing_strap`` (1) other net over a met1 strap, which covers its column from track 1
-  to track 6.
+  the met1 tracks. Seven tracks cross every half-column, and we keep one for the pieces
+  that end there, so at most ``passing`` (6) nets may pass anywhere. With five, a
+  trial found no placement of th23_1 up to 18 sites. A met1 strap covers its column
+  from track 1 to track 6, so at most ``passing_strap`` (1) other net may pass over it.
 - A diffusion contact with gates on both sides can only leave its row through an mcon on
   met1, because li1 beside it comes within 0.07 um of the neighbouring contacts and pads.
   Such a contact must not sit between two contacts of another net in the same row, whose
