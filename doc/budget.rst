@@ -4,7 +4,7 @@ Time budget
 CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over every
 core it finds, while the generator and the tests run one process at a time, so each
 figure is taken twice: with all cores of the development machine (8) and pinned to two
-with ``taskset -c 0,1``. The figures below were taken on 2026-12-19 at commit b6c3bdb,
+with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 at commit b6c3bdb,
 with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two
 generator cases and no block, Liberty or benches yet.
 
@@ -28,6 +28,5 @@ generator cases and no block, Liberty or benches yet.
 
 The two-core figure is close to the eight-core one because most of the time goes to
 solver runs with one worker each. The generator's own figures per cell are in
-``doc/generator.rst``, where th23w2_1 takes about 11 s and th23_1 about 33 s on one
-core. The budget is measured again whenever a part lands that moves it: the sizing
-study, the characterisation at two corners, and the block flow.
+``doc/generator.rst``. The budget is measured again whenever a part lands that moves it:
+the sizing study, the characterisation at two corners, and the block flow.

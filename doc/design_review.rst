@@ -111,9 +111,9 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - high
      - Strap legality is a constraint of placement, which starts at the least width the
        trails of each row allow and widens up to 4 sites past it. Placement also bounds
-       the nets passing each half-column and refuses a gated contact held between two
-       contacts of another net, the two patterns that left every th23w2_1 placement from
-       12 to 15 sites unroutable in a trial of the generator without them. Widths are in ``doc/template.rst``.
+       the nets passing each half-column by what the met1 tracks carry, and refuses a
+       gated contact held between two contacts of another net, which could only leave on
+       met1 across that net's route. Widths are in ``doc/template.rst``.
      - ``gen/tests/generator.rs`` (nets passing, the met1 strap column, a held contact, the
        widening bound, least widths). ``tests/test_cases.py`` builds th23_1 and th33_1 and
        runs Magic's full DRC on them. th22_1 and th23w2_1 pass signoff ``drc``, ``lvs``
@@ -122,10 +122,9 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - A th23_1 routing model is thousands of Booleans, and proving the least wire length
        on one worker within the budget is doubtful.
      - high
-     - It was. In a trial, tightening a bound on the total length ended UNKNOWN at the
-       limit for two nets of th23_1. Routing is now a decision for every net together, confined to
-       each net's region first, then passes in which each net alone is rerouted to its
-       proved least length beside the others. Every solve is decided, and the limits and
+     - Proving the least total length stays out of reach. Routing is now a decision for
+       every net together, confined to each net's region first, then passes in which each
+       net alone is rerouted to its proved least length beside the others. Every solve is decided, and the limits and
        attempts are stated in ``doc/generator.rst``.
      - ``gen/tests/generator.rs`` (a solve cut off by its limit fails the cell, the region
        falls back to the cell only when INFEASIBLE, every net ends at its least length,
@@ -170,5 +169,68 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - The generator was made to scale (one solver process, CP-SAT's own model format,
        routable placements, per-net least routes). Only the other version of each cell
        is drawn for the study, under its own work limit, when the study lands.
-     - ``make bench`` at b0ddc36 in ``doc/generator.rst``: th22_1 8.6 s, th23w2_1 11.0 s
-       and th23_1 33.2 s on one core. The study's own generation time is measured with the study.
+     - ``make bench`` in ``doc/generator.rst``, against the bounds of 20 s for th22_1 and
+       th23w2_1 and 60 s for th23_1 on one core. The study's own generation time is
+       measured with the study.
+
+Third round: the generator at scale
+-----------------------------------
+
+The changed generator (placement rules, routing scopes, per-net least routes and the
+solver process) went to a reviewer with no part in it, who read the code and ran
+experiments on a copy. Each finding was checked and mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Only each solve had a limit, so the product of widths, placements, scopes and
+       passes allowed a cell tens of hours.
+     - medium
+     - A cell stops once its solves have spent ``cell_limit`` (120) units. No wall-clock
+       watchdog was added, because every limit of the project is a count, so a solver
+       that stalled inside one solve would still run until CI's own time-out.
+     - ``a_cell_stops_at_its_work_limit`` in ``gen/tests/generator.rs``.
+   * - G2
+     - A routing that had not settled after the last pass was used without a word, while
+       the document said no net could be shortened.
+     - medium
+     - The summary line and the record say so, and the document says when the claim
+       holds.
+     - ``routing_left_unsettled_still_builds_and_says_so``.
+   * - G3
+     - A cut that names a parallel group drops placements with the parallel gates
+       permuted, which are different routing problems.
+     - medium
+     - Kept on purpose, and ``doc/generator.rst`` calls it a guess.
+     - ``cuts_take_parallel_gates_as_one``: the permuted th22_1 placement keeps every rule
+       without the cut and is refused with it.
+   * - G4
+     - The rule that a shared series node needs no contact had no test, and without it
+       th23w2_1 grew to 15 sites.
+     - medium
+     - A case with the node shared, and the same case with the node made a port.
+     - ``a_series_node_shared_by_its_two_fingers_is_no_held_contact``.
+   * - G5
+     - z3 counts its resources over the whole process, so in the solver process every z3
+       answer after the first reported the sum of all earlier ones.
+     - low
+     - The work of a z3 solve is the difference of the count around it.
+     - ``test_serve_z3_work_is_each_solve_alone`` in ``tests/test_solve.py``.
+   * - G6
+     - A mistyped net on the gate and the source of one device counts two terminals and
+       passed the reader.
+     - low
+     - The reader counts the devices a net reaches.
+     - ``net_on_two_terminals_of_one_device_fails`` in ``gen/src/netlist.rs``.
+   * - G7
+     - The held-contact test would pass if another rule refused its hand placement.
+     - low
+     - The test also refuses it with the nets-passing bounds lifted.
+     - ``a_contact_between_two_of_another_net_needs_an_open_site``.

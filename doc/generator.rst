@@ -15,7 +15,7 @@ always give the same bytes.
      - ``netlist.rs``
      - one ``.subckt`` of ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``
        instances. Every error names the file and line, and a net that reaches one
-       terminal and is no port (a mistyped gate name, say) is refused
+       device only and is no port (a mistyped gate name, say) is refused
    * - fold
      - ``fold.rs``
      - the fewest fingers under the finger limit, each 0.42 um or more
@@ -56,27 +56,29 @@ routable:
 
 - Nets passing over a half-column, that is with a terminal on each side of it, must fit
   the met1 tracks. Seven tracks cross every half-column, and we keep one for the pieces
-  that end there, so at most ``passing`` (6) nets may pass anywhere. With five, a
-  trial found no placement of th23_1 up to 18 sites. A met1 strap covers its column
-  from track 1 to track 6, so at most ``passing_strap`` (1) other net may pass over it.
+  that end there, so at most ``passing`` (6) nets may pass anywhere. A met1 strap
+  covers its column from track 1 to track 6, so at most ``passing_strap`` (1) other net
+  may pass over it.
 - A diffusion contact with gates on both sides can only leave its row through an mcon on
   met1, because li1 beside it comes within 0.07 um of the neighbouring contacts and pads.
   Such a contact must not sit between two contacts of another net in the same row, whose
   route would have to cross its own on met1. A contact beside a site with no gate in
   either row is exempt, because it can leave on li1 through that site.
 
+A series node of two fingers that share its contact column gets no contact, so it is
+never a held contact (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
+
 The second rule is stricter than routing needs. Where the outer net can itself cross on
-li1 at some open site, a held contact still routes, as ``tests/cases/parallel_three.spice``
-shows with a hand placement that routes without the rule and is refused with it. The
-exact rule (all three contacts trapped) made th23_1's placement model too expensive to
-decide within its limit, so we keep the strict one and pay for it in width (see
-``doc/template.rst``).
+li1 at some open site, a held contact still routes. The hand placement of
+``tests/cases/parallel_three.spice`` in the generator tests is refused by the rule,
+yet a copy of the generator without the rule routes it. A rule that also asked the outer
+contacts to be held made th23_1's placement model too expensive to decide within its
+limit, so we keep the strict one and pay for it in width (see ``doc/template.rst``).
 
 Interchangeable fingers keep their index order, and of a placement and its mirror image
 only the one with the first finger in the left half is taken. The objective is the
-fewest met1 straps. An estimated wire length used to come second, but proving that
-optimum cost th23_1 more than all its other solves together, and the router shortens
-every net itself.
+fewest met1 straps. An estimated wire length used to come second, but it made the
+optimum of th23_1 far harder to prove, and the router shortens every net itself.
 
 The search starts at the least width that the rows allow. Each row needs as many
 diffusion segments as its nets and fingers need trails (half the odd-degree nets of each
@@ -84,8 +86,11 @@ connected part, or one), and segments are two positions apart. It then widens on
 at a time, at most ``extra_sites`` (4) sites past that start. When a placement does not
 route, its net sequence and its mirror image are cut from the model and the next
 placement at that width is tried, up to eight. A cut names a parallel group instead of
-its gates (fingers of one row that join the same two nets through different gates), so
-the same placement with parallel gates permuted is not tried again.
+its gates (fingers of one row that join the same two nets through different gates), so a
+placement with parallel gates permuted is not tried again. That is a guess, not a proof.
+The permuted placement moves the gate nets against their other columns and may route
+where the first did not, but trying it would often spend an attempt on the same
+congestion.
 
 Routing
 -------
@@ -115,10 +120,12 @@ of its own, which bounds the length far better than a shared flow. The routing h
 settled when a pass changes nothing. Wire length counts li1 edges at 2 (along) and 3
 (across), met1 at 6 and 9, and an mcon at 4.
 
-The result is a routing in which no net can be shortened while the others stay, which
-is weaker than the least total length. Proving the least total length of a cell, or
-tightening a bound on it, ran into the deterministic limit for as few as two nets of
-th23_1, where each net alone proves its least length in a fraction of a unit.
+Once the routing has settled, no net can be shortened while the others stay, which is
+weaker than the least total length. A routing that has not settled after the last pass
+is still used, and ``slategen`` says so in its summary line and record. We gave up the
+least total length because bounding it gives a model as large as the first routing and
+far harder to decide, while each net alone proves its least length in a fraction of a
+unit (``make bench`` below).
 
 Solver
 ------
@@ -139,23 +146,29 @@ was reached, fails the cell at once with the model's size and the limit in the m
      - OR-Tools CP-SAT 9.15.6755, one worker, seed 1, ``cp_model_probing_level`` 0
        (z3 with ``--solver z3``)
    * - placement limit
-     - 20 deterministic units per solve (``max_deterministic_time``; z3: 20 million
-       rlimit)
+     - 20 deterministic units per solve (``max_deterministic_time``, or 20 million rlimit
+       under z3)
    * - routing limit
      - 60 deterministic units per solve
+   * - cell limit
+     - 120 deterministic units over all the solves of one cell
    * - widths
      - the least width and up to 4 more sites
    * - placements per width
      - 8
    * - routing per placement
-     - region scope, then the cell scope if the region is INFEASIBLE; each scope is one
+     - the region scope, and the cell scope if the region is INFEASIBLE. Each scope is one
        decision and at most 3 passes of one solve per net
 
-With CP-SAT's default probing, ``make bench`` at commit 8504851 took 18.0 s for th23w2_1
-and 43.1 s for th23_1 on one core, and level 0 brought them to the figures below. The budget of a cell is the product of
-these: 5 widths of 8 placements, each one placement solve of 20 units and two scopes of
-(1 + 3 N) routing solves of 60 units for N routed nets. For th23_1 (10 routed nets) that
-is about 149,000 units. The measured work below is what the cells take.
+With CP-SAT's default probing, ``make bench`` at commit 8504851 took 18.0 s for
+th23w2_1 and 43.1 s for th23_1 on one core, and level 0 brought them to the figures
+below.
+
+The product of the limits and attempts is 5 widths of 8 placements, each one placement
+solve of 20 units and two scopes of (1 + 3 N) routing solves of 60 units for N routed
+nets. That is far too much for a cell with a dozen nets, so the cell limit stops a cell
+as soon as its solves have spent 120 units, which bounds its work at 180 units (the last
+solve may take its whole limit). The measured work below is what the cells take.
 
 Measured
 --------

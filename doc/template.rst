@@ -200,16 +200,17 @@ empty positions per break, and the two empty end positions).
    * - th23w2_1
      - 14
      - 12
-     - drawn. The estimate was 12. The three hold NMOS between ZN and NH alternate their
-       contacts (ZN NH ZN NH) wherever they share diffusion, so the held-contact rule of
-       placement wants an open site beside them, and no placement at 12 or 13 sites
-       keeps it
+     - drawn. The estimate was 12. No placement at 12 sites keeps the nets passing within
+       six. At 13 the three hold NMOS between ZN and NH, which alternate their contacts
+       (ZN NH ZN NH) wherever they share diffusion, break the held-contact rule of
+       placement
    * - th23_1
      - 17
      - 14
-     - generator case (``tests/cases/th23_1.spice``). The estimate was 16. Its three
-       hold NMOS alternate like those of th23w2_1, and its reset and hold-0 PMOS add a
-       second break, so no placement at 14 to 16 sites keeps the held-contact rule
+     - generator case (``tests/cases/th23_1.spice``). The estimate was 16. Its three hold
+       NMOS alternate like those of th23w2_1, and ``make bench`` proved 14 to 16 sites
+       INFEASIBLE. A probe with the held-contact rule taken out of a copy of the generator
+       found placements at 14, 15 and 16 sites, so that rule costs three sites here
    * - th33_1
      - 12
      - 10

@@ -85,7 +85,7 @@ def solve_cpsat(model):
     return answer
 
 
-def solve_cpsat_text(path, name, limit, seed, workers, probing=None):
+def solve_cpsat_text(path, limit, seed, workers, probing=None):
     """A model that slategen wrote as CP-SAT's own text format."""
     try:
         from ortools.sat.python import cp_model
@@ -125,15 +125,15 @@ def solve_cpsat_text(path, name, limit, seed, workers, probing=None):
 
 
 def serve(stdin, stdout):
-    """Answer requests until stdin closes, so that one process serves a whole cell."""
+    """Answer requests until stdin closes, so that one process serves a whole slategen run."""
     for line in stdin:
         try:
             request = json.loads(line)
             if request["model"].endswith(".pbtxt"):
                 if request["solver"] != "cpsat":
                     raise SolveError(f"{request['model']}: only CP-SAT reads the text format")
-                answer = solve_cpsat_text(request["model"], request["name"], request["limit"],
-                                          request["seed"], request["workers"], request.get("probing"))
+                answer = solve_cpsat_text(request["model"], request["limit"], request["seed"],
+                                          request["workers"], request.get("probing"))
             else:
                 model = load(request["model"])
                 answer = solve_cpsat(model) if request["solver"] == "cpsat" else solve_z3(model)
@@ -146,6 +146,11 @@ def serve(stdin, stdout):
             stdout.write(f"error: unreadable request ({error})\n")
         stdout.flush()
     return 0
+
+
+def z3_resources(solver):
+    statistics = solver.statistics()
+    return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
 
 
 def solve_z3(model):
@@ -183,8 +188,10 @@ def solve_z3(model):
     if model.get("objective"):
         optimize.minimize(z3.Sum([coef * variables[index] for coef, index in model["objective"]]))
 
+    # z3 counts its resource use over the whole process, so a solve's work is the difference
+    before = z3_resources(optimize)
     result = optimize.check()
-    work = optimize.statistics().get_key_value("rlimit count") / 1_000_000 if "rlimit count" in optimize.statistics().keys() else 0.0
+    work = (z3_resources(optimize) - before) / 1_000_000
     answer = {"solver": f"z3 {z3.get_version_string()}", "work": work, "limit": float(model["limit"])}
     if result == z3.sat:
         found = optimize.model()

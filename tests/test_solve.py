@@ -169,6 +169,21 @@ class SolveTest(unittest.TestCase):
         replies = self.serve([self.request(good, self.answer_path, solver="z3")])
         self.assertTrue(replies[0].startswith("error: ") and "only CP-SAT" in replies[0], replies[0])
 
+    def test_serve_z3_work_is_each_solve_alone(self):
+        # z3 counts its resources over the whole process, and each answer must hold its own share
+        problem = self.write("model.json", json.dumps(pigeonhole(5, 4, limit=10.0)))
+        answers = [os.path.join(self.folder, f"z3_{index}.json") for index in range(3)]
+        replies = self.serve([self.request(problem, path, solver="z3") for path in answers])
+        self.assertEqual(replies, ["ok"] * 3)
+        work = []
+        for path in answers:
+            with open(path) as handle:
+                answer = json.load(handle)
+            self.assertEqual(answer["status"], "INFEASIBLE")
+            work.append(answer["work"])
+        self.assertGreater(work[0], 0)
+        self.assertLess(max(work), 1.5 * min(work), work)
+
     def test_serve_without_ortools(self):
         good = self.write("good.pbtxt", "variables { domain: [1, 1] }")
         replies = self.serve([self.request(good, self.answer_path)], python=(sys.executable, "-S"))

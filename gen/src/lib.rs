@@ -130,6 +130,7 @@ pub fn read_placement(path: &Path, fingers: &[fold::Finger], netlist: &Netlist) 
 }
 
 pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Report, fixed: Option<&Path>) -> Result<Cell, String> {
+    runner.start_cell(tech.solver.cell_limit);
     let netlist = netlist::read(path)?;
     if netlist.devices.is_empty() {
         if tech.tap_cells.contains(&netlist.name) {
@@ -203,11 +204,11 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                 report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"least": r.least, "cost": r.cost, "seconds": r.seconds}));
             }
             match outcome? {
-                route::Outcome::Routed { shapes, cost, proved } => {
+                route::Outcome::Routed { shapes, cost, settled } => {
                     let mut cell = frame.cell;
                     cell.shapes.extend(shapes);
                     label_ports(&mut cell, &netlist, tech)?;
-                    report.records.push(json!({"result": {"width": width, "cost": cost, "settled": proved,
+                    report.records.push(json!({"result": {"width": width, "cost": cost, "settled": settled,
                         "contacts": frame.columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}}));
                     return Ok(cell);
                 }

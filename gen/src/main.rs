@@ -2,7 +2,7 @@
 
 use slategen::{gds, mag, solver::Runner, tech, Report};
 use serde_json::json;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 struct Options {
@@ -56,6 +56,13 @@ fn options(args: &[String]) -> Result<Options, String> {
     })
 }
 
+fn write(out: &Path, folder: &str, name: &str, ext: &str, data: &[u8]) -> Result<(), String> {
+    let folder = out.join(folder);
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    let file = folder.join(format!("{}.{}", name, ext));
+    std::fs::write(&file, data).map_err(|e| format!("{}: {}", file.display(), e))
+}
+
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let opts = match options(&args) {
@@ -80,45 +87,35 @@ fn main() {
     for path in &opts.schematics {
         let began = Instant::now();
         let mut report = Report { records: Vec::new() };
-        match slategen::generate(path, &tech, &runner, &mut report, opts.placement.as_deref()) {
+        let outcome = slategen::generate(path, &tech, &runner, &mut report, opts.placement.as_deref());
+        let seconds = began.elapsed().as_secs_f64();
+        let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum();
+        let solves = report.records.iter().filter(|r| r["model"].is_string()).count();
+        let settled = report.records.iter().find_map(|r| r["result"]["settled"].as_bool());
+        let stem = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+        let name = outcome.as_ref().map(|cell| cell.name.clone()).unwrap_or(stem);
+
+        // the record of every cell, a failed one too, so the solves that led there can be read
+        let mut summary = json!({"cell": name, "seconds": seconds, "work": work, "solver": runner.solver, "solves": report.records});
+        let written = match &outcome {
             Ok(cell) => {
-                let write = |dir: &str, ext: &str, data: &[u8]| -> Result<(), String> {
-                    let folder = opts.out.join(dir);
-                    std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
-                    let file = folder.join(format!("{}.{}", cell.name, ext));
-                    std::fs::write(&file, data).map_err(|e| format!("{}: {}", file.display(), e))
-                };
-                let result = mag::write(&cell)
-                    .and_then(|m| write("mag", "mag", m.as_bytes()))
-                    .and_then(|_| write("gds", "gds", &gds::write(&cell)));
-                let seconds = began.elapsed().as_secs_f64();
-                let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum::<f64>() + 0.0;
-                let summary = json!({"cell": cell.name, "sites": cell.width / tech.site, "seconds": seconds,
-                    "work": work, "solver": runner.solver, "solves": report.records});
-                let _ = write("gen", "json", serde_json::to_string_pretty(&summary).unwrap().as_bytes());
-                match result {
-                    Ok(()) => println!("slategen: {} {} sites, {} solves, work {:.3}, {:.1} s", cell.name, cell.width / tech.site,
-                        report.records.iter().filter(|r| r["model"].is_string()).count(), work, seconds),
-                    Err(e) => {
-                        eprintln!("slategen: {}", e);
-                        failed = true;
-                    }
-                }
+                summary["sites"] = json!(cell.width / tech.site);
+                mag::write(cell)
+                    .and_then(|m| write(&opts.out, "mag", &cell.name, "mag", m.as_bytes()))
+                    .and_then(|_| write(&opts.out, "gds", &cell.name, "gds", &gds::write(cell)))
             }
             Err(e) => {
-                // the failed cell keeps its summary too, so the solves that led there can be read
-                let seconds = began.elapsed().as_secs_f64();
-                let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum::<f64>() + 0.0;
-                let name = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
-                let summary = json!({"cell": name, "failed": e, "seconds": seconds, "work": work,
-                    "solver": runner.solver, "solves": report.records});
-                let folder = opts.out.join("gen");
-                let file = folder.join(format!("{}.json", name));
-                let written = std::fs::create_dir_all(&folder)
-                    .and_then(|_| std::fs::write(&file, serde_json::to_string_pretty(&summary).unwrap()));
-                if let Err(w) = written {
-                    eprintln!("slategen: {}: {}", file.display(), w);
-                }
+                summary["failed"] = json!(e);
+                Ok(())
+            }
+        };
+        let recorded = write(&opts.out, "gen", &name, "json", serde_json::to_string_pretty(&summary).unwrap().as_bytes());
+        match (outcome, written.and(recorded)) {
+            (Ok(cell), Ok(())) => {
+                let note = if settled == Some(false) { ", routing not settled" } else { "" };
+                println!("slategen: {} {} sites, {} solves, work {:.3}, {:.1} s{}", cell.name, cell.width / tech.site, solves, work, seconds, note);
+            }
+            (Ok(_), Err(e)) | (Err(e), _) => {
                 eprintln!("slategen: {}", e);
                 failed = true;
             }

@@ -206,17 +206,20 @@ pub fn parse(text: &str, file: &str) -> Result<Netlist, String> {
             return Err(at(format!("{} has its gate on the rail {}; tie it through a transistor", device.name, device.gate)));
         }
     }
-    // a net inside the cell joins at least two terminals; one alone is a floating node
-    let mut terminals: HashMap<&str, Vec<&Device>> = HashMap::new();
+    // a net inside the cell reaches at least two devices; one alone leaves it floating
+    let mut reached: HashMap<&str, Vec<&str>> = HashMap::new();
     for device in &devices {
         for net in [&device.drain, &device.gate, &device.source] {
-            terminals.entry(net.as_str()).or_default().push(device);
+            let list = reached.entry(net.as_str()).or_default();
+            if !list.contains(&device.name.as_str()) {
+                list.push(&device.name);
+            }
         }
     }
     for device in &devices {
         for net in [&device.drain, &device.gate, &device.source] {
-            if terminals[net.as_str()].len() == 1 && !ports.iter().any(|p| p == net) {
-                return Err(format!("{}:{}: net {} of {} reaches no other terminal and is no port", file, device.line, net, device.name));
+            if reached[net.as_str()].len() == 1 && !ports.iter().any(|p| p == net) {
+                return Err(format!("{}:{}: net {} reaches {} alone and is no port", file, device.line, net, device.name));
             }
         }
     }
@@ -292,7 +295,15 @@ mod tests {
         // a typo in one gate name leaves that gate on a net of its own
         let text = INV.replace("XP Y A VPWR", "XP Y AA VPWR");
         let err = parse(&text, "inv.spice").unwrap_err();
-        assert!(err.starts_with("inv.spice:4:") && err.contains("net AA"), "{}", err);
+        assert!(err.starts_with("inv.spice:4:") && err.contains("net AA reaches XP alone"), "{}", err);
+    }
+
+    #[test]
+    fn net_on_two_terminals_of_one_device_fails() {
+        // gate and source of one device on a mistyped net still leave it floating
+        let text = INV.replace("XP Y A VPWR", "XP Y AA AA");
+        let err = parse(&text, "inv.spice").unwrap_err();
+        assert!(err.starts_with("inv.spice:4:") && err.contains("net AA reaches XP alone"), "{}", err);
     }
 
     #[test]

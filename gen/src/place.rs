@@ -338,11 +338,8 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
         open.push(v);
     }
 
-    // Within a row, a diffusion contact with a gate on both sides leaves only through an mcon
-    // on met1, so it must not sit between two contacts of another net, whose route would
-    // cross its own on met1. A contact beside a site with no gate can leave on li1 there.
-    // This is stricter than routing needs where the outer net can itself leave on li1, but
-    // the exact rule made th23_1's placement model too dear to decide.
+    // A contact with gates on both sides leaves its row only on met1, so it must not sit
+    // between two contacts of another net. Beside a site with no gate it can leave on li1.
     for (r, kind) in ROWS.iter().enumerate() {
         let mut row_nets: Vec<String> = Vec::new();
         for f in fingers.iter().filter(|f| f.kind == *kind) {
@@ -555,8 +552,7 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
         }
     }
 
-    // The fewest met1 straps is the whole objective. A wire estimate on top of it made the
-    // optimum of th23_1 far dearer to prove, and the router shortens each net itself.
+    // fewest met1 straps; the router shortens the wires
     let objective: Vec<(i64, Var)> = straps_on_met1.iter().map(|v| (1, *v)).collect();
     m.minimize(&objective);
 

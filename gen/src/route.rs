@@ -50,7 +50,7 @@ pub struct SolveRecord {
 }
 
 pub enum Outcome {
-    Routed { shapes: Vec<Shape>, cost: i64, proved: bool },
+    Routed { shapes: Vec<Shape>, cost: i64, settled: bool },
     /// No routing exists; the reason names the scope and, where it is known, the net.
     Infeasible(String),
 }
@@ -279,7 +279,7 @@ impl<'a> Router<'a> {
             }
         }
         if nets.is_empty() {
-            return Ok(Outcome::Routed { shapes: Vec::new(), cost: 0, proved: true });
+            return Ok(Outcome::Routed { shapes: Vec::new(), cost: 0, settled: true });
         }
 
         // each net first within its own columns and a margin, then over the whole cell
@@ -290,8 +290,8 @@ impl<'a> Router<'a> {
                 reason = format!("{} cannot reach all its li1 in the {} scope", net, scope.name);
                 continue;
             }
-            match self.steps(netlist, &g, &fixed, &nets, &scope, attempt)? {
-                Some((shapes, cost, proved)) => return Ok(Outcome::Routed { shapes, cost, proved }),
+            match self.first_and_shorten(netlist, &g, &fixed, &nets, &scope, attempt)? {
+                Some((shapes, cost, settled)) => return Ok(Outcome::Routed { shapes, cost, settled }),
                 None => reason = format!("the {} scope is INFEASIBLE", scope.name),
             }
         }
@@ -301,7 +301,7 @@ impl<'a> Router<'a> {
     /// A first routing of every net together, as a decision, then passes in which each net
     /// in turn is rerouted alone, with the others held, to its proved least wire length.
     /// None when the first solve is INFEASIBLE.
-    fn steps(&mut self, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, attempt: &str)
+    fn first_and_shorten(&mut self, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, attempt: &str)
         -> Result<Option<(Vec<Shape>, i64, bool)>, String> {
         let tech = self.tech;
         let all: Vec<usize> = (0..nets.len()).collect();

@@ -197,7 +197,7 @@ impl Model {
 }
 
 /// How models reach the solver: one solve.py process per runner, which takes one request
-/// a line, so the Python start and the import of the solver are paid once per cell.
+/// a line, so the Python start and the import of the solver are paid once per run.
 #[derive(Clone)]
 pub struct Runner {
     pub python: PathBuf,
@@ -208,6 +208,8 @@ pub struct Runner {
     pub workers: i64,
     /// CP-SAT's cp_model_probing_level, where the template sets one
     pub probing: Option<i64>,
+    /// work spent on the cell in hand, and what it may spend over all its solves
+    spent: Arc<Mutex<(f64, Option<f64>)>>,
     server: Arc<Mutex<Option<Server>>>,
 }
 
@@ -226,7 +228,24 @@ impl Drop for Server {
 
 impl Runner {
     pub fn new(python: PathBuf, script: PathBuf, solver: &str, work_dir: PathBuf, seed: i64, workers: i64) -> Runner {
-        Runner { python, script, solver: solver.to_string(), work_dir, seed, workers, probing: None, server: Arc::new(Mutex::new(None)) }
+        Runner {
+            python,
+            script,
+            solver: solver.to_string(),
+            work_dir,
+            seed,
+            workers,
+            probing: None,
+            spent: Arc::new(Mutex::new((0.0, None))),
+            server: Arc::new(Mutex::new(None)),
+        }
+    }
+
+    /// A new cell starts with none of its work spent, and may spend `limit` over its solves.
+    pub fn start_cell(&self, limit: f64) {
+        if let Ok(mut spent) = self.spent.lock() {
+            *spent = (0.0, Some(limit));
+        }
     }
 
     fn start(&self) -> Result<Server, String> {
@@ -303,11 +322,22 @@ impl Runner {
         if matches!(status, Status::Optimal | Status::Feasible) && values.len() != model.var_count() {
             return Err(format!("{}: the answer holds {} values for {} variables", answer_path.display(), values.len(), model.var_count()));
         }
+        let work = value["work"].as_f64().ok_or_else(|| format!("{}: the answer has no work", answer_path.display()))?;
+        let mut spent = self.spent.lock().map_err(|_| "the work count is poisoned".to_string())?;
+        spent.0 += work;
+        if let Some(cap) = spent.1 {
+            if spent.0 > cap {
+                return Err(format!(
+                    "{}: the cell has spent {:.3} deterministic units over its solves, past its limit of {:.3}",
+                    model.name, spent.0, cap
+                ));
+            }
+        }
         Ok(Answer {
             status,
             values,
             objective: value["objective"].as_f64(),
-            work: value["work"].as_f64().unwrap_or(0.0),
+            work,
             limit,
             solver: value["solver"].as_str().unwrap_or("").to_string(),
             seconds: value["seconds"].as_f64().unwrap_or(0.0),

@@ -158,6 +158,7 @@ pub struct Solver {
     pub probing: i64,
     pub place_limit: f64,
     pub route_limit: f64,
+    pub cell_limit: f64,
     pub placements: usize,
     pub extra_sites: i64,
 }

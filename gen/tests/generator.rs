@@ -63,6 +63,9 @@ fn inv_2_enumerates_distinct_placements() {
         }
         assert_eq!(answer.status, solver::Status::Optimal);
         let placement = pm.decode(&fingers, &answer);
+        // of a placement and its mirror image the model offers the one with finger 0 on the left
+        let first = (0..4).find(|&p| placement.slots.iter().any(|row| row[p as usize].map_or(false, |(f, _)| f == 0))).unwrap();
+        assert!(2 * first <= 3, "finger 0 at position {}", first);
         let sequence = placement.sequence(&fingers);
         let mirror = placement.mirrored_sequence(&fingers);
         // a relabelling has the same net sequence, a mirror image the reversed one
@@ -141,6 +144,8 @@ fn nets_passing_a_column_stay_within_the_tracks() {
     let three = tech::Place { passing: 3, passing_strap: 1 };
     assert_eq!(place_status("cells/th22_1.spice", 10, &four, &run), solver::Status::Optimal);
     assert_eq!(place_status("cells/th22_1.spice", 10, &three, &run), solver::Status::Infeasible);
+    let (message, _) = generate("cells/th22_1.spice", &template(&[("passing = 6", "passing = 3")]), &run).unwrap_err();
+    assert!(message.contains("from 10 to 14 sites") && message.contains("placement at 14 sites is INFEASIBLE"), "{}", message);
 }
 
 #[test]
@@ -166,6 +171,26 @@ fn a_contact_between_two_of_another_net_needs_an_open_site() {
     std::fs::write(&held, "width 8\nN 1 XND VGND\nN 2 XNA M\nN 3 XNB Z\nN 4 XNC M\nP 1 XPD Z\nP 2 XPA VPWR\nP 3 XPB Q1\nP 4 XPC Q2\n").unwrap();
     let mut report = Report { records: Vec::new() };
     let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &tech, &run, &mut report, Some(&held)).unwrap_err();
+    assert!(err.contains("breaks a rule of the placement model"), "{}", err);
+    // with no bound on passing nets the hand placement is still refused, and Z has its strap
+    let loose = template(&[("passing = 6", "passing = 99"), ("passing_strap = 1", "passing_strap = 99")]);
+    let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &loose, &run, &mut report, Some(&held)).unwrap_err();
+    assert!(err.contains("breaks a rule of the placement model"), "{}", err);
+}
+
+#[test]
+fn a_series_node_shared_by_its_two_fingers_is_no_held_contact() {
+    // S sits between two contacts of Z with gates on both sides; it needs no contact while
+    // XNB and XNC share it, and one as soon as it is a port
+    let tech = template(&[]);
+    let run = runner("series_node", python());
+    let placement = root().join("tests/cases/aoi21_shared.place");
+    let mut report = Report { records: Vec::new() };
+    slategen::generate(&root().join("tests/cases/aoi21.spice"), &tech, &run, &mut report, Some(&placement)).unwrap();
+    let text = std::fs::read_to_string(root().join("tests/cases/aoi21.spice")).unwrap();
+    let port = work("series_node_port").join("aoi21.spice");
+    std::fs::write(&port, text.replace(".subckt aoi21 A B C VGND", ".subckt aoi21 A B C S VGND")).unwrap();
+    let err = slategen::generate(&port, &tech, &run, &mut report, Some(&placement)).unwrap_err();
     assert!(err.contains("breaks a rule of the placement model"), "{}", err);
 }
 
@@ -201,6 +226,14 @@ fn cuts_take_parallel_gates_as_one() {
     // the series set devices do not, so their swap is another placement
     let set = swap(&placement, "XNSA", "XNSB");
     assert_ne!(set.sequence(&fingers), placement.sequence(&fingers));
+
+    // the swapped placement keeps every rule, and the cut of the first one takes it away
+    let cuts = vec![placement.sequence(&fingers), placement.mirrored_sequence(&fingers)];
+    for (cut, status) in [(&[][..], solver::Status::Optimal), (&cuts[..], solver::Status::Infeasible)] {
+        let mut pm = place::build("th22_1", &fingers, &netlist.ports, 10, cut, &tech.place, Some(&hold));
+        pm.model.name = format!("th22_1/swapped/{}", cut.len());
+        assert_eq!(run.solve(&pm.model, tech.solver.place_limit).unwrap().status, status);
+    }
 }
 
 #[test]
@@ -236,6 +269,36 @@ fn every_net_ends_at_its_least_length_beside_the_others() {
     let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
     assert_eq!(result["settled"], true);
     assert!(result["cost"].as_i64().unwrap() < first["detail"]["cost"].as_i64().unwrap());
+}
+
+#[test]
+fn routing_left_unsettled_still_builds_and_says_so() {
+    let run = runner("unsettled", python());
+    let report = generate("cells/th22_1.spice", &template(&[("passes = 3", "passes = 1")]), &run).unwrap();
+    let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
+    assert_eq!(result["settled"], false);
+}
+
+#[test]
+fn a_cell_stops_at_its_work_limit() {
+    let run = runner("cell_limit", python());
+    let report = generate("cells/conb_1.spice", &template(&[]), &run).unwrap();
+    let spent: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum();
+    let within = format!("cell_limit = {:.6}", spent * 1.01);
+    generate("cells/conb_1.spice", &template(&[("cell_limit = 120.0", &within)]), &run).unwrap();
+    let short = format!("cell_limit = {:.6}", spent * 0.99);
+    let (message, _) = generate("cells/conb_1.spice", &template(&[("cell_limit = 120.0", &short)]), &run).unwrap_err();
+    assert!(message.contains("past its limit of"), "{}", message);
+}
+
+#[test]
+fn a_solver_process_that_ends_fails_the_cell() {
+    let dir = work("ended_python");
+    let wrapper = dir.join("python");
+    std::fs::write(&wrapper, "#!/bin/sh\nexit 0\n").unwrap();
+    std::process::Command::new("chmod").arg("+x").arg(&wrapper).status().unwrap();
+    let (message, _) = generate("cells/inv_1.spice", &template(&[]), &runner("ended", wrapper)).unwrap_err();
+    assert!(message.contains("the solver process ended without an answer"), "{}", message);
 }
 
 #[test]
