@@ -89,7 +89,8 @@ fn main() {
         let mut report = Report { records: Vec::new() };
         let outcome = slategen::generate(path, &tech, &runner, &mut report, opts.placement.as_deref());
         let seconds = began.elapsed().as_secs_f64();
-        let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum();
+        // adding 0.0 turns the empty sum, which is -0.0, into 0.0
+        let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum::<f64>() + 0.0;
         let solves = report.records.iter().filter(|r| r["model"].is_string()).count();
         let settled = report.records.iter().find_map(|r| r["result"]["settled"].as_bool());
         let stem = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
