@@ -173,9 +173,10 @@ solve may take its whole limit). The measured work below is what the cells take.
 Measured
 --------
 
-From ``make bench`` at commit b0ddc36, twice, on core 2 and on core 5 of the development
-machine, each cell in its own run (so each pays one Python start). The two runs gave the
-same layouts and the same work, and both times are given. ``places`` counts placement
+From four runs of ``make bench`` on single cores of the development machine: two at
+commit b0ddc36 (cores 2 and 5), one at c31a509 (core 2) and one at 7dd6c7c (core 6). Each
+cell is drawn in its own run, so each pays one Python start. The four runs gave the same
+layouts and the same work, and the time column gives the least and the most of them. ``places`` counts placement
 solves, ``vars`` and ``cons`` are the size of the first routing model, and ``work`` is the
 sum of CP-SAT's deterministic time.
 
@@ -197,7 +198,7 @@ sum of CP-SAT's deterministic time.
      - 239
      - 492
      - 0.005
-     - 1.1, 1.0
+     - 0.9 to 1.1
    * - conb_1
      - 4
      - 1
@@ -205,7 +206,7 @@ sum of CP-SAT's deterministic time.
      - 1,363
      - 5,497
      - 0.114
-     - 1.7, 1.6
+     - 1.6 to 1.7
    * - th12_1
      - 6
      - 2
@@ -213,7 +214,7 @@ sum of CP-SAT's deterministic time.
      - 1,517
      - 6,285
      - 0.084
-     - 1.7, 1.8
+     - 1.7 to 2.0
    * - th22_1
      - 10
      - 1
@@ -221,7 +222,7 @@ sum of CP-SAT's deterministic time.
      - 4,276
      - 20,102
      - 1.627
-     - 8.6, 7.8
+     - 7.8 to 8.6
    * - th23w2_1
      - 14
      - 3
@@ -229,7 +230,7 @@ sum of CP-SAT's deterministic time.
      - 8,334
      - 40,324
      - 2.953
-     - 11.0, 10.0
+     - 10.0 to 12.5
    * - th23_1 (case)
      - 17
      - 4
@@ -237,7 +238,7 @@ sum of CP-SAT's deterministic time.
      - 9,915
      - 47,814
      - 20.309
-     - 33.2, 32.6
+     - 32.5 to 40.3
    * - th33_1 (case)
      - 12
      - 3
@@ -245,7 +246,7 @@ sum of CP-SAT's deterministic time.
      - 6,513
      - 31,493
      - 2.041
-     - 9.9, 10.4
+     - 9.9 to 12.0
 
 tap_1 is drawn from the template with no solve. th23_1 spends 14 of its 20 units
 proving that 14, 15 and 16 sites hold no placement.

@@ -153,7 +153,7 @@ because it joins VPB to VPWR and VNB to VGND itself.
 Cell widths
 -----------
 
-Widths of drawn cells and generator cases come from ``make bench`` at commit b0ddc36
+Widths of drawn cells and generator cases come from ``make bench`` at commit 7dd6c7c
 (``doc/generator.rst``). The others are estimates until their cells are drawn. The
 least width in the third column is what the rows alone allow (each row's trails, two
 empty positions per break, and the two empty end positions).
