@@ -4,9 +4,10 @@ Time budget
 CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over every
 core it finds, while the generator and the tests run one process at a time, so each
 figure is taken twice: with all cores of the development machine (8) and pinned to two
-with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 at commit b6c3bdb,
-with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two
-generator cases and no block, Liberty or benches yet.
+with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 with six library
+cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two generator cases and no
+block, Liberty or benches yet. The library drawn at the two commits is the same, byte
+for byte.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +19,13 @@ generator cases and no block, Liberty or benches yet.
    * - ``signoff run signoff/slate.toml``, whole
      - 12.9 s
      - 19.0 s
-     - one run each in the development checkout, after ``make``
+     - one run each in the development checkout at commit b6c3bdb, after ``make``
    * - ``.ci/run`` on a clean clone, empty HOME
-     - 282 s
-     - 308 s
-     - one run each, which includes creating the virtual environment, fetching the
-       crates, building and testing the generator (the generator cases and two builds
-       of the library among the tests), and the whole sign-off
+     - 273 s
+     - 319 s
+     - one run each at commit 29cf087, which includes creating the virtual environment,
+       fetching the crates, building and testing the generator (the generator cases and
+       two builds of the library among the tests), and the whole sign-off
 
 The two-core figure is close to the eight-core one because most of the time goes to
 solver runs with one worker each. The generator's own figures per cell are in
