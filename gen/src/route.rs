@@ -180,6 +180,12 @@ fn grid(cell: &Cell, tech: &Tech) -> Grid {
     g
 }
 
+/// The fixed groups of a net, and the tracks on which its fixed li1 can take an mcon.
+fn pieces(fixed: &[Fixed], net: &str, tech: &Tech) -> (BTreeSet<usize>, BTreeSet<i64>) {
+    let mine = || fixed.iter().filter(move |f| f.net == net);
+    (mine().map(|f| f.group).collect(), mine().flat_map(|f| fixed_tracks(&f.rect, tech)).collect())
+}
+
 /// Tracks on which a fixed li1 shape can take an mcon.
 fn fixed_tracks(rect: &Rect, tech: &Tech) -> Vec<i64> {
     let half = tech.li1_width / 2;
@@ -270,7 +276,7 @@ impl<'a> Router<'a> {
             if Netlist::is_rail(net) {
                 continue;
             }
-            let covered: BTreeSet<i64> = fixed.iter().filter(|f| &f.net == net).flat_map(|f| fixed_tracks(&f.rect, tech)).collect();
+            let (_, covered) = pieces(fixed.as_slice(), net, tech);
             if netlist.is_port(net) && covered.is_empty() {
                 return Err(format!("{}: port {} has no li1 on any track", netlist.name, net));
             }
@@ -614,7 +620,8 @@ impl<'a> Router<'a> {
         // group and, for a port that crosses one track only, a unit into a node on another track
         for &n in active {
             let net = &nets[n];
-            let groups: Vec<usize> = fixed.iter().filter(|f| &f.net == net).map(|f| f.group).collect::<BTreeSet<_>>().into_iter().collect();
+            let (groups, given) = pieces(fixed, net, tech);
+            let groups: Vec<usize> = groups.into_iter().collect();
             let base = elems.len();
             let cover = base + fixed.len();
             let mut arcs: Vec<(usize, usize, Var)> = Vec::new();
@@ -637,7 +644,6 @@ impl<'a> Router<'a> {
                 arcs.push((pair[1], pair[0], x));
             }
             let mut sinks: Vec<usize> = groups[1..].iter().map(|&grp| base + grp).collect();
-            let given: BTreeSet<i64> = fixed.iter().filter(|f| &f.net == net).flat_map(|f| fixed_tracks(&f.rect, tech)).collect();
             if netlist.is_port(net) && given.len() < 2 {
                 for (e, el) in elems.iter().enumerate() {
                     if el.layer == Layer::Li1 && el.kind == Kind::Node && !given.contains(&el.t) {
@@ -722,8 +728,7 @@ fn flow_balance(m: &mut Model, mut balance: BTreeMap<usize, Vec<(i64, Var)>>, si
 /// scope allows and ignoring the other nets; None when every net can.
 fn unreachable(g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, netlist: &Netlist, tech: &Tech) -> Option<String> {
     for (n, net) in nets.iter().enumerate() {
-        let groups: BTreeSet<usize> = fixed.iter().filter(|f| &f.net == net).map(|f| f.group).collect();
-        let given: BTreeSet<i64> = fixed.iter().filter(|f| &f.net == net).flat_map(|f| fixed_tracks(&f.rect, tech)).collect();
+        let (groups, given) = pieces(fixed, net, tech);
         let need_track = netlist.is_port(net) && given.len() < 2;
         let first = *groups.iter().next().unwrap();
         let mut seen_groups: BTreeSet<usize> = [first].into();
