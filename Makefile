@@ -60,6 +60,7 @@ lef-update: $(LEF)
 
 reports: $(GDS)
 	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
+	$(PYTHON) checks/contacts.py --report reports/contacts.txt $(GDS)
 
 # generation figures of every cell and generator case, each drawn afresh in its own run on one core
 BENCH_CORE ?= 0
@@ -80,6 +81,8 @@ test-py: lib
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt
+	$(PYTHON) checks/contacts.py --report build/reports/contacts.txt $(GDS)
+	diff reports/contacts.txt build/reports/contacts.txt
 
 signoff: lib
 	signoff run signoff/slate.toml

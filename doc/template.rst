@@ -111,6 +111,36 @@ width share a column, the narrower one decides the count. A column whose net is 
 node of those two fingers alone gets no contact. At a diffusion end the diffusion runs
 0.06 past the licon (licon.5c), and elsewhere it reaches 0.25 past the gate (poly.7).
 
+``checks/contacts.py`` counts the licons of every drawn cell from its GDS and writes
+``reports/contacts.txt``, which ``make check`` rebuilds and compares with the committed
+copy. A node is a source or drain (diffusion less poly), a gate with its pad (one poly
+shape) or a tap, and a licon counts where li1 covers it. The check works as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - outcome
+   * - diffusion with two or more licons
+     - passes
+   * - diffusion with one licon, in a column that holds one
+     - listed, with the finger height as the reason
+   * - diffusion with one licon, in a column that holds two or more
+     - fails, because the generator must double it
+   * - diffusion with no licon, between two gates
+     - a series node, counted and not listed
+   * - diffusion with no licon at a diffusion end, or gate or tap with none
+     - error
+   * - gate with one licon
+     - listed, because a pad holds one
+   * - licon outside li1, or on no diffusion, poly or tap
+     - error
+
+The column height is the stretch of diffusion at the licon's x that encloses a licon by
+0.04 on every side. Every single diffusion contact of the present cells is on a 0.42 um
+finger, the width that the schematics give (every NMOS, and the PMOS of conb_1), so the
+sizing study can weigh doubled contacts on 0.59 um fingers against their area.
+
 N to P straps
 -------------
 

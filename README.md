@@ -37,10 +37,10 @@ each with its reason, and no release is cut while that list holds a row.
 | `lef/` | LEF written by Magic, and the site |
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
 | `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
-| `checks/` | the margin check |
+| `checks/` | the margin and contact-count checks |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
-| `tests/` | tests; `tests/cases/` holds inputs written here |
+| `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | template, generator, design review and time budget |
 
@@ -54,7 +54,7 @@ rest:
 |---|---|---|
 | ortools 9.15.6755 | PyPI | CP-SAT solves the placement and routing models |
 | z3-solver 4.15.4.0 | PyPI | the second solver, to cross-check a model |
-| klayout 0.30.8 | PyPI | the margin check and the GDS tests, in the build's own virtual environment |
+| klayout 0.30.8 | PyPI | the margin and contact-count checks and the GDS tests, in the build's own virtual environment |
 | serde, serde_json, toml | crates.io | the generator reads the template and writes models |
 | make, gcc | Debian | the build and the Rust linker |
 
