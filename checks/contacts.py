@@ -2,15 +2,11 @@
 """Licon count of every source, drain, gate and tap in the generated cells."""
 
 import argparse
-import os
 import sys
-import tomllib
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TECH = os.path.join(ROOT, "tech", "slate.toml")
-DBU_UM = 0.001
+from gdsfile import TECH, CheckError, load, table, template, um, write_report
 
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -27,23 +23,14 @@ PSDM = (94, 20)
 KINDS = ["ndiff", "pdiff", "gate", "tap"]
 
 
-class CheckError(Exception):
-    pass
-
-
 class Rules:
     def __init__(self, path):
-        try:
-            with open(path, "rb") as handle:
-                tech = tomllib.load(handle)
-            nm = lambda um: round(um * 1000)
-            self.licon = nm(tech["rules"]["licon"])
-            self.space = nm(tech["rules"]["licon_space"])
-            self.enclosure = nm(tech["diff"]["side_enclosure"])
-            self.two = nm(tech["diff"]["two_contacts"])
-            self.pad = (nm(tech["pad"]["width"]), nm(tech["pad"]["height"]))
-        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-            raise CheckError(f"cannot read the template {path} ({error})")
+        self.licon, self.space, self.enclosure, self.two, width, height = template(
+            path,
+            ("rules", "licon"), ("rules", "licon_space"), ("diff", "side_enclosure"),
+            ("diff", "two_contacts"), ("pad", "width"), ("pad", "height"),
+        )
+        self.pad = (width, height)
         self.pitch = self.licon + self.space
 
 
@@ -61,30 +48,6 @@ class Node:
 
     def key(self):
         return (KINDS.index(self.kind), self.box.left, self.box.bottom, self.box.right, self.box.top)
-
-
-def um(nm):
-    sign = "-" if nm < 0 else ""
-    return f"{sign}{abs(nm) // 1000}.{abs(nm) % 1000:03d}"
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CheckError("no such file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read GDS ({str(error).strip()})")
-
-    if abs(layout.dbu - DBU_UM) > 1e-12:
-        raise CheckError(f"database unit is {layout.dbu} um, expected {DBU_UM}")
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"expected one top cell, found {len(tops)}")
-    return layout, tops[0]
 
 
 def shapes(layout, top, layer):
@@ -229,11 +192,6 @@ def outcome(nodes, errors):
     return "PASS"
 
 
-def table(rows):
-    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
-    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-
-
 def report(results, rules):
     summary = [["cell", "contacted", "on one licon", "series", "gates", "taps", "result"]]
     listed = [["cell", "kind", "net", "at", "licons", "reason"]]
@@ -304,14 +262,7 @@ def main():
             unread.append(f"{path}: {error}")
             results.append((path, None, []))
 
-    text = node_list(results) if args.list else report(results, rules)
-    print(text, end="")
-    if args.report:
-        folder = os.path.dirname(args.report)
-        if folder:
-            os.makedirs(folder, exist_ok=True)
-        with open(args.report, "w") as handle:
-            handle.write(text)
+    write_report(args.report, node_list(results) if args.list else report(results, rules))
 
     for message in unread:
         print(f"contacts: {message}", file=sys.stderr)

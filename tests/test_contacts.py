@@ -9,7 +9,7 @@ import unittest
 
 import klayout.db as db
 
-from tests.common import ROOT
+from tests.common import ROOT, RefusedInputs, run_check, write_gds
 
 SCRIPT = os.path.join(ROOT, "checks", "contacts.py")
 
@@ -47,39 +47,20 @@ def joined(*parts):
     return shapes
 
 
-class ContactsTest(unittest.TestCase):
+class ContactsTest(RefusedInputs, unittest.TestCase):
+    plain = transistor(1000, 420, 1, 1)
+    partial_template = "[rules]\nlicon = 0.17\n"
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
 
     def write_cell(self, name, shapes, texts=(), reverse=False, tops=1):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell(name)
-        layers = sorted(shapes, reverse=reverse)
-        for layer in layers:
-            index = layout.layer(*layer)
-            for item in (reversed(shapes[layer]) if reverse else shapes[layer]):
-                cell.shapes(index).insert(item)
-        for text, x, y in texts:
-            cell.shapes(layout.layer(*LI1_TEXT)).insert(db.Text(text, db.Trans(x, y)))
-        for extra in range(1, tops):
-            layout.create_cell(f"{name}_extra{extra}")
-        path = os.path.join(self.folder.name, f"{name}.gds")
-        layout.write(path)
-        return path
+        texts = [(LI1_TEXT, *text) for text in texts]
+        return write_gds(self.folder.name, name, shapes, texts, reverse, tops)
 
     def run_check(self, *arguments):
-        report = os.path.join(self.folder.name, "contacts.txt")
-        done = subprocess.run(
-            [sys.executable, SCRIPT, "--report", report, *arguments],
-            capture_output=True, text=True, cwd=ROOT,
-        )
-        text = ""
-        if os.path.exists(report):
-            with open(report) as handle:
-                text = handle.read()
-        return done, text
+        return run_check(SCRIPT, self.folder.name, *arguments)
 
     def summary(self, text, name):
         for line in text.splitlines():
@@ -180,50 +161,11 @@ class ContactsTest(unittest.TestCase):
         self.assertEqual(done.returncode, 2)
         self.assertIn("is not covered by li1", text)
 
-    # Inputs the check cannot use
-
-    def test_missing_file(self):
+    def test_unread_file_in_the_summary(self):
         path = os.path.join(self.folder.name, "absent.gds")
         done, text = self.run_check(path)
         self.assertEqual(done.returncode, 2)
-        self.assertIn(path, done.stderr)
         self.assertEqual(self.summary(text, path)[-1], "ERROR")
-
-    def test_truncated_file(self):
-        path = self.write_cell("cut", transistor(1000, 420, 1, 1))
-        with open(path, "rb") as handle:
-            data = handle.read()
-        with open(path, "wb") as handle:
-            handle.write(data[: len(data) // 2])
-
-        done, _ = self.run_check(path)
-        self.assertEqual(done.returncode, 2)
-        self.assertIn(path, done.stderr)
-
-    def test_not_gds(self):
-        path = os.path.join(self.folder.name, "text.gds")
-        with open(path, "w") as handle:
-            handle.write("not a stream file\n")
-
-        done, _ = self.run_check(path)
-        self.assertEqual(done.returncode, 2)
-        self.assertIn(path, done.stderr)
-
-    def test_two_top_cells(self):
-        path = self.write_cell("twin", transistor(1000, 420, 1, 1), tops=2)
-        done, _ = self.run_check(path)
-        self.assertEqual(done.returncode, 2)
-        self.assertIn(path, done.stderr)
-
-    def test_garbled_template(self):
-        tech = os.path.join(self.folder.name, "slate.toml")
-        with open(tech, "w") as handle:
-            handle.write("[rules]\nlicon = 0.17\n")
-        path = self.write_cell("plain", transistor(1000, 420, 1, 1))
-
-        done, _ = self.run_check("--tech", tech, path)
-        self.assertEqual(done.returncode, 2)
-        self.assertIn("cannot read the template", done.stderr)
 
 
 class LibraryCountTest(unittest.TestCase):

@@ -1,14 +1,13 @@
 """Tests for checks/margins.py on small GDS cells built on the fly."""
 
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from tests.common import ROOT, RefusedInputs, run_check, write_gds
+
 SCRIPT = os.path.join(ROOT, "checks", "margins.py")
 
 POLY = (66, 20)
@@ -27,36 +26,19 @@ def boxes_apart(gaps, width=300, height=1000):
     return boxes
 
 
-class MarginsTest(unittest.TestCase):
+class MarginsTest(RefusedInputs, unittest.TestCase):
+    plain = {POLY: boxes_apart([300])}
+    partial_template = "[rules]\npoly_space = 0.215\n"
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
 
     def write_cell(self, name, shapes, tops=1):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell(name)
-        for layer, items in shapes.items():
-            index = layout.layer(*layer)
-            for item in items:
-                cell.shapes(index).insert(item)
-        for extra in range(1, tops):
-            layout.create_cell(f"{name}_extra{extra}")
-        path = os.path.join(self.folder.name, f"{name}.gds")
-        layout.write(path)
-        return path
+        return write_gds(self.folder.name, name, shapes, tops=tops)
 
     def run_check(self, *paths):
-        report = os.path.join(self.folder.name, "margins.txt")
-        done = subprocess.run(
-            [sys.executable, SCRIPT, "--report", report, *paths],
-            capture_output=True, text=True, cwd=ROOT,
-        )
-        text = ""
-        if os.path.exists(report):
-            with open(report) as handle:
-                text = handle.read()
-        return done, text
+        return run_check(SCRIPT, self.folder.name, *paths)
 
     def row(self, text, name):
         for line in text.splitlines():
@@ -130,40 +112,6 @@ class MarginsTest(unittest.TestCase):
         self.assertEqual(done.returncode, 1)
         self.assertIn("0.200 at (0.400, 0.700)", self.row(text, "notch"))
         self.assertTrue(self.row(text, "notch").endswith("FAIL"))
-
-    # Inputs the check cannot use
-
-    def test_missing_file(self):
-        path = os.path.join(self.folder.name, "absent.gds")
-        done, _ = self.run_check(path)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn(path, done.stderr)
-
-    def test_truncated_file(self):
-        path = self.write_cell("cut", {POLY: boxes_apart([300])})
-        with open(path, "rb") as handle:
-            data = handle.read()
-        with open(path, "wb") as handle:
-            handle.write(data[: len(data) // 2])
-
-        done, _ = self.run_check(path)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn(path, done.stderr)
-
-    def test_not_gds(self):
-        path = os.path.join(self.folder.name, "text.gds")
-        with open(path, "w") as handle:
-            handle.write("not a stream file\n")
-
-        done, _ = self.run_check(path)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn(path, done.stderr)
-
-    def test_two_top_cells(self):
-        path = self.write_cell("twin", {POLY: boxes_apart([300])}, tops=2)
-        done, _ = self.run_check(path)
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn(path, done.stderr)
 
 
 if __name__ == "__main__":
