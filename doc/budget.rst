@@ -5,9 +5,8 @@ CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over e
 core it finds, while the generator and the tests run one process at a time, so each
 figure is taken twice: with all cores of the development machine (8) and pinned to two
 with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 with six library
-cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two generator cases and no
-block, Liberty or benches yet. The library drawn at the two commits is the same, byte
-for byte.
+cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two generator cases, one
+fault (poly_contact) and no block, Liberty or benches yet.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +16,17 @@ for byte.
      - 2 cores (``taskset -c 0,1``)
      - run
    * - ``signoff run signoff/slate.toml``, whole
-     - 12.9 s
-     - 19.0 s
-     - one run each in the development checkout at commit b6c3bdb, after ``make``
+     - 45 s
+     - 72 s
+     - one run each in the development checkout at commit 5c585ff, after ``make``
+   * - the faults check within it (a rebuild of the generator and a redraw of th22_1)
+     - 29 s
+     - 46 s
+     - the same runs
    * - ``.ci/run`` on a clean clone, empty HOME
-     - 273 s
-     - 319 s
-     - one run each at commit 29cf087, which includes creating the virtual environment,
+     - 326 s
+     - not taken
+     - one run at commit 5c585ff, which includes creating the virtual environment,
        fetching the crates, building and testing the generator (the generator cases and
        two builds of the library among the tests), and the whole sign-off
 

@@ -23,8 +23,10 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - high
      - A fault's build redraws the patched cell alone (``make gds-CELL``, after
        ``cargo build`` where the generator is patched).
-     - Nothing yet. Each fault comes with the part it tests and is proved with
-       ``signoff run --only faults`` then.
+     - ``signoff run --only faults`` at commit 5c585ff: poly_contact is caught by
+       lvs:th22_1, whose port A lacks its two nfet and two pfet gates. The faults check
+       of the whole run in ``.ci/run`` at 5c585ff catches it again. Later faults are
+       proved the same way when they land.
    * - R2
      - Pads of neighbouring gates at 0.48 pitch sit 0.21 apart, exactly poly.2, and li1
        on neighbouring half-site columns sits 0.07 apart, which a 0.48 grid never sees.
