@@ -84,6 +84,8 @@ def net_finder(layout, top):
 
 def column_room(region, licon, rules):
     """Licons that fit in the column of this licon, and the diffusion height there."""
+    if not (db.Region(licon.enlarged(rules.enclosure, rules.enclosure)) - region).is_empty():
+        return 0, 0
     margin = rules.licon // 2 + rules.enclosure
     x = licon.center().x
     y = licon.center().y
@@ -142,14 +144,11 @@ def check_cell(path, rules):
         touching = channels.interacting(region).count()
         nodes.append(Node("gate", polygon.bbox(), len(inside), 1, 0, touching, node_net(inside, name_at)))
 
-    # taps
+    # taps, whose licons follow licon.7 rather than the diffusion enclosure
     for polygon in tap.each():
         region = db.Region(polygon)
         inside = [b.bbox() for b in tied.inside(region).each()]
-        fits, height = 0, 0
-        if inside:
-            fits, height = column_room(region, inside[0], rules)
-        nodes.append(Node("tap", polygon.bbox(), len(inside), fits, height, 0, node_net(inside, name_at)))
+        nodes.append(Node("tap", polygon.bbox(), len(inside), 1, 0, 0, node_net(inside, name_at)))
 
     for node in nodes:
         judge(node, rules)
@@ -176,7 +175,13 @@ def judge(node, rules):
         return
     if node.licons > 1:
         return
-    if node.fits >= 2:
+    if node.kind == "tap":
+        node.status = "single"
+        node.reason = "a tap on one licon"
+    elif node.fits == 0:
+        node.status = "error"
+        node.reason = f"the licon lacks {um(rules.enclosure)} um of diffusion around it"
+    elif node.fits >= 2:
         node.status = "fail"
         node.reason = f"{um(node.height)} um of diffusion holds {node.fits} licons, and one is drawn"
     else:

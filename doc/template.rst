@@ -133,7 +133,10 @@ shape) or a tap, and a licon counts where li1 covers it. The check works as foll
      - error
    * - gate with one licon
      - listed, because a pad holds one
-   * - licon outside li1, or on no diffusion, poly or tap
+   * - tap with one licon
+     - listed
+   * - licon outside li1, on no diffusion, poly or tap, or a lone diffusion licon with
+       less than 0.04 of diffusion around it
      - error
 
 The column height is the stretch of diffusion at the licon's x that encloses a licon by

@@ -152,6 +152,14 @@ class ContactsTest(RefusedInputs, unittest.TestCase):
         self.assertEqual(done.returncode, 2)
         self.assertTrue(any("no licon on a diffusion" in row for row in self.listed(text, "open_drain")))
 
+    def test_licon_enclosure(self):
+        for name, shift, code in (("enclosed", 0, 0), ("short", 5, 2)):
+            shapes = transistor(1000, 420, 1, 1)
+            shapes[LICON] = [box.moved(0, -shift) if box.bottom < 720 else box for box in shapes[LICON]]
+            done, text = self.run_check(self.write_cell(name, shapes))
+            self.assertEqual(done.returncode, code, text)
+        self.assertIn("the licon lacks 0.040 um of diffusion around it", text)
+
     def test_licon_without_li1(self):
         shapes = transistor(1000, 420, 1, 1)
         shapes[LI1] = shapes[LI1][:1]
@@ -216,6 +224,10 @@ class LibraryCountTest(unittest.TestCase):
             ("ndiff", "VGND", 1), ("ndiff", "Y", 1),
             ("pdiff", "VPWR", 3), ("pdiff", "Y", 3),
         ])
+
+    def test_tap_by_hand(self):
+        found = sorted((kind, net, licons) for kind, net, _, licons, _ in self.nodes("tap_1"))
+        self.assertEqual(found, [("tap", "VGND", 2), ("tap", "VPWR", 2)])
 
 
 if __name__ == "__main__":
