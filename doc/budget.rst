@@ -25,8 +25,9 @@ fault (poly_contact) and no block, Liberty or benches yet.
      - the same runs
    * - ``.ci/run`` on a clean clone, empty HOME
      - 326 s
-     - not taken
-     - one run at commit 5c585ff, which includes creating the virtual environment,
+     - 371 s
+     - one run each at commits 5c585ff (8 cores) and 4b5ef0e (2 cores), which differ in
+       documents only. Each includes creating the virtual environment,
        fetching the crates, building and testing the generator (the generator cases and
        two builds of the library among the tests), and the whole sign-off
 
