@@ -3,6 +3,8 @@
 CELLS := inv_1 tap_1 conb_1 th12_1 th22_1 th23w2_1
 # generator cases that are no library cells yet
 CASES := th23_1 th33_1
+# sizing-study variants, drawn and extracted but never part of the library
+STUDY := $(patsubst study/%.spice,%,$(wildcard study/*.spice))
 
 SHELL := /bin/bash
 ifndef PDK_ROOT
@@ -20,7 +22,7 @@ GEN_SOURCES := $(wildcard gen/src/*.rs) gen/Cargo.toml gen/Cargo.lock
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
-.PHONY: all lib gen venv lef-update reports bench check test test-gen test-py signoff clean
+.PHONY: all lib gen venv lef-update reports bench study check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -53,6 +55,21 @@ build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 build/lef/site.lef: lef/site.lef
 	@mkdir -p build/lef
 	cp $< $@
+
+# study cells: drawn like library cells, extracted with capacitance for the benches
+study: $(STUDY:%=build/study/%.spice)
+
+# keep the GDS and .mag that a netlist was extracted from (GNU make 4.4)
+.NOTINTERMEDIATE: build/gds/study_%.gds
+
+build/gds/study_%.gds: study/study_%.spice tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
+	$(SLATEGEN) --python $(PYTHON) --out build $<
+
+# Magic can exit 0 without writing the netlist, so the rule looks for the subcircuit itself.
+build/study/study_%.spice: build/gds/study_%.gds benches/extract.tcl
+	@rm -f $@ && mkdir -p build/study/study_$*
+	SLATE_CELL=study_$* SLATE_MAG=build/mag SLATE_WORK=build/study/study_$* SLATE_SPICE=$@ $(MAGIC) benches/extract.tcl > build/study/study_$*/magic.log 2>&1 || (cat build/study/study_$*/magic.log; exit 1)
+	@grep -Eq '^\.subckt study_$*( |$$)' $@ || (cat build/study/study_$*/magic.log; echo "$@ holds no .subckt study_$*"; exit 1)
 
 # committed views, refreshed from the build
 lef-update: $(LEF)
@@ -88,4 +105,4 @@ signoff: lib
 	signoff run signoff/slate.toml
 
 clean:
-	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template
+	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study
