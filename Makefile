@@ -101,7 +101,7 @@ test-py: lib
 	$(PYTHON) checks/contacts.py --report build/reports/contacts.txt $(GDS)
 	diff reports/contacts.txt build/reports/contacts.txt
 
-signoff: lib
+signoff: lib study
 	signoff run signoff/slate.toml
 
 clean:

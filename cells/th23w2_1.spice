@@ -1,5 +1,6 @@
 * th23w2_1: A weighs 2, threshold 2. Z rises when A is 1 or B and C are both 1,
 * falls when all three are 0, and holds otherwise.
+* Sized by the sizing study at its drive-ratio version (doc/sizing.rst)
 * Static form: set A + B.C, hold 1 (A+B+C).Z, reset !A.!B.!C, hold 0 !A.(!B+!C).!Z
 .subckt th23w2_1 A B C VGND VNB VPB VPWR Z
 * set
@@ -12,9 +13,9 @@ XNHB ZN B NH VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNHC ZN C NH VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNHZ NH Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * reset
-XPRA ZN A PR1 VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-XPRB PR1 B PR2 VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-XPRC PR2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XPRA ZN A PR1 VPB sky130_fd_pr__pfet_01v8 w=2.01 l=0.15
+XPRB PR1 B PR2 VPB sky130_fd_pr__pfet_01v8 w=2.01 l=0.15
+XPRC PR2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=2.01 l=0.15
 * hold 0
 XPHA ZN A PH1 VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 XPHB PH1 B PH2 VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15

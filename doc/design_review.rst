@@ -6,7 +6,7 @@ finding below came with a failing case worked through the plan. The table keeps 
 case, its severity, what was done and what now covers it. Rows R1 to R9 are the
 operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases
 of the second review, which were found by reading the plan and the specification.
-S5 comes from the review of the sizing study, whose other rows arrive with the study.
+S1 to S5 come from the review of the sizing study.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - medium
      - Interchangeable fingers keep their index order, only one of a placement and its
        mirror image is taken, every tried placement cuts its net sequence and its mirror
-       image with parallel gates taken as one, widening stops 4 sites past the least
+       image with parallel gates taken as one, widening stops 6 sites past the least
        width, ortools pinned, one worker and a fixed seed.
      - ``gen/tests/generator.rs`` (inv_2-like enumeration, parallel gates in a cut, the
        widening bound, an unroutable cell), ``tests/test_rebuild.py`` (byte-identical
@@ -112,7 +112,7 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
        one-site widening spends every attempt on placements that cannot route.
      - high
      - Strap legality is a constraint of placement, which starts at the least width the
-       trails of each row allow and widens up to 4 sites past it. Placement also bounds
+       trails of each row allow and widens up to 6 sites past it. Placement also bounds
        the nets passing each half-column by what the met1 tracks carry, and refuses a
        gated contact held between two contacts of another net, which could only leave on
        met1 across that net's route. Widths are in ``doc/template.rst``.
@@ -162,7 +162,46 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
      - Every logic cell's pull-up is sized both ways, with the centring target defined for
        the rising and the falling threshold of the hysteresis cells, before its layout is
        fixed.
-     - Not built yet (pending ``release1:case:threshold_sizing``).
+     - ``doc/sizing.rst`` for inv_1, th12_1, th22_1 and th23w2_1, whose sizes were fixed
+       by the study. th23_1, th33_1, inv_2 and buf_2 are pending
+       (``release1:case:threshold_sizing``).
+   * - S1
+     - The tie rows named a drop between the inverter's well and VPWR, but Magic merges
+       shorted ports, so the deck has one node too many or reads 1e-15 mV. Current
+       forced into a floating nwell reads 5e5 V, a gmin artefact.
+     - high
+     - Extraction keeps shorted ports apart by a resistor, the current goes out of the
+       well and into the substrate, and the limit is 100 mV.
+     - Not built yet: the rails bench's tie rows are pending (``release1:bench:rails``,
+       ``slate:spec:rails_tap_well_tie`` and ``rails_tap_substrate_tie``).
+   * - S2
+     - "The others hold" left the side state open. th23w2_1's A completes the set with
+       B = C = 0 or with C = 1, 40 mV apart, so one choice passes a 20 mV row while the
+       other fails it.
+     - high
+     - Thresholds and delays are taken over every completing side state, the worst is
+       the figure, and ``doc/sizing.rst`` lists the states.
+     - The ``sizing`` bench in every run. ``tests/test_sizing.py`` lists th23w2_1's eight
+       transitions and picks the worst of two unequal thresholds in both orders.
+   * - S3
+     - V_IL and V_IH where the gain is -1 do not exist for th12_1 or the hysteresis
+       gates, and one failed measure voided the shared run, inv_1's rows included.
+     - high
+     - V_IL and V_IH are where the magnitude of the gain is 1, on each branch, and each
+       cell is measured in ngspice runs of its own.
+     - ``tests/test_sizing.py``: a cell whose output never moves prints failed figures
+       for itself alone, and the gain levels of a known slope.
+   * - S4
+     - At uniform sizes th23w2_1's A falls through its threshold 78 mV low, and widening
+       the reset stack pushes another threshold high, so centring needs a tapered stack
+       and more sites than estimated.
+     - medium
+     - Both versions' widths were found on the schematics first, then drawn, and the site
+       counts in ``doc/template.rst`` are the drawn ones. No tapering reached 20 mV: the
+       reset stack that lifts A's falling threshold also lifts its rising one with
+       B = C = 0 (``doc/sizing.rst``).
+     - The ``sizing`` bench. ``study_th23w2_1_threshold_centre`` is pending with that
+       reason.
    * - S5
      - The study doubles the generation of every logic cell, while th22_1 took 127 s to
        generate and th23_1 did not finish in 300 s, so the generation row of the budget
@@ -172,8 +211,8 @@ S5 comes from the review of the sizing study, whose other rows arrive with the s
        routable placements, per-net least routes). Only the other version of each cell
        is drawn for the study, under its own work limit, when the study lands.
      - ``make bench`` in ``doc/generator.rst``, against the bounds of 20 s for th22_1 and
-       th23w2_1 and 60 s for th23_1 on one core. The study's own generation time is
-       measured with the study.
+       th23w2_1 and 60 s for th23_1 on one core. The generation of the library and the
+       study cells is in ``doc/budget.rst``.
 
 Third round: the generator at scale
 -----------------------------------

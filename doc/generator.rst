@@ -83,7 +83,10 @@ optimum of th23_1 far harder to prove, and the router shortens every net itself.
 The search starts at the least width that the rows allow. Each row needs as many
 diffusion segments as its nets and fingers need trails (half the odd-degree nets of each
 connected part, or one), and segments are two positions apart. It then widens one site
-at a time, at most ``extra_sites`` (4) sites past that start. When a placement does not
+at a time, at most ``extra_sites`` (6) sites past that start. The bound was 4 until the
+sizing study. Three reset PMOS of 2 um in series fold into six fingers whose inner nodes
+can only alternate, and th23w2_1 with such a stack first places at 20 sites, 5 past its
+least width. When a placement does not
 route, its net sequence and its mirror image are cut from the model and the next
 placement at that width is tried, up to eight. A cut names a parallel group instead of
 its gates (fingers of one row that join the same two nets through different gates), so a

@@ -186,8 +186,9 @@ because it joins VPB to VPWR and VNB to VGND itself.
 Cell widths
 -----------
 
-Widths of drawn cells and generator cases come from ``make bench`` at commit 7dd6c7c
-(``doc/generator.rst``). The others are estimates until their cells are drawn. The
+Widths of th12_1, th22_1 and th23w2_1 come from ``make lib`` at commit STUDY_COMMIT, and
+those of the other drawn cells and the generator cases from ``make bench`` at commit
+7dd6c7c (``doc/generator.rst``). The others are estimates until their cells are drawn. The
 least width in the third column is what the rows alone allow (each row's trails, two
 empty positions per break, and the two empty end positions).
 
@@ -223,20 +224,22 @@ empty positions per break, and the two empty end positions).
      -
      - by definition
    * - th12_1
-     - 6
-     - 5
-     - drawn, with ZN on a met1 strap
+     - 8
+     - 7
+     - drawn at the study's sizes (``doc/sizing.rst``), 1.48 um of PMOS in each of the
+       NOR's two series devices, two fingers each. It was 6 sites at 1.05 um
    * - th22_1
-     - 10
-     - 10
-     - drawn, one break in each row
-   * - th23w2_1
      - 14
-     - 12
-     - drawn. The estimate was 12. No placement at 12 sites keeps the nets passing within
-       six. At 13 the three hold NMOS between ZN and NH, which alternate their contacts
-       (ZN NH ZN NH) wherever they share diffusion, break the held-contact rule of
-       placement
+     - 10
+     - drawn at the study's sizes, with 1.22 um reset PMOS in two fingers each. It was
+       10 sites at uniform sizes
+   * - th23w2_1
+     - 20
+     - 15
+     - drawn at the study's sizes, with 2.01 um in each of the three reset PMOS, two
+       fingers each. Their inner nodes can only alternate, and no placement holds them
+       under 20 sites. It was 14 sites at uniform sizes, where the three hold NMOS
+       between ZN and NH already broke the held-contact rule at 13
    * - th23_1
      - 17
      - 14

@@ -70,10 +70,15 @@ class ExtractTest(unittest.TestCase):
             elif not line.startswith("*"):
                 self.fail(f"{NETLIST}: unexpected line {line!r}")
 
+        drawn = {"nfet_01v8": 0.0, "pfet_01v8": 0.0}
+        for line in subcircuit(SCHEMATIC, CELL)[1]:
+            device = DEVICE.match(line)
+            if device:
+                drawn[device.group(5)] += parameters(device.group(6))["w"]
         self.assertEqual(len(widths["nfet_01v8"]), 1)
-        self.assertAlmostEqual(widths["nfet_01v8"][0], 0.42, places=3)
-        self.assertTrue(widths["pfet_01v8"])
-        self.assertAlmostEqual(sum(widths["pfet_01v8"]), 1.12, places=3)
+        self.assertAlmostEqual(widths["nfet_01v8"][0], drawn["nfet_01v8"], places=3)
+        self.assertGreater(len(widths["pfet_01v8"]), 1)
+        self.assertAlmostEqual(sum(widths["pfet_01v8"]), drawn["pfet_01v8"], places=3)
         self.assertGreater(capacitors, 0)
 
     def test_missing_cell(self):

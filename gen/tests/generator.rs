@@ -82,7 +82,7 @@ fn inv_2_enumerates_distinct_placements() {
 #[test]
 fn unroutable_cell_fails_at_its_widest() {
     // with met1 and li1 on track 1 alone, inv_1's output cannot cross from N to P
-    let tech = template(&[("passes = 3\n", "passes = 3\ntracks = [1]\n")]);
+    let tech = template(&[("passes = 3\n", "passes = 3\ntracks = [1]\n"), ("extra_sites = 6", "extra_sites = 4")]);
     let run = runner("unroutable", python());
     let (message, report) = generate("cells/inv_1.spice", &tech, &run).unwrap_err();
     assert!(message.contains("from 3 to 7 sites"), "{}", message);
@@ -99,9 +99,9 @@ fn widening_stops_at_its_bound_in_sites() {
     // ten gates that no column can share need twelve sites; the trails alone ask seven
     let cell = "tests/cases/unshared_gates.spice";
     let run = runner("widening", python());
-    let (message, _) = generate(cell, &template(&[]), &run).unwrap_err();
+    let (message, _) = generate(cell, &template(&[("extra_sites = 6", "extra_sites = 4")]), &run).unwrap_err();
     assert!(message.contains("from 7 to 11 sites") && message.contains("placement at 11 sites is INFEASIBLE"), "{}", message);
-    let report = generate(cell, &template(&[("extra_sites = 4", "extra_sites = 5")]), &run).unwrap();
+    let report = generate(cell, &template(&[("extra_sites = 6", "extra_sites = 5")]), &run).unwrap();
     let result = report.records.iter().find_map(|r| r["result"]["width"].as_i64());
     assert_eq!(result, Some(12));
 }
@@ -112,8 +112,8 @@ fn least_width_counts_the_trails_of_each_row() {
     for (cell, least) in [
         ("cells/inv_1.spice", 3),
         ("cells/conb_1.spice", 4),
-        ("cells/th22_1.spice", 10),
-        ("cells/th23w2_1.spice", 12),
+        ("tests/cases/th22_uniform.spice", 10),
+        ("tests/cases/th23w2_uniform.spice", 12),
         ("tests/cases/th23_1.spice", 14),
         ("tests/cases/unshared_gates.spice", 7),
     ] {
@@ -121,10 +121,10 @@ fn least_width_counts_the_trails_of_each_row() {
         let fingers = fold::fold(&netlist, &tech).unwrap();
         assert_eq!(place::least_width(&fingers), least, "{}", cell);
     }
-    // one site less holds no placement of th22_1
+    // one site less holds no placement of th22_uniform
     let run = runner("least_width", python());
-    assert_eq!(place_status("cells/th22_1.spice", 9, &tech.place, &run), solver::Status::Infeasible);
-    assert_eq!(place_status("cells/th22_1.spice", 10, &tech.place, &run), solver::Status::Optimal);
+    assert_eq!(place_status("tests/cases/th22_uniform.spice", 9, &tech.place, &run), solver::Status::Infeasible);
+    assert_eq!(place_status("tests/cases/th22_uniform.spice", 10, &tech.place, &run), solver::Status::Optimal);
 }
 
 fn place_status(cell: &str, width: i64, rules: &tech::Place, run: &solver::Runner) -> solver::Status {
@@ -138,25 +138,25 @@ fn place_status(cell: &str, width: i64, rules: &tech::Place, run: &solver::Runne
 
 #[test]
 fn nets_passing_a_column_stay_within_the_tracks() {
-    // th22_1 at ten sites needs four nets over some half-column
+    // th22_uniform at ten sites needs four nets over some half-column
     let run = runner("passing", python());
     let four = tech::Place { passing: 4, passing_strap: 1 };
     let three = tech::Place { passing: 3, passing_strap: 1 };
-    assert_eq!(place_status("cells/th22_1.spice", 10, &four, &run), solver::Status::Optimal);
-    assert_eq!(place_status("cells/th22_1.spice", 10, &three, &run), solver::Status::Infeasible);
-    let (message, _) = generate("cells/th22_1.spice", &template(&[("passing = 6", "passing = 3")]), &run).unwrap_err();
+    assert_eq!(place_status("tests/cases/th22_uniform.spice", 10, &four, &run), solver::Status::Optimal);
+    assert_eq!(place_status("tests/cases/th22_uniform.spice", 10, &three, &run), solver::Status::Infeasible);
+    let (message, _) = generate("tests/cases/th22_uniform.spice", &template(&[("passing = 6", "passing = 3"), ("extra_sites = 6", "extra_sites = 4")]), &run).unwrap_err();
     assert!(message.contains("from 10 to 14 sites") && message.contains("placement at 14 sites is INFEASIBLE"), "{}", message);
 }
 
 #[test]
 fn a_met1_strap_column_lets_one_net_pass() {
-    // th12_1 fits six sites only with ZN on a met1 strap that one other net passes over
+    // th12_uniform fits six sites only with ZN on a met1 strap that one other net passes over
     let run = runner("strap_passing", python());
     let one = tech::Place { passing: 6, passing_strap: 1 };
     let none = tech::Place { passing: 6, passing_strap: 0 };
-    assert_eq!(place_status("cells/th12_1.spice", 6, &one, &run), solver::Status::Optimal);
-    assert_eq!(place_status("cells/th12_1.spice", 6, &none, &run), solver::Status::Infeasible);
-    assert_eq!(place_status("cells/th12_1.spice", 7, &none, &run), solver::Status::Optimal);
+    assert_eq!(place_status("tests/cases/th12_uniform.spice", 6, &one, &run), solver::Status::Optimal);
+    assert_eq!(place_status("tests/cases/th12_uniform.spice", 6, &none, &run), solver::Status::Infeasible);
+    assert_eq!(place_status("tests/cases/th12_uniform.spice", 7, &none, &run), solver::Status::Optimal);
 }
 
 #[test]
@@ -198,10 +198,10 @@ fn a_series_node_shared_by_its_two_fingers_is_no_held_contact() {
 fn cuts_take_parallel_gates_as_one() {
     let tech = template(&[]);
     let run = runner("parallel_cut", python());
-    let netlist = netlist::read(&root().join("cells/th22_1.spice")).unwrap();
+    let netlist = netlist::read(&root().join("tests/cases/th22_uniform.spice")).unwrap();
     let fingers = fold::fold(&netlist, &tech).unwrap();
-    let mut pm = place::build("th22_1", &fingers, &netlist.ports, 10, &[], &tech.place, None);
-    pm.model.name = "th22_1/parallel".into();
+    let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, &[], &tech.place, None);
+    pm.model.name = "th22_uniform/parallel".into();
     let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
     let placement = pm.decode(&fingers, &answer);
     let index = |name: &str| fingers.iter().position(|f| netlist.devices[f.device].name == name).unwrap();
@@ -230,17 +230,17 @@ fn cuts_take_parallel_gates_as_one() {
     // the swapped placement keeps every rule, and the cut of the first one takes it away
     let cuts = vec![placement.sequence(&fingers), placement.mirrored_sequence(&fingers)];
     for (cut, status) in [(&[][..], solver::Status::Optimal), (&cuts[..], solver::Status::Infeasible)] {
-        let mut pm = place::build("th22_1", &fingers, &netlist.ports, 10, cut, &tech.place, Some(&hold));
-        pm.model.name = format!("th22_1/swapped/{}", cut.len());
+        let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, cut, &tech.place, Some(&hold));
+        pm.model.name = format!("th22_uniform/swapped/{}", cut.len());
         assert_eq!(run.solve(&pm.model, tech.solver.place_limit).unwrap().status, status);
     }
 }
 
 #[test]
 fn region_scope_widens_to_the_cell_only_when_infeasible() {
-    // with no margin, th12_1's nets cannot reach past their own columns
+    // with no margin, th12_uniform's nets cannot reach past their own columns
     let run = runner("region", python());
-    let report = generate("cells/th12_1.spice", &template(&[("region_margin = 2", "region_margin = 0")]), &run).unwrap();
+    let report = generate("tests/cases/th12_uniform.spice", &template(&[("region_margin = 2", "region_margin = 0")]), &run).unwrap();
     let routes: Vec<(String, String)> = report
         .records
         .iter()
@@ -250,18 +250,18 @@ fn region_scope_widens_to_the_cell_only_when_infeasible() {
         })
         .collect();
     assert_eq!(routes, vec![
-        ("th12_1/route/w6a0/region".to_string(), "INFEASIBLE".to_string()),
-        ("th12_1/route/w6a0/cell".to_string(), "OPTIMAL".to_string()),
+        ("th12_uniform/route/w6a0/region".to_string(), "INFEASIBLE".to_string()),
+        ("th12_uniform/route/w6a0/cell".to_string(), "OPTIMAL".to_string()),
     ]);
     // with the template's margin the region alone routes it
-    let report = generate("cells/th12_1.spice", &template(&[]), &run).unwrap();
+    let report = generate("tests/cases/th12_uniform.spice", &template(&[]), &run).unwrap();
     assert!(!report.records.iter().any(|r| r["model"].as_str().map_or(false, |m| m.ends_with("/cell"))));
 }
 
 #[test]
 fn every_net_ends_at_its_least_length_beside_the_others() {
     let run = runner("passes", python());
-    let report = generate("cells/th22_1.spice", &template(&[]), &run).unwrap();
+    let report = generate("tests/cases/th22_uniform.spice", &template(&[]), &run).unwrap();
     let first = report.records.iter().find(|r| r["model"].as_str().map_or(false, |m| m.ends_with("/region"))).unwrap();
     let least: Vec<&serde_json::Value> = report.records.iter().filter(|r| r["detail"]["least"] == true).collect();
     assert!(!least.is_empty());
@@ -274,7 +274,7 @@ fn every_net_ends_at_its_least_length_beside_the_others() {
 #[test]
 fn routing_left_unsettled_still_builds_and_says_so() {
     let run = runner("unsettled", python());
-    let report = generate("cells/th22_1.spice", &template(&[("passes = 3", "passes = 1")]), &run).unwrap();
+    let report = generate("tests/cases/th22_uniform.spice", &template(&[("passes = 3", "passes = 1")]), &run).unwrap();
     let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
     assert_eq!(result["settled"], false);
 }
@@ -309,7 +309,7 @@ fn solve_cut_off_by_its_limit_fails_the_cell() {
     assert!(message.contains("UNKNOWN") && message.contains("deterministic limit"), "{}", message);
     assert!(message.contains("variables"), "{}", message);
     let tech = template(&[("place_limit = 20.0", "place_limit = 0.0001")]);
-    let (message, _) = generate("cells/th22_1.spice", &tech, &run).unwrap_err();
+    let (message, _) = generate("tests/cases/th22_uniform.spice", &tech, &run).unwrap_err();
     assert!(message.contains("placement at 10 sites ended UNKNOWN"), "{}", message);
 }
 
@@ -362,7 +362,7 @@ fn failed_cell_leaves_its_summary() {
     let out = work("failed_summary");
     let tech = out.join("slate.toml");
     let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
-    std::fs::write(&tech, text.replace("passes = 3\n", "passes = 3\ntracks = [1]\n")).unwrap();
+    std::fs::write(&tech, text.replace("passes = 3\n", "passes = 3\ntracks = [1]\n").replace("extra_sites = 6", "extra_sites = 4")).unwrap();
     let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
         .current_dir(root())
         .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap(), "cells/inv_1.spice"])

@@ -1,0 +1,481 @@
+#!/usr/bin/env python3
+"""Thresholds, delays and energy of the logic cells, for the sizing study."""
+
+import argparse
+import concurrent.futures
+import itertools
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TECH = os.path.join(ROOT, "tech", "slate.toml")
+STUDY = os.path.join(ROOT, "study", "sizing.toml")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Cell functions
+
+class Gate:
+    """A threshold gate: Z rises when the weighted inputs reach the threshold, falls when all are 0."""
+
+    def __init__(self, inputs, weights, threshold, output="Z", inverting=False):
+        self.inputs = inputs
+        self.weights = dict(zip(inputs, weights))
+        self.threshold = threshold
+        self.output = output
+        self.inverting = inverting
+
+    def next(self, values, state):
+        if self.inverting:
+            return 1 - values[self.inputs[0]]
+        if sum(self.weights[name] * values[name] for name in self.inputs) >= self.threshold:
+            return 1
+        if not any(values.values()):
+            return 0
+        return state
+
+    def settled(self, values):
+        """The state that a preset of all-0 or all-1 inputs leaves."""
+        return self.next(values, 0)
+
+
+GATES = {
+    "inv_1": Gate(("A",), (1,), 1, output="Y", inverting=True),
+    "th12_1": Gate(("A", "B"), (1, 1), 1),
+    "th22_1": Gate(("A", "B"), (1, 1), 2),
+    "th23w2_1": Gate(("A", "B", "C"), (2, 1, 1), 2),
+}
+
+
+class Transition:
+    def __init__(self, pin, side, rising, state):
+        self.pin = pin
+        self.side = side
+        self.rising = rising
+        self.state = state
+
+    def label(self):
+        side = "".join(f"{name}{value}" for name, value in sorted(self.side.items()))
+        return f"{self.pin}{'r' if self.rising else 'f'}" + (f"_{side}" if side else "")
+
+    def describe(self):
+        side = ", ".join(f"{name}={value}" for name, value in sorted(self.side.items()))
+        return f"{self.pin} {'rising' if self.rising else 'falling'}" + (f" with {side}" if side else "")
+
+
+def transitions(gate):
+    """Every input edge that decides the output, over the side states and starting states."""
+    found = []
+    for pin in gate.inputs:
+        others = [name for name in gate.inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            for rising, state in itertools.product((True, False), (0, 1)):
+                start = {**side, pin: 0 if rising else 1}
+                end = {**side, pin: 1 if rising else 0}
+                if gate.next(start, state) != state or gate.next(end, state) == state:
+                    continue
+                if preset(gate, state) is None:
+                    continue
+                found.append(Transition(pin, side, rising, state))
+    return found
+
+
+def preset(gate, state):
+    """All-0 or all-1 inputs that leave the output at state, or None."""
+    for level in (0, 1):
+        values = {name: level for name in gate.inputs}
+        if gate.settled(values) == state:
+            return level
+    return None
+
+
+# Deck
+
+def settings(path=TECH):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)["sizing"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise MeasureError(f"cannot read [sizing] of {path} ({error})")
+
+
+def ports(netlist_text, subckt):
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", netlist_text)
+    if not match:
+        raise MeasureError(f"no subcircuit {subckt} in the netlists")
+    return match.group(1).split()
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points) + ")"
+
+
+def waveform(level, start, final, change_at, vdd, times):
+    """Preset level, then the start value, then the edge or ramp at change_at."""
+    settle, edge = times
+    points = [(0, level * vdd), (settle, level * vdd), (settle + edge, start * vdd)]
+    if final != start:
+        points += [(change_at, start * vdd), (change_at + edge, final * vdd)]
+    return points
+
+
+def instance(name, subckt, pins, nodes, supply="vpwr"):
+    wiring = []
+    for pin in pins:
+        if pin in ("VGND", "VNB"):
+            wiring.append("0")
+        elif pin in ("VPB", "VPWR"):
+            wiring.append(supply)
+        else:
+            wiring.append(nodes[pin])
+    return f"{name} {' '.join(wiring)} {subckt}"
+
+
+def deck(gate, versions, pins, driver_pins, vdd, config, thresholds=True, delays=True):
+    """Lines of one deck: a threshold instance and a delay instance per version and transition."""
+    settle = config["settle_ns"]
+    edge = config["edge_ns"]
+    ramp = config["ramp_ns"]
+    change = 2 * settle
+    lines = [f"vdd vpwr 0 {vdd}"]
+    measures = []
+    probes = []
+    half = vdd / 2
+    for label, subckt in versions.items():
+        for number, move in enumerate(transitions(gate)):
+            tag = f"{label}_{move.label()}"
+            level = preset(gate, move.state)
+            start = 0 if move.rising else 1
+            final = 1 - start
+            if thresholds:
+                nodes = {gate.output: f"z_t_{tag}"}
+                for pin in gate.inputs:
+                    nodes[pin] = f"in_t_{tag}_{pin}"
+                    begin = move.side.get(pin, start)
+                    end = move.side.get(pin, final)
+                    points = waveform(level, begin, begin, change, vdd, (settle, edge))
+                    if pin == move.pin:
+                        points += [(change, begin * vdd), (change + ramp, end * vdd)]
+                    lines.append(f"v_t_{tag}_{pin} {nodes[pin]} 0 {pwl(points)}")
+                lines.append(instance(f"xt_{tag}", subckt, pins[subckt], nodes))
+                direction = "rise" if (final == 1) != gate.inverting else "fall"
+                measures.append(f".meas tran thr_{tag} find v({nodes[move.pin]}) when v({nodes[gate.output]})={half} {direction}=1 td={change}n")
+                probes.append((tag, nodes[move.pin], nodes[gate.output]))
+            if delays:
+                nodes = {gate.output: f"z_d_{tag}"}
+                for pin in gate.inputs:
+                    nodes[pin] = f"in_d_{tag}_{pin}"
+                    begin = move.side.get(pin, start)
+                    end = move.side.get(pin, final)
+                    if pin == move.pin:
+                        # the driver inverts, so its own input carries the complement
+                        points = waveform(1 - level, 1 - begin, 1 - end, change, vdd, (settle, edge))
+                        lines.append(f"v_d_{tag}_{pin} drv_{tag} 0 {pwl(points)}")
+                        lines.append(instance(f"xdrv_{tag}", "inv_1", driver_pins, {"A": f"drv_{tag}", "Y": nodes[pin]}))
+                    else:
+                        points = waveform(level, begin, begin, change, vdd, (settle, edge))
+                        lines.append(f"v_d_{tag}_{pin} {nodes[pin]} 0 {pwl(points)}")
+                lines.append(f"v_s_{tag} s_{tag} 0 {vdd}")
+                lines.append(instance(f"xd_{tag}", subckt, pins[subckt], nodes, supply=f"s_{tag}"))
+                for load in range(config["load_inputs"]):
+                    lines.append(instance(f"xl{load}_{tag}", "inv_1", driver_pins, {"A": nodes[gate.output], "Y": f"l{load}_{tag}"}))
+                output = "rise" if (final == 1) != gate.inverting else "fall"
+                measures.append(
+                    f".meas tran tpd_{tag} trig v({nodes[move.pin]}) val={half} td={change}n {'rise' if final else 'fall'}=1 "
+                    f"targ v({nodes[gate.output]}) val={half} td={change}n {output}=1"
+                )
+                stop = change + config["window_ns"]
+                measures.append(f".meas tran q_{tag} integ i(v_s_{tag}) from={change - settle / 2}n to={stop}n")
+    if thresholds and delays:
+        raise MeasureError("thresholds and delays are measured in runs of their own")
+    stop = change + (ramp + settle if thresholds else config["window_ns"] + settle)
+    largest = config["max_step_ns"] if thresholds else config["delay_max_step_ns"]
+    control = [
+        ".control",
+        f"tran {config['step_ns']}n {stop}n 0 {largest}n",
+    ]
+    for tag, source, output in probes:
+        control.append(f"wrdata curve_{tag}.txt v({source}) v({output})")
+    control += [".endc"]
+    return lines + measures + control
+
+
+# Runs
+
+def run_deck(folder, name, header, netlists, body):
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"* sizing bench: {name}\n")
+        handle.write(header)
+        for netlist in netlists:
+            handle.write(f'.include "{netlist}"\n')
+        handle.write("\n".join(body) + "\n.end\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    done = subprocess.run(
+        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+        env={**os.environ, "SPICE_USERINIT_DIR": folder, "OMP_NUM_THREADS": "1"},
+    )
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [
+        line for line in log.splitlines()
+        if (re.match(r"\s*(Error|ERROR|Fatal)\b", line) and not re.match(r"\s*Error: measure\b", line)) or "simulation(s) aborted" in line
+    ]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
+    return log
+
+
+def parse_measures(log):
+    values = {}
+    failed = set()
+    for line in log.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\b", line)
+        if match and not line.strip().startswith(("Circuit", "Reference")):
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+        missing = re.match(r"\s*(?:Error: measure\s+|\.?meas\w*\s+\w+\s+)(\w+).*failed", line, re.I)
+        if missing:
+            failed.add(missing.group(1).lower())
+    return values, failed
+
+
+def read_curve(path, after_ns):
+    """Input and output of a ramp, from after_ns on."""
+    try:
+        data = numpy.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {os.path.basename(path)} ({error})")
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise MeasureError(f"{os.path.basename(path)} holds no input and output columns")
+    late = data[:, 0] >= after_ns * 1e-9
+    return data[late, 1], data[late, 3]
+
+
+def levels(vin, vout, grid_mv=1.0):
+    """V_IL, V_IH (where the magnitude of the gain is 1), V_OL and V_OH of one ramp branch."""
+    order = numpy.argsort(vin, kind="stable")
+    vin, vout = vin[order], vout[order]
+    keep = numpy.concatenate(([True], numpy.diff(vin) > 1e-9))
+    vin, vout = vin[keep], vout[keep]
+    if len(vin) < 3:
+        raise MeasureError("the ramp has too few points")
+    grid = numpy.arange(vin[0], vin[-1], grid_mv / 1000)
+    out = numpy.interp(grid, vin, vout)
+    gain = numpy.abs(numpy.gradient(out, grid))
+    steep = numpy.nonzero(gain >= 1)[0]
+    if len(steep) == 0:
+        raise MeasureError("the gain never reaches 1")
+    return grid[steep[0]], grid[steep[-1]], float(numpy.min(vout)), float(numpy.max(vout))
+
+
+def measure(gate, versions, pins, driver_pins, header, netlists, folder, vdd, config, thresholds=True, delays=True, name="run"):
+    """Figures per version: thresholds, levels, delays and energy per transition."""
+    body = deck(gate, versions, pins, driver_pins, vdd, config, thresholds, delays)
+    log = run_deck(folder, name, header, netlists, body)
+    values, failed = parse_measures(log)
+    results = {}
+    for label in versions:
+        moves = []
+        for move in transitions(gate):
+            tag = f"{label}_{move.label()}"
+            entry = {"transition": move}
+            if thresholds:
+                key = f"thr_{tag}".lower()
+                if key in failed or key not in values:
+                    raise MeasureError(f"{label}: the output never crosses {vdd / 2:g} V on {move.describe()}")
+                entry["threshold"] = values[key]
+                vin, vout = read_curve(os.path.join(folder, f"curve_{tag}.txt"), 2 * config["settle_ns"])
+                entry["vil"], entry["vih"], entry["vol"], entry["voh"] = levels(vin, vout)
+            if delays:
+                for key in (f"tpd_{tag}".lower(), f"q_{tag}".lower()):
+                    if key in failed or key not in values:
+                        raise MeasureError(f"{label}: no {key.split('_')[0]} on {move.describe()}")
+                entry["delay"] = values[f"tpd_{tag}".lower()]
+                entry["energy"] = -values[f"q_{tag}".lower()] * vdd
+                entry["output_rises"] = move.rising != gate.inverting
+            moves.append(entry)
+        results[label] = moves
+    return results
+
+
+# Figures
+
+def threshold_error(moves, vdd):
+    """Worst distance of any threshold from VDD/2, in V."""
+    return max(abs(move["threshold"] - vdd / 2) for move in moves)
+
+
+def delay_mismatch(moves):
+    """|mean t_pLH - mean t_pHL| over the mean of the two, in percent."""
+    rising = [move["delay"] for move in moves if move["output_rises"]]
+    falling = [move["delay"] for move in moves if not move["output_rises"]]
+    if not rising or not falling:
+        raise MeasureError("delays of only one output edge")
+    plh = sum(rising) / len(rising)
+    phl = sum(falling) / len(falling)
+    return abs(plh - phl) / ((plh + phl) / 2) * 100, plh, phl
+
+
+# Bench
+
+def choices(path=STUDY):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        return {cell: entry["ships"] for cell, entry in table.items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"cannot read {path} ({error})")
+
+
+def version_cells(cell, ships):
+    other = "centred" if ships == "ratio" else "ratio"
+    return {ships: cell, other: f"study_{cell}_{other}"}
+
+
+def study_cell(cell, ships, header, netlists, folder, vdd, config):
+    """Both sizings of one cell: thresholds and delays, each in an ngspice run of its own."""
+    gate = GATES[cell]
+    versions = version_cells(cell, ships)
+    text = subcircuits(netlists, header)
+    pins = {name: ports(text, name) for name in versions.values()}
+    driver = ports(text, "inv_1")
+    statement = f'.include "{header}"\n'
+    place = os.path.join(folder, cell)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        ramps = pool.submit(measure, gate, versions, pins, driver, statement, netlists, place, vdd, config, delays=False, name="thresholds")
+        edges = pool.submit(measure, gate, versions, pins, driver, statement, netlists, place, vdd, config, thresholds=False, name="delays")
+        thresholds, delays = ramps.result(), edges.result()
+    return {version: summary(thresholds[version], delays[version], vdd) for version in versions}
+
+
+def summary(thresholds, delays, vdd):
+    """Figures of one version in mV, ps and fJ, with a row per transition."""
+    moves = [dict(a, **{key: b[key] for key in ("delay", "energy", "output_rises")}) for a, b in zip(thresholds, delays)]
+    mismatch, plh, phl = delay_mismatch(moves)
+    rows = []
+    for move in moves:
+        rows.append({
+            "transition": move["transition"].describe(),
+            "label": move["transition"].label().lower(),
+            "threshold_mv": move["threshold"] * 1000,
+            "vil_mv": move["vil"] * 1000,
+            "vih_mv": move["vih"] * 1000,
+            "nm_low_mv": (move["vil"] - move["vol"]) * 1000,
+            "nm_high_mv": (move["voh"] - move["vih"]) * 1000,
+            "delay_ps": move["delay"] * 1e12,
+            "output_rises": move["output_rises"],
+            "energy_fj": move["energy"] * 1e15,
+        })
+    return {
+        "threshold_error_mv": threshold_error(moves, vdd) * 1000,
+        "delay_mismatch_pct": mismatch,
+        "tplh_ps": plh * 1e12,
+        "tphl_ps": phl * 1e12,
+        "energy_fj": sum(move["energy"] for move in moves) / len(moves) * 1e15,
+        "transitions": rows,
+    }
+
+
+def subcircuits(netlists, header):
+    """Text of the netlists and of the project's netlists that the header includes."""
+    paths = list(netlists)
+    with open(header) as handle:
+        for line in handle:
+            match = re.match(r'(?i)\.include\s+"?([^"\s]+\.spice)"?', line)
+            if match and os.path.isfile(match.group(1)):
+                paths.append(match.group(1))
+    text = ""
+    for path in paths:
+        with open(path) as handle:
+            text += handle.read()
+    return text
+
+
+def schematic_run(folder, cells):
+    """Header and netlist of a run on the schematics, at the corner of study/search.toml."""
+    try:
+        with open(os.path.join(ROOT, "study", "search.toml"), "rb") as handle:
+            bench = tomllib.load(handle)["bench"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise MeasureError(f"cannot read [bench] of study/search.toml ({error})")
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    study = sorted(os.path.join(ROOT, "study", name) for name in os.listdir(os.path.join(ROOT, "study")) if name.endswith(".spice"))
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(f".lib {models} {bench['corner']}\n.temp {bench['temp']}\n")
+        handle.writelines(f'.include "{path}"\n' for path in study)
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in dict.fromkeys(["inv_1"] + cells):
+            with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as source:
+                handle.write(source.read())
+    return header, netlist, folder, bench["vdd"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The sizing bench: both sizings of each logic cell.")
+    parser.add_argument("--cells", nargs="*", help="cells to measure (default: every cell of study/sizing.toml)")
+    parser.add_argument("--schematic", metavar="FOLDER", help="measure the schematics in FOLDER instead of what signoff gives")
+    args = parser.parse_args()
+
+    try:
+        config = settings()
+        chosen = choices()
+        if args.schematic:
+            header, netlist, folder, vdd = schematic_run(args.schematic, list(chosen))
+        else:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            folder = os.environ["SIGNOFF_DIR"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"sizing: cannot start ({error})", file=sys.stderr)
+        return 1
+    cells = args.cells or list(chosen)
+
+    crashed = False
+    found = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(cells), os.cpu_count() or 1)) as pool:
+        jobs = {cell: pool.submit(study_cell, cell, chosen[cell], header, [netlist], folder, vdd, config) for cell in cells}
+        for cell, job in jobs.items():
+            try:
+                versions = job.result()
+            except MeasureError as error:
+                # a failed measure voids this cell's figures and no other
+                print(f"sizing: {cell}: {error}", file=sys.stderr)
+                crashed = crashed or str(error).startswith("ngspice failed")
+                for version in ("ratio", "centred"):
+                    print(f"{cell}_{version}_delay_mismatch_pct = failed")
+                    print(f"{cell}_{version}_threshold_error_mv = failed")
+                continue
+            for version, figures in versions.items():
+                for name in ("threshold_error_mv", "delay_mismatch_pct", "tplh_ps", "tphl_ps", "energy_fj"):
+                    print(f"{cell}_{version}_{name} = {figures[name]:.6g}")
+            found[cell] = versions
+    with open(os.path.join(folder, "sizing.json"), "w") as handle:
+        json.dump(found, handle, indent=1)
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
