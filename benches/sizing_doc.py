@@ -41,7 +41,7 @@ def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines + [""]
 
 
@@ -74,20 +74,28 @@ def main():
         rows = [[device] + [f"{found[version][device]:.2f}" for version in order] for device in found["ratio"]]
         lines += table(["device", "ratio (um)", "centred (um)"], rows)
 
-        rows = []
+        layout = {}
         for version in order:
             gds = os.path.join(ROOT, "build", "gds", f"{versions[version]}.gds")
-            row = [f"{version}{' (ships)' if version == ships else ''}", f"{area(gds):.2f}", str(single_contacts(gds))]
-            for key in ("schematic", "extracted"):
+            layout[version] = (f"{area(gds):.2f}", str(single_contacts(gds)))
+        names = [
+            ("threshold_error_mv", "threshold error (mV)", "{:.1f}"), ("delay_mismatch_pct", "delay mismatch (%)", "{:.1f}"),
+            ("tplh_ps", "mean t_pLH (ps)", "{:.1f}"), ("tphl_ps", "mean t_pHL (ps)", "{:.1f}"),
+            ("sum", "t_pLH + t_pHL (ps)", "{:.1f}"), ("energy_fj", "energy per transition (fJ)", "{:.2f}"),
+        ]
+        columns = [(version, key) for version in order for key in ("schematic", "extracted")]
+        rows = [
+            ["area (um2)"] + [layout[version][0] if key == "extracted" else "" for version, key in columns],
+            ["diffusion nodes on one licon"] + [layout[version][1] if key == "extracted" else "" for version, key in columns],
+        ]
+        for name, label, form in names:
+            row = [label]
+            for version, key in columns:
                 figures = runs[key][cell][version]
-                row += [
-                    f"{figures['threshold_error_mv']:.1f}", f"{figures['delay_mismatch_pct']:.1f}",
-                    f"{figures['tplh_ps']:.1f}", f"{figures['tphl_ps']:.1f}", f"{figures['tplh_ps'] + figures['tphl_ps']:.1f}",
-                    f"{figures['energy_fj']:.2f}",
-                ]
+                value = figures["tplh_ps"] + figures["tphl_ps"] if name == "sum" else figures[name]
+                row.append(form.format(value))
             rows.append(row)
-        figures = ["threshold error (mV)", "delay mismatch (%)", "t_pLH (ps)", "t_pHL (ps)", "sum (ps)", "energy (fJ)"]
-        header = ["version", "area (um2)", "single contacts"] + [f"{name}, schematic" for name in figures] + [f"{name}, extracted" for name in figures]
+        header = ["figure"] + [f"{version}{' (ships)' if version == ships else ''}, {key}" for version, key in columns]
         lines += table(header, rows)
 
         for version in order:

@@ -4,9 +4,10 @@ Time budget
 CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over every
 core it finds, while the generator and the tests run one process at a time, so each
 figure is taken twice: with all cores of the development machine (8) and pinned to two
-with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 with six library
-cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), the two generator cases, one
-fault (poly_contact) and no block, Liberty or benches yet.
+with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 at the sizes of the
+sizing study, with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1),
+four study cells, the two generator cases, the sizing bench, one fault (poly_contact)
+and no block or Liberty yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +16,32 @@ fault (poly_contact) and no block, Liberty or benches yet.
      - 8 cores
      - 2 cores (``taskset -c 0,1``)
      - run
+   * - ``make lib study`` from an empty build of the cells: library and study cells drawn
+       one at a time, LEF written and study cells extracted
+     - 181 s
+     - 176 s
+     - one run each in the development checkout at commit f59bede. th23w2_1 and
+       study_th23w2_1_centred take 61 s and 65 s of it, at 20 sites each
    * - ``signoff run signoff/slate.toml``, whole
-     - 45 s
-     - 72 s
-     - one run each in the development checkout at commit 5c585ff, after ``make``
+     - 167 s
+     - 216 s
+     - one run each at commit f59bede, after ``make lib study``
+   * - the spec check within it (the sizing bench, 8 ngspice runs)
+     - 123 s
+     - 163 s
+     - the same runs
    * - the faults check within it (a rebuild of the generator and a redraw of th22_1)
-     - 29 s
-     - 46 s
+     - 42 s
+     - 51 s
      - the same runs
    * - ``.ci/run`` on a clean clone, empty HOME
-     - 326 s
-     - 371 s
-     - one run each at commits 5c585ff (8 cores) and 4b5ef0e (2 cores), which differ in
-       documents only. Each includes creating the virtual environment,
-       fetching the crates, building and testing the generator (the generator cases and
-       two builds of the library among the tests), and the whole sign-off
+     - CI_EIGHT
+     - CI_TWO
+     - CI_RUN
 
-The two-core figure is close to the eight-core one because most of the time goes to
-solver runs with one worker each. The generator's own figures per cell are in
-``doc/generator.rst``. The budget is measured again whenever a part lands that moves it:
-the sizing study, the characterisation at two corners, and the block flow.
+Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
+4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
+cores, while the sizing bench and signoff's own tools spread over them. The
+generator's own figures per cell are in ``doc/generator.rst``. The budget is measured
+again whenever a part lands that moves it: the characterisation at two corners and the
+block flow.

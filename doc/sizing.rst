@@ -53,9 +53,9 @@ below are in ``tech/slate.toml`` ([sizing]).
    * - threshold error
      - worst abs(threshold - VDD/2) over inputs, side states and both directions
 
-A 100 ns ramp read the non-hysteresis th12_1 18 mV apart on rising and falling ramps
-after extraction. At 400 ns the two are 5 to 7 mV apart, and the inverter's threshold
-from the ramp agrees with a DC sweep within 2 mV (``tests/test_sizing.py``).
+A 100 ns ramp read the extracted th12_1, which has no hysteresis, up to 18 mV apart on
+rising and falling ramps. At 400 ns the two are 5 to 7 mV apart, and the inverter's
+threshold from the ramp agrees with a DC sweep within 2 mV (``tests/test_sizing.py``).
 
 Search
 ------
@@ -100,21 +100,24 @@ Choice
        same area and delay sum, and the centred one has the smaller threshold error
    * - th23w2_1
      - drive ratio
-     - the centred version misses its 20 mV bound by far (see below), takes two more
-       sites and is slower
+     - neither version meets the 20 mV of the centred row (see below), and the centred
+       one is further off, 19 % slower in t_pLH + t_pHL and draws 15 % more energy, at
+       the same 20 sites
 
 th23w2_1 has no centred sizing within 20 mV. With B = C = 0, A rises against the reset
 stack and the hold-0 branch, and falls against its own set device (0.42 um, straight
 from ZN to VGND) and the hold-1 branch. Lifting the falling threshold takes a wide
 reset stack, and the same stack then pushes the rising threshold up while A with C = 1
-(reset off) stays low. The search settled at 41 mV on the schematic, and after
-extraction the centred version is 50 mV off and the drive-ratio one 41 mV. The row
-stays in ``signoff/pending``.
+(reset off) stays low. The schematic search settled at 41 mV with a tapered stack of
+4.0, 2.16 and 1.05 um. Drawn and extracted with 2.01, 3.0 and 5.0 um for the first
+reset PMOS, the centred version was 50.2, 47.7 and 56.7 mV off, so it keeps 3.0 um.
+After extraction the drive-ratio version, 40.9 mV off, is nearer than any centred
+candidate measured. The row stays in ``signoff/pending``.
 
 Figures
 -------
 
-The tables below come from two runs of the sizing bench at commit STUDY_COMMIT: on the
+The tables below come from two runs of the sizing bench at commit f59bede: on the
 schematics (``benches/sizing.py --schematic``) and in the whole sign-off run, on the
 netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
 for the study cells. Only the columns marked schematic are of the first. Area is the

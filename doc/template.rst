@@ -186,7 +186,7 @@ because it joins VPB to VPWR and VNB to VGND itself.
 Cell widths
 -----------
 
-Widths of th12_1, th22_1 and th23w2_1 come from ``make lib`` at commit STUDY_COMMIT, and
+Widths of th12_1, th22_1 and th23w2_1 come from ``make lib`` at commit f59bede, and
 those of the other drawn cells and the generator cases from ``make bench`` at commit
 7dd6c7c (``doc/generator.rst``). The others are estimates until their cells are drawn. The
 least width in the third column is what the rows alone allow (each row's trails, two

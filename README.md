@@ -38,11 +38,13 @@ each with its reason, and no release is cut while that list holds a row.
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
 | `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
 | `checks/` | the margin and contact-count checks |
+| `benches/` | the sizing bench, its width search and layout refinement, and the extraction of study cells |
+| `study/` | the sizing study: the study cells' schematics, the search plan and its result, and which sizing each cell ships |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | template, generator, design review and time budget |
+| `doc/` | template, generator, sizing study, design review and time budget |
 
 ## Tools and packages
 
@@ -53,6 +55,7 @@ rest:
 | package | from | why |
 |---|---|---|
 | ortools 9.15.6755 | PyPI | CP-SAT solves the placement and routing models |
+| numpy 2.4.6 | PyPI | the sizing bench reads its transfer curves (ortools needs it too) |
 | z3-solver 4.15.4.0 | PyPI | the second solver, to cross-check a model |
 | klayout 0.30.8 | PyPI | the margin and contact-count checks and the GDS tests, in the build's own virtual environment |
 | serde, serde_json, toml | crates.io | the generator reads the template and writes models |
