@@ -143,7 +143,9 @@ def instance(name, subckt, pins, nodes, supply="vpwr"):
 
 
 def deck(gate, versions, pins, driver_pins, vdd, config, thresholds=True, delays=True):
-    """Lines of one deck: a threshold instance and a delay instance per version and transition."""
+    """Lines of one deck: a threshold or a delay instance per version and transition."""
+    if thresholds == delays:
+        raise MeasureError("thresholds and delays are measured in runs of their own")
     settle = config["settle_ns"]
     edge = config["edge_ns"]
     ramp = config["ramp_ns"]
@@ -153,7 +155,7 @@ def deck(gate, versions, pins, driver_pins, vdd, config, thresholds=True, delays
     probes = []
     half = vdd / 2
     for label, subckt in versions.items():
-        for number, move in enumerate(transitions(gate)):
+        for move in transitions(gate):
             tag = f"{label}_{move.label()}"
             level = preset(gate, move.state)
             start = 0 if move.rising else 1
@@ -197,8 +199,6 @@ def deck(gate, versions, pins, driver_pins, vdd, config, thresholds=True, delays
                 )
                 stop = change + config["window_ns"]
                 measures.append(f".meas tran q_{tag} integ i(v_s_{tag}) from={change - settle / 2}n to={stop}n")
-    if thresholds and delays:
-        raise MeasureError("thresholds and delays are measured in runs of their own")
     stop = change + (ramp + settle if thresholds else config["window_ns"] + settle)
     largest = config["max_step_ns"] if thresholds else config["delay_max_step_ns"]
     control = [

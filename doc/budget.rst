@@ -35,9 +35,12 @@ and no block or Liberty yet.
      - 51 s
      - the same runs
    * - ``.ci/run`` on a clean clone, empty HOME
-     - CI_EIGHT
-     - CI_TWO
-     - CI_RUN
+     - 742 s
+     - 883 s
+     - one run each at commit abde886, which includes creating the virtual environment,
+       fetching the crates, building and testing the generator, the Python tests (two
+       builds of the library and the generator cases among them), ``make study`` and the
+       whole sign-off
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
