@@ -42,6 +42,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args()
 
+    bench = sizing.schematic_corner()
     config = sizing.settings()
     folder = os.path.abspath(os.path.join(args.out, f"{args.cell}_{args.version}"))
     os.makedirs(folder, exist_ok=True)
@@ -66,15 +67,15 @@ def main():
     merged = sizing.subcircuits(files, os.devnull)
     versions = {f"c{number}": f"cand_{args.cell}_{number}" for number in range(len(args.widths))}
     pins = {name: sizing.ports(merged, name) for name in versions.values()}
-    header = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n"
+    header = sizing.model_header(bench)
     centred = args.version == "centred"
     results = sizing.measure(sizing.GATES[args.cell], versions, pins, sizing.ports(merged, "inv_1"), header, files,
-                             folder, 1.8, config, thresholds=centred, delays=not centred, name="sweep")
+                             folder, bench["vdd"], config, thresholds=centred, delays=not centred, name="sweep")
     print(f"# {args.cell} {args.version}: {' '.join(args.devices)} on extracted candidates")
     for number, width in enumerate(args.widths):
         moves = results[f"c{number}"]
         if centred:
-            print(f"{width:.3f} threshold_error_mv = {sizing.threshold_error(moves, 1.8) * 1000:.2f}  "
+            print(f"{width:.3f} threshold_error_mv = {sizing.threshold_error(moves, bench['vdd']) * 1000:.2f}  "
                   + " ".join(f"{move['transition'].label()}={move['threshold'] * 1000:.1f}" for move in moves))
         else:
             mismatch, plh, phl = sizing.delay_mismatch(moves)

@@ -124,7 +124,7 @@ def score(cell, version, versions, files, config, folder):
     pins = {name: sizing.ports(text, name) for name in versions.values()}
     centred = version == "centred"
     results = sizing.measure(
-        sizing.GATES[cell], versions, pins, sizing.ports(text, "inv_1"), header(config), netlists,
+        sizing.GATES[cell], versions, pins, sizing.ports(text, "inv_1"), sizing.model_header(config), netlists,
         folder, config["vdd"], config, thresholds=centred, delays=not centred, name="sweep",
     )
     scores = {}
@@ -148,11 +148,6 @@ def zero_crossing(values, scores, grid):
     return values[int(numpy.argmin(numpy.abs(numpy.array(scores))))]
 
 
-def header(config):
-    pdk = os.environ["PDK_ROOT"]
-    return f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {config['corner']}\n.temp {config['temp']}\n"
-
-
 def search_one(cell, version, plan, config, folder):
     os.makedirs(folder, exist_ok=True)
     search = Search(cell, version, plan, config, folder)
@@ -172,7 +167,8 @@ def main():
 
     with open(SEARCH, "rb") as handle:
         plans = tomllib.load(handle)
-    config = dict(sizing.settings(), **plans.pop("bench"))
+    plans.pop("bench")
+    config = dict(sizing.settings(), **sizing.schematic_corner())
     cells = args.cells or [name for name in plans]
     jobs = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:

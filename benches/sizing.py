@@ -409,20 +409,29 @@ def subcircuits(netlists, header):
     return text
 
 
-def schematic_run(folder, cells):
-    """Header and netlist of a run on the schematics, at the corner of study/search.toml."""
+def schematic_corner():
+    """The corner of the runs on the schematics, [bench] of study/search.toml."""
     try:
         with open(os.path.join(ROOT, "study", "search.toml"), "rb") as handle:
-            bench = tomllib.load(handle)["bench"]
+            return tomllib.load(handle)["bench"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise MeasureError(f"cannot read [bench] of study/search.toml ({error})")
+
+
+def model_header(bench):
+    models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    return f".lib {models} {bench['corner']}\n.temp {bench['temp']}\n"
+
+
+def schematic_run(folder, cells):
+    """Header and netlist of a run on the schematics."""
+    bench = schematic_corner()
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     study = sorted(os.path.join(ROOT, "study", name) for name in os.listdir(os.path.join(ROOT, "study")) if name.endswith(".spice"))
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
-        handle.write(f".lib {models} {bench['corner']}\n.temp {bench['temp']}\n")
+        handle.write(model_header(bench))
         handle.writelines(f'.include "{path}"\n' for path in study)
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
