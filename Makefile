@@ -21,13 +21,19 @@ GEN_SOURCES := $(wildcard gen/src/*.rs) gen/Cargo.toml gen/Cargo.lock
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
+# Liberty of each corner of signoff/slate.limits.toml; the Verilog takes the typical one
+TYPICAL := build/lib/slate__tt_025C_1v80.lib
+LIBS := $(TYPICAL) build/lib/slate__ss_100C_1v60.lib
+CHAR_SOURCES := char/characterise.py char/gates.py char/ngspice.py tech/slate.toml signoff/slate.limits.toml
 
-.PHONY: all lib gen venv lef-update reports bench study check test test-gen test-py signoff clean
+.PHONY: all lib views gen venv lef-update views-update reports bench study check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
-all: lib
+all: lib views
 
 lib: $(GDS) $(LEF)
+
+views: $(LIBS) build/verilog/.done
 
 venv: $(VENV)/.done
 
@@ -56,6 +62,23 @@ build/lef/site.lef: lef/site.lef
 	@mkdir -p build/lef
 	cp $< $@
 
+# characterisation, on the netlists that the sign-off simulates
+build/extracted/.done: $(GDS)
+	signoff extract signoff/slate.toml $(CELLS)
+	touch $@
+
+build/char/.done: build/extracted/.done $(CHAR_SOURCES) $(VENV)/.done
+	$(PYTHON) char/characterise.py $(CELLS)
+	touch $@
+
+build/lib/slate__%.lib: build/char/.done char/liberty.py $(LEF)
+	@mkdir -p build/lib
+	$(PYTHON) char/liberty.py $(CELLS) --corner $(firstword $(subst _, ,$*)) --out $@
+
+build/verilog/.done: $(TYPICAL) char/verilog.py
+	$(PYTHON) char/verilog.py $< $(CELLS) --out build/verilog
+	touch $@
+
 # study cells: drawn like library cells, extracted with capacitance for the benches
 study: $(STUDY:%=build/study/%.spice)
 
@@ -74,6 +97,10 @@ build/study/study_%.spice: build/gds/study_%.gds benches/extract.tcl
 # committed views, refreshed from the build
 lef-update: $(LEF)
 	cp $(CELLS:%=build/lef/%.lef) lef/
+
+views-update: views
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 reports: $(GDS)
 	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
@@ -94,15 +121,16 @@ test: test-gen test-py
 test-gen: $(VENV)/.done
 	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
 
-test-py: lib
+test-py: lib build/extracted/.done
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt
 	$(PYTHON) checks/contacts.py --report build/reports/contacts.txt $(GDS)
 	diff reports/contacts.txt build/reports/contacts.txt
 
-signoff: lib study
+signoff: lib study views
 	signoff run signoff/slate.toml
 
 clean:
-	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study
+	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study \
+		build/extracted build/char build/lib build/verilog

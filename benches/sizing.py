@@ -3,101 +3,23 @@
 
 import argparse
 import concurrent.futures
-import itertools
 import json
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
 import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from char.gates import GATES, preset, transitions  # noqa: E402
+from char.ngspice import MeasureError, run_deck  # noqa: E402
+
 TECH = os.path.join(ROOT, "tech", "slate.toml")
 STUDY = os.path.join(ROOT, "study", "sizing.toml")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-
-
-class MeasureError(Exception):
-    pass
-
-
-# Cell functions
-
-class Gate:
-    """A threshold gate: Z rises when the weighted inputs reach the threshold, falls when all are 0."""
-
-    def __init__(self, inputs, weights, threshold, output="Z", inverting=False):
-        self.inputs = inputs
-        self.weights = dict(zip(inputs, weights))
-        self.threshold = threshold
-        self.output = output
-        self.inverting = inverting
-
-    def next(self, values, state):
-        if self.inverting:
-            return 1 - values[self.inputs[0]]
-        if sum(self.weights[name] * values[name] for name in self.inputs) >= self.threshold:
-            return 1
-        if not any(values.values()):
-            return 0
-        return state
-
-    def settled(self, values):
-        """The state that a preset of all-0 or all-1 inputs leaves."""
-        return self.next(values, 0)
-
-
-GATES = {
-    "inv_1": Gate(("A",), (1,), 1, output="Y", inverting=True),
-    "th12_1": Gate(("A", "B"), (1, 1), 1),
-    "th22_1": Gate(("A", "B"), (1, 1), 2),
-    "th23w2_1": Gate(("A", "B", "C"), (2, 1, 1), 2),
-}
-
-
-class Transition:
-    def __init__(self, pin, side, rising, state):
-        self.pin = pin
-        self.side = side
-        self.rising = rising
-        self.state = state
-
-    def label(self):
-        side = "".join(f"{name}{value}" for name, value in sorted(self.side.items()))
-        return f"{self.pin}{'r' if self.rising else 'f'}" + (f"_{side}" if side else "")
-
-    def describe(self):
-        side = ", ".join(f"{name}={value}" for name, value in sorted(self.side.items()))
-        return f"{self.pin} {'rising' if self.rising else 'falling'}" + (f" with {side}" if side else "")
-
-
-def transitions(gate):
-    """Every input edge that decides the output, over the side states and starting states."""
-    found = []
-    for pin in gate.inputs:
-        others = [name for name in gate.inputs if name != pin]
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, bits))
-            for rising, state in itertools.product((True, False), (0, 1)):
-                start = {**side, pin: 0 if rising else 1}
-                end = {**side, pin: 1 if rising else 0}
-                if gate.next(start, state) != state or gate.next(end, state) == state:
-                    continue
-                if preset(gate, state) is None:
-                    continue
-                found.append(Transition(pin, side, rising, state))
-    return found
-
-
-def preset(gate, state):
-    """All-0 or all-1 inputs that leave the output at state, or None."""
-    for level in (0, 1):
-        values = {name: level for name in gate.inputs}
-        if gate.settled(values) == state:
-            return level
-    return None
 
 
 # Deck
@@ -212,34 +134,6 @@ def deck(gate, versions, pins, driver_pins, vdd, config, thresholds=True, delays
 
 
 # Runs
-
-def run_deck(folder, name, header, netlists, body):
-    folder = os.path.abspath(folder)
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(f"* sizing bench: {name}\n")
-        handle.write(header)
-        for netlist in netlists:
-            handle.write(f'.include "{netlist}"\n')
-        handle.write("\n".join(body) + "\n.end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    done = subprocess.run(
-        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-        env={**os.environ, "SPICE_USERINIT_DIR": folder, "OMP_NUM_THREADS": "1"},
-    )
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    errors = [
-        line for line in log.splitlines()
-        if (re.match(r"\s*(Error|ERROR|Fatal)\b", line) and not re.match(r"\s*Error: measure\b", line)) or "simulation(s) aborted" in line
-    ]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
-    return log
-
 
 def parse_measures(log):
     values = {}

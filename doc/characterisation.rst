@@ -1,0 +1,232 @@
+Characterisation
+================
+
+Each cell is simulated from the netlist that ``signoff extract`` writes
+(``build/extracted/NAME.spice``, Magic's extraction with capacitance), because that is
+the netlist the sign-off simulates again. ``char/characterise.py`` runs one ngspice
+process per cell and corner, each on one thread, in a pool as wide as the cores the
+process may use. A process loads the kit's models from ``libs.tech/combined`` once and
+then walks every arc, grid point and leakage state of its cell, changing the input
+sources and the load with ``alter`` between transient runs. The figures go to
+``build/char/CORNER/CELL.json``. ``char/liberty.py`` turns them into one Liberty file per
+corner, and ``char/verilog.py`` writes the Verilog models from the typical one.
+
+.. code-block:: text
+
+   cells/NAME.spice -> slategen -> build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice
+        -> char/characterise.py -> build/char/CORNER/NAME.json
+        -> char/liberty.py -> build/lib/slate__CORNER.lib -> char/verilog.py -> build/verilog/NAME.v
+
+``make views`` builds all of it, ``make views-update`` copies the Liberty and Verilog
+into ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the
+committed files with a fresh build in every CI run.
+
+Corners
+-------
+
+The corners are those of the locked limits file, and the Liberty file names follow from
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD
+     - temperature
+     - Liberty
+   * - tt
+     - ``tt`` of ``sky130.lib.spice``
+     - 1.80 V
+     - 25 C
+     - ``lib/slate__tt_025C_1v80.lib``
+   * - ss
+     - ``ss``
+     - 1.60 V
+     - 100 C
+     - ``lib/slate__ss_100C_1v60.lib``
+
+What a table entry is
+---------------------
+
+Every number below lives in ``[char]`` of ``tech/slate.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rule
+   * - input edge
+     - a straight ramp. Its 20 % to 80 % time is the table's input slew, so the whole
+       ramp lasts the slew over 0.6
+   * - delay
+     - from the input's 50 % crossing to the output's last 50 % crossing
+   * - output slew
+     - from the last 20 % crossing to the last 80 % crossing of the output
+   * - input slews
+     - seven, 0.01 ns to 1.5 ns, the kit's own axis
+   * - loads
+     - seven, geometric from 0.5 fF to 120 fF times the drive (the number after the
+       underscore in the cell's name). At 120 fF a ``_1`` cell's output slew is about
+       1 ns at tt, close to the last input slew
+   * - load
+     - an ideal capacitor on the output
+   * - transient step
+     - at most 5 ps, fixed for every arc (gear integration, reltol 1e-3)
+   * - start state
+     - the shortest run of single-input moves from an input vector that decides the
+       output, each move held 2 ns before the next one or the measured edge
+   * - end of a run
+     - 1 ns after the input ramp, plus 40 ns per pF of load. The output must then be
+       within 2 % of VDD of its rail, or the cell fails
+
+A run that ngspice aborts, a wave file with a line that is not a row of numbers, an
+output that never crosses 20 %, 50 % or 80 %, and an output that ends short of its rail
+each stop the cell with its name, corner, arc and grid point. No figure is ever left
+out or set to zero.
+
+The start state matters for the hysteresis cells, because the floating nodes of the
+series stacks keep the charge of the last vectors. A path that drops two inputs at once
+from all-1 left th23w2_1's A falling 12 % slower than the sign-off's own way there, so
+every run now reaches its start state the way a one-input-at-a-time NCL wave would.
+
+Hysteresis cells
+----------------
+
+th22_1 and th23w2_1 are sequential cells in Liberty. A ``statetable`` over the inputs
+and the internal node ``IQ`` gives the next state for every input vector (``H`` where the
+set function holds, ``L`` where every input is 0, ``N`` for hold), and ``Z`` has the
+function ``IQ``. Each input has one timing group for the rising output and one for the
+falling output, and its ``when`` condition names exactly the side states in which that
+input completes the set or the reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - Z rises when
+     - Z falls when
+   * - th22_1
+     - A
+     - ``B``
+     - ``!B``
+   * - th22_1
+     - B
+     - ``A``
+     - ``!A``
+   * - th23w2_1
+     - A
+     - ``!B&!C | !B&C | B&!C``
+     - ``!B&!C``
+   * - th23w2_1
+     - B
+     - ``!A&C``
+     - ``!A&!C``
+   * - th23w2_1
+     - C
+     - ``!A&B``
+     - ``!A&!B``
+
+Where a condition allows several side states (th23w2_1's A rising), every one of them
+is simulated at each grid point, and the entry is the delay of the slowest, with that
+state's output slew and energy. The JSON keeps which side state was the slowest. inv_1
+and th12_1 are combinational, with one timing group per input and no condition.
+
+Power and capacitance
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - internal energy (``rise_power``, ``fall_power``)
+     - the energy that VPWR and VPB deliver during the run, less their standing current
+       at its end, in pJ. For a rising output the load's C VDD^2, which the supply
+       delivers as it charges the load, is taken off. A falling output can show a small
+       negative energy, because the input's edge pushes charge back into VPWR through
+       the PMOS gate capacitance
+   * - pin capacitance
+     - the charge that the input's source delivers over its edge, divided by VDD, at the
+       quickest slew and the lightest load. ``rise_capacitance`` and
+       ``fall_capacitance`` are the means over the input's rising and falling edges,
+       ``capacitance`` their mean
+   * - leakage
+     - every state the cell can hold (every input vector, and both values of Z where the
+       inputs hold it). Each state is reached like a start state and held for 20 us
+       with steps of up to 1 us, and the standing power is then read from every source
+       at VDD, inputs included. ``cell_leakage_power`` is the mean over the states
+
+Verilog delays
+--------------
+
+``verilog/NAME.v`` is written from the typical Liberty. A hysteresis cell is a
+user-defined primitive whose table comes from the ``statetable``. Each ``specify`` path
+``(A => Z) = (rise, fall)`` takes the ``cell_rise`` and ``cell_fall`` entries at index 3
+of both axes, which is an input slew of 0.1225 ns and a load of 7.7 fF (about three
+inputs of the library's gates) for a ``_1`` cell. Where two groups hold the same edge,
+the larger entry is taken. Delays are rounded to 1 ps.
+
+Checks of our own
+-----------------
+
+The sign-off simulates delays and slews again within 5 % or 2 ps, but energy, leakage
+and pin capacitance only within a factor of 1.35, and it does not say which entry a
+Verilog delay is. ``tests/test_char.py`` holds these to tighter checks at one point each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+     - bound
+     - result
+   * - inv_1 rising-output energy, slew 0.01 ns, load 7.7 fF, tt
+     - a deck written in the test, with ngspice's own ``meas integ`` of the supply current
+     - 3 %
+     - 7.088 fJ against 7.133 fJ (-0.6 %)
+   * - inv_1 falling-output energy, same point
+     - the same deck
+     - 3 % or 0.1 fJ
+     - -0.601 fJ against -0.595 fJ
+   * - inv_1 leakage with A at 0 and at 1
+     - a DC operating point in the same deck
+     - 2 %
+     - 3.295 pW and 519.1 pW, equal to four digits
+   * - Verilog delay entry
+     - a test Liberty whose entries encode their edge, row and column
+       (``tests/cases/char/entries.lib``), and the committed models against the committed
+       Liberty
+     - exact (1 ps rounding)
+     - passes
+
+The tests also feed the measurement a missing netlist, a netlist without the cell, a
+model that ngspice cannot load, a garbled wave line and a garbled printed value, which
+must each fail, and an output that ends 1.9 % and 2.1 % short of its rail, on each side
+of the 2 % limit. The slowest side state is picked from unequal delays given in both
+orders.
+
+Step
+----
+
+The step was checked on the quickest arc of two cells at tt, the first arc at an input
+slew of 0.01 ns and a load of 0.5 fF, with ``char/characterise.py --step-check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - step 5 ps
+     - step 0.5 ps
+     - difference
+   * - inv_1, A rising (Y falling)
+     - 18.612 ps delay, 12.650 ps slew
+     - 18.770 ps, 12.250 ps
+     - -0.16 ps, +0.40 ps
+   * - th23w2_1, A rising with B and C at 0
+     - 105.221 ps, 45.835 ps
+     - 105.376 ps, 45.434 ps
+     - -0.16 ps, +0.40 ps
+
+Both differences lie well inside the sign-off's 2 ps, so the 5 ps step stays.

@@ -1,0 +1,310 @@
+"""Tests for the characteriser, the Liberty it writes and the Verilog taken from it."""
+
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+import numpy
+
+from char import characterise, gates, liberty, verilog
+from char.ngspice import MeasureError, read_columns
+from tests.common import ROOT
+
+CASES = os.path.join(ROOT, "tests", "cases", "char")
+TYPICAL = os.path.join(ROOT, "lib", "slate__tt_025C_1v80.lib")
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+VDD = 1.8
+
+
+def ramp_columns(output_end, rising=True, supplies=1):
+    """Time, input, output, supply currents and the input's current of a made-up trial."""
+    time = numpy.linspace(0, 1e-9, 201)
+    vin = numpy.clip((time - 0.2e-9) / 0.1e-9, 0, 1) * VDD
+    vout = numpy.clip((time - 0.3e-9) / 0.3e-9, 0, 1) * output_end
+    if not rising:
+        vin, vout = VDD - vin, VDD - vout
+    currents = [numpy.zeros_like(time) for _ in range(supplies + 1)]
+    return numpy.array([time, vin, vout, *currents])
+
+
+class Fake:
+    pass
+
+
+def fake_trial(rising=True):
+    trial = Fake()
+    trial.move = gates.Transition("A", {}, rising, 0 if rising else 1)
+    trial.rises, trial.slew, trial.load = rising, 1e-11, 1e-15
+    return trial
+
+
+class MeasureTest(unittest.TestCase):
+    config = {"settled_share": 0.02}
+
+    def test_delay_and_slew(self):
+        result = characterise.measure_arc(ramp_columns(VDD), fake_trial(), VDD, 1, self.config)
+        # input at half swing at 0.25 ns, output at 0.45 ns, 20 % to 80 % over 0.18 ns
+        self.assertAlmostEqual(result["delay"], 0.2e-9, delta=1e-13)
+        self.assertAlmostEqual(result["slew"], 0.18e-9, delta=1e-13)
+
+    def test_falling_edges(self):
+        result = characterise.measure_arc(ramp_columns(VDD, rising=False), fake_trial(rising=False), VDD, 1, self.config)
+        self.assertAlmostEqual(result["delay"], 0.2e-9, delta=1e-13)
+
+    def test_settled_share(self):
+        # ends 1.9 % short of VDD (passes) and 2.1 % short (fails)
+        characterise.measure_arc(ramp_columns(VDD * 0.981), fake_trial(), VDD, 1, self.config)
+        with self.assertRaisesRegex(MeasureError, "short of its rail"):
+            characterise.measure_arc(ramp_columns(VDD * 0.979), fake_trial(), VDD, 1, self.config)
+
+    def test_never_crosses(self):
+        with self.assertRaisesRegex(MeasureError, "never crosses"):
+            characterise.measure_arc(ramp_columns(VDD * 0.7), fake_trial(), VDD, 1, self.config)
+
+    def test_supply_energy(self):
+        # 1 mA for 0.1 ns from VPWR is 0.1 pC, so 0.18 pJ at 1.8 V
+        columns = ramp_columns(VDD)
+        columns[3][(columns[0] >= 0.3e-9) & (columns[0] < 0.4e-9)] = -1e-3
+        result = characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config)
+        self.assertAlmostEqual(result["energy"], 0.18e-12, delta=0.01e-12)
+
+
+class SlowestTest(unittest.TestCase):
+    quick = {"delay": 100e-12, "slew": 50e-12, "energy": 1e-15, "side": {"B": 0}}
+    slow = {"delay": 130e-12, "slew": 40e-12, "energy": 2e-15, "side": {"B": 1}}
+
+    def test_both_orders(self):
+        self.assertIs(characterise.slowest([self.quick, self.slow]), self.slow)
+        self.assertIs(characterise.slowest([self.slow, self.quick]), self.slow)
+
+    def test_none(self):
+        with self.assertRaises(MeasureError):
+            characterise.slowest([])
+
+    def test_table_takes_the_slowest_state(self):
+        gate = gates.GATES["th23w2_1"]
+        sides = next(sides for pin, rises, sides in gates.arcs(gate) if pin == "A" and rises)
+        self.assertEqual(len(sides), 3)
+        for order in (1, -1):
+            measured = []
+            for count, side in enumerate(sides[::order]):
+                delay = 100e-12 + 10e-12 * count
+                measured.append({"pin": "A", "rises": True, "side": side, "slew_in": 1e-11, "load": 1e-15,
+                                 "delay": delay, "slew": delay / 2, "energy": 0.0})
+            table = [arc for arc in characterise.tables(gate, measured + self.other_arcs(gate), [1e-11], [1e-15], VDD)
+                     if arc["pin"] == "A" and arc["rises"]][0]
+            self.assertAlmostEqual(table["delay"][0][0], 120e-12)
+            self.assertAlmostEqual(table["slew"][0][0], 60e-12)
+            self.assertEqual(table["slowest"], [gates.minterm(measured[-1]["side"])])
+
+    def other_arcs(self, gate):
+        return [{"pin": pin, "rises": rises, "side": side, "slew_in": 1e-11, "load": 1e-15, "delay": 1e-10, "slew": 1e-11, "energy": 0.0}
+                for pin, rises, sides in gates.arcs(gate) for side in sides if not (pin == "A" and rises)]
+
+
+class InputsTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_missing_netlist(self):
+        corner = characterise.corners()["tt"]
+        with self.assertRaisesRegex(MeasureError, "no extracted netlist"):
+            characterise.characterise("inv_1", corner, characterise.settings(), self.folder.name, self.folder.name)
+
+    def test_netlist_without_the_cell(self):
+        self.write("inv_1.spice", ".subckt other A Y VGND VNB VPB VPWR\n.ends\n")
+        with self.assertRaisesRegex(MeasureError, "holds no .subckt inv_1"):
+            characterise.subckt_ports(os.path.join(self.folder.name, "inv_1.spice"), "inv_1")
+
+    def test_garbled_wave_line(self):
+        good = self.write("good.txt", "0 0 1\n1e-9 1.8 0\n")
+        self.assertEqual(read_columns(good, 2).shape, (3, 2))
+        garbled = self.write("garbled.txt", "0 0 1\n1e-9 1.8 O\n")
+        with self.assertRaisesRegex(MeasureError, "line 2"):
+            read_columns(garbled, 2)
+        short = self.write("short.txt", "0 0 1\n1e-9 1.8\n")
+        with self.assertRaisesRegex(MeasureError, "line 2"):
+            read_columns(short, 2)
+        with self.assertRaisesRegex(MeasureError, "cannot read"):
+            read_columns(os.path.join(self.folder.name, "absent.txt"), 2)
+
+    def test_garbled_print(self):
+        names = ["hold0_vvpwr", "hold0_out"]
+        found = characterise.read_values("hold0_vvpwr = -2.5e-10\nhold0_out = 1.8\n", names)
+        self.assertEqual(found["hold0_vvpwr"], -2.5e-10)
+        with self.assertRaisesRegex(MeasureError, "printed hold0_out"):
+            characterise.read_values("hold0_vvpwr = -2.5e-10\nhold0_out = nan(x)\n", names)
+        with self.assertRaisesRegex(MeasureError, "no hold0_out"):
+            characterise.read_values("hold0_vvpwr = -2.5e-10\n", names)
+
+    def test_ngspice_error_fails(self):
+        corner = characterise.corners()["tt"]
+        self.write("inv_1.spice", ".subckt inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB no_such_model w=0.42 l=0.15\n.ends\n")
+        with self.assertRaises(MeasureError):
+            characterise.characterise("inv_1", corner, characterise.settings(), self.folder.name, self.folder.name)
+
+    def test_corner_names(self):
+        names = {name: corner["library"] for name, corner in characterise.corners().items()}
+        self.assertEqual(names, {"tt": "slate__tt_025C_1v80", "ss": "slate__ss_100C_1v60"})
+
+
+class GateViewsTest(unittest.TestCase):
+    def test_functions(self):
+        self.assertEqual(gates.function(gates.GATES["inv_1"]), "!A")
+        self.assertEqual(gates.function(gates.GATES["th12_1"]), "A | B")
+        self.assertEqual(gates.function(gates.GATES["th22_1"]), "A & B")
+        self.assertEqual(gates.function(gates.GATES["th23w2_1"]), "A | (B & C)")
+
+    def test_sequential(self):
+        self.assertEqual([gates.GATES[name].holds() for name in ("inv_1", "th12_1", "th22_1", "th23w2_1")], [False, False, True, True])
+
+    def test_statetable(self):
+        rows = gates.statetable(gates.GATES["th23w2_1"])
+        self.assertEqual(rows[:4], ["L L L : - : L", "L L H : - : N", "L H L : - : N", "L H H : - : H"])
+        self.assertTrue(all(row.endswith(": H") for row in rows[4:]))
+
+    def test_conditions(self):
+        arcs = {(pin, rises): gates.when(sides) for pin, rises, sides in gates.arcs(gates.GATES["th23w2_1"])}
+        self.assertEqual(arcs[("A", True)], "!B&!C | !B&C | B&!C")
+        self.assertEqual(arcs[("A", False)], "!B&!C")
+        self.assertEqual(arcs[("B", True)], "!A&C")
+        self.assertEqual(arcs[("B", False)], "!A&!C")
+
+    def test_leakage_states(self):
+        states = [gates.leakage_when(gates.GATES["th22_1"], values, level) for values, level in gates.leakage_states(gates.GATES["th22_1"])]
+        self.assertEqual(states, ["!A&!B", "!A&B&!Z", "!A&B&Z", "A&!B&!Z", "A&!B&Z", "A&B"])
+
+    def test_paths_start_where_the_output_is_decided(self):
+        gate = gates.GATES["th22_1"]
+        self.assertEqual(gates.path_to(gate, {"A": 1, "B": 0}, 1), [{"A": 1, "B": 1}, {"A": 1, "B": 0}])
+        self.assertEqual(gates.path_to(gate, {"A": 1, "B": 1}, 1), [{"A": 1, "B": 1}])
+
+
+class LibertyTest(unittest.TestCase):
+    def test_committed_library_reads(self):
+        with open(TYPICAL) as handle:
+            text = handle.read()
+        self.assertIn("generated by char/liberty.py", text.splitlines()[0].lower())
+        library = liberty.read(text)
+        self.assertEqual({cell.name for cell in library.all("cell")}, {"inv_1", "tap_1", "conb_1", "th12_1", "th22_1", "th23w2_1"})
+
+    def test_garbled_library(self):
+        with open(TYPICAL) as handle:
+            text = handle.read()
+        for broken in (text[: len(text) // 2], text.replace("index_1 (", "index_1 :", 1), "cell (x) { }", ""):
+            with self.assertRaises(MeasureError):
+                liberty.read(broken)
+
+    def test_lookup(self):
+        with open(os.path.join(CASES, "entries.lib")) as handle:
+            cell = liberty.read(handle.read()).get("cell", "th22_1")
+        table = cell.get("pin", "Z").all("timing")[0].all("cell_rise")[0]
+        self.assertEqual(liberty.lookup(table, 3, 4), (1.34, 0.4, 50.0))
+        with self.assertRaisesRegex(MeasureError, "no entry"):
+            liberty.lookup(table, 3, 5)
+
+
+class VerilogTest(unittest.TestCase):
+    def test_table_entry(self):
+        # each entry of the case is 1 (rise) or 2 (fall), plus a tenth of its row and a hundredth of its column
+        with open(os.path.join(CASES, "entries.lib")) as handle:
+            cell = liberty.read(handle.read()).get("cell", "th22_1")
+        text = verilog.model(cell, 3, 4, "a test case")
+        self.assertIn("(A => Z) = (1.340, 2.340);", text)
+        self.assertIn("(B => Z) = (1.340, 2.340);", text)
+        self.assertIn("     1 0 : ? : -;", text)
+
+    def test_committed_models(self):
+        config = characterise.settings()
+        with open(TYPICAL) as handle:
+            library = liberty.read(handle.read())
+        for cell in library.all("cell"):
+            with self.subTest(cell=cell.name):
+                with open(os.path.join(ROOT, "verilog", f"{cell.name}.v")) as handle:
+                    committed = handle.read()
+                for path in re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\)", committed):
+                    related, output, rise, fall = path
+                    for timing in cell.get("pin", output).all("timing"):
+                        if timing.attributes["related_pin"] != related:
+                            continue
+                        for edge, stated in (("rise", rise), ("fall", fall)):
+                            for table in timing.all(f"cell_{edge}"):
+                                value, slew, load = liberty.lookup(table, config["verilog_slew_index"], config["verilog_load_index"])
+                                self.assertAlmostEqual(float(stated), value, delta=0.0005)
+
+    def test_bad_function(self):
+        with self.assertRaises(MeasureError):
+            verilog.expression("A + B'")
+
+
+class SecondSimulationTest(unittest.TestCase):
+    """inv_1's energy and leakage at one point, from a deck written here with ngspice's own integral."""
+
+    def test_inverter(self):
+        netlist = os.path.join(EXTRACTED, "inv_1.spice")
+        self.assertTrue(os.path.exists(netlist), "run make build/extracted/.done first")
+        config = characterise.settings()
+        slews, loads = characterise.grid("inv_1", config)
+        slew, load = slews[0], loads[3]
+        with open(TYPICAL) as handle:
+            cell = liberty.read(handle.read()).get("cell", "inv_1")
+        power = cell.get("pin", "Y").all("internal_power")[0]
+        stated = {edge: liberty.lookup(power.all(f"{edge}_power")[0], 0, 3)[0] * 1e-12 for edge in ("rise", "fall")}
+        leaks = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
+
+        ramp = slew / 0.6
+        models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+        deck = f"""* inv_1 energy and leakage, second simulation
+.lib {models} tt
+.temp 25
+.include "{netlist}"
+.option klu method=gear reltol=1e-4
+x1 a 0 0 s1 s1 y inv_1
+vs1 s1 0 {VDD}
+va a 0 pwl(0 {VDD} 1n {VDD} {1e-9 + ramp:.6g} 0 4n 0 {4e-9 + ramp:.6g} {VDD})
+cl y 0 {load:.6g}
+x2 lo 0 0 s2 s2 y2 inv_1
+vs2 s2 0 {VDD}
+vlo lo 0 0
+x3 hi 0 0 s3 s3 y3 inv_1
+vs3 s3 0 {VDD}
+vhi hi 0 {VDD}
+.control
+op
+let low = -{VDD}*i(vs2)
+let high = -{VDD}*i(vs3)
+print low high
+tran 1p 7n 0 1p
+meas tran rise integ i(vs1) from=0.9n to=3.9n
+meas tran fall integ i(vs1) from=3.9n to=6.9n
+quit
+.endc
+.end
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "second.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.assertEqual(done.returncode, 0, done.stdout[-2000:])
+        values = {match[0].lower(): float(match[1]) for match in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+.\deE]+)", done.stdout)}
+        drawn = {edge: -VDD * values[edge] for edge in ("rise", "fall")}
+
+        # the rising output takes C VDD^2 from the supply, which the Liberty leaves out
+        self.assertAlmostEqual(stated["rise"], drawn["rise"] - load * VDD ** 2, delta=0.03 * (drawn["rise"] - load * VDD ** 2))
+        self.assertAlmostEqual(stated["fall"], drawn["fall"], delta=max(0.03 * abs(drawn["fall"]), 0.1e-15))
+        self.assertAlmostEqual(leaks["!A"], values["low"], delta=0.02 * leaks["!A"])
+        self.assertAlmostEqual(leaks["A"], values["high"], delta=0.02 * leaks["A"])
+
+
+if __name__ == "__main__":
+    unittest.main()

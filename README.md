@@ -15,7 +15,7 @@ as a Magic `.mag` and as GDS. Magic writes the LEF from the `.mag`.
 
 On a fresh machine of the kind this project runs on:
 
-    make          # builds the library (the block joins it when it lands)
+    make          # builds the library with its Liberty and Verilog (the block joins it when it lands)
     make check    # runs the tests and the whole sign-off
 
 `.ci/run` does the same from a clean clone and prints `signoff/pending` at the end.
@@ -33,18 +33,20 @@ each with its reason, and no release is cut while that list holds a row.
 | path | contents |
 |---|---|
 | `cells/NAME.spice` | schematics |
-| `verilog/NAME.v` | functional models |
+| `verilog/NAME.v` | Verilog models, written by `char/verilog.py` from the typical Liberty |
+| `lib/` | Liberty at the tt and ss corners, written by `char/liberty.py` |
 | `lef/` | LEF written by Magic, and the site |
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
 | `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
 | `checks/` | the margin and contact-count checks |
+| `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
 | `benches/` | the sizing bench, its width search and layout refinement, and the extraction of study cells |
 | `study/` | the sizing study: the study cells' schematics, the search plan and its result, and which sizing each cell ships |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | template, generator, sizing study, design review and time budget |
+| `doc/` | template, generator, sizing study, characterisation, design review and time budget |
 
 ## Tools and packages
 
