@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from char.gates import GATES, preset, transitions  # noqa: E402
-from char.ngspice import MeasureError, run_deck  # noqa: E402
+from char.ngspice import MeasureError, ports, run_deck  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "slate.toml")
 STUDY = os.path.join(ROOT, "study", "sizing.toml")
@@ -30,13 +30,6 @@ def settings(path=TECH):
             return tomllib.load(handle)["sizing"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise MeasureError(f"cannot read [sizing] of {path} ({error})")
-
-
-def ports(netlist_text, subckt):
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", netlist_text)
-    if not match:
-        raise MeasureError(f"no subcircuit {subckt} in the netlists")
-    return match.group(1).split()
 
 
 def pwl(points):

@@ -14,7 +14,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from char import gates  # noqa: E402
+from char import gates, ngspice  # noqa: E402
 from char.ngspice import MeasureError, read_columns, run_deck  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "slate.toml")
@@ -81,10 +81,10 @@ def subckt_ports(path, cell):
             text = handle.read()
     except OSError:
         raise MeasureError(f"no extracted netlist {os.path.relpath(path, ROOT)}: run `signoff extract` first")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
-    if not match:
+    try:
+        return ngspice.ports(text, cell)
+    except MeasureError:
         raise MeasureError(f"{os.path.relpath(path, ROOT)} holds no .subckt {cell}")
-    return match.group(1).split()
 
 
 # Trials
@@ -262,7 +262,7 @@ def characterise(cell, corner, config, netlists, folder):
     if not trials and not holds:
         return figures
     if gate is None:
-        log = run_deck(work, cell, model_header(corner), [os.path.abspath(path)], tie_deck(cell, ports, vdd, config), title="characterisation")
+        log = run_deck(work, cell, model_header(corner), [os.path.abspath(path)], tie_deck(cell, ports, vdd), title="characterisation")
         figures["leakage"] = [{"when": "", "power": tie_leakage(log, ports, vdd)}]
         return figures
     body = deck(cell, gate, ports, trials, holds, vdd, config)
@@ -339,29 +339,21 @@ def leakage(gate, holds, log, ports, vdd):
     return found
 
 
-def tie_deck(cell, ports, vdd, config):
+def tie_deck(cell, ports, vdd):
     """A cell with no inputs: its operating point alone."""
     nodes = [port.lower() for port in ports]
     lines = [f"xdut {' '.join(nodes)} {cell}"]
     lines += [f"v{port.lower()} {port.lower()} 0 {vdd if port in POWER else 0}" for port in ports if port in POWER + GROUND]
+    sources = [f"v{port.lower()}" for port in ports if port in POWER]
     control = [".control", "op"]
-    control += [f"print i(v{port.lower()})" for port in ports if port in POWER]
+    control += [f"let tie_{source} = i({source})" for source in sources]
+    control += [f"print tie_{source}" for source in sources]
     return lines + control + ["quit", ".endc"]
 
 
 def tie_leakage(log, ports, vdd):
-    names = [f"i(v{port.lower()})" for port in ports if port in POWER]
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(i\(v\w+\))\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"ngspice printed {line.strip()}")
-    if missing := [name for name in names if name not in found]:
-        raise MeasureError(f"ngspice printed no {missing[0]}")
-    return -vdd * sum(found.values())
+    names = [f"tie_v{port.lower()}" for port in ports if port in POWER]
+    return -vdd * sum(read_values(log, names).values())
 
 
 def step_check(cell, corner, config, netlists, folder):

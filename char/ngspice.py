@@ -39,6 +39,13 @@ def run_deck(folder, name, header, netlists, body, title="sizing bench"):
     return log
 
 
+def ports(netlist_text, subckt):
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", netlist_text)
+    if not match:
+        raise MeasureError(f"no subcircuit {subckt} in the netlists")
+    return match.group(1).split()
+
+
 def read_columns(path, count):
     """A wrdata file as count columns after the time; any other line is an error."""
     rows = []

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "tests")
@@ -65,6 +66,20 @@ def run_check(script, folder, *arguments):
         with open(report) as handle:
             text = handle.read()
     return done, text
+
+
+class TextFiles:
+    """A temporary folder per test, and text files written into it."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
 
 
 class RefusedInputs:

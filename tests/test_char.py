@@ -10,7 +10,7 @@ import numpy
 
 from char import characterise, gates, liberty, verilog
 from char.ngspice import MeasureError, read_columns
-from tests.common import ROOT
+from tests.common import ROOT, TextFiles
 
 CASES = os.path.join(ROOT, "tests", "cases", "char")
 TYPICAL = os.path.join(ROOT, "lib", "slate__tt_025C_1v80.lib")
@@ -104,17 +104,7 @@ class SlowestTest(unittest.TestCase):
                 for pin, rises, sides in gates.arcs(gate) for side in sides if not (pin == "A" and rises)]
 
 
-class InputsTest(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
-
-    def write(self, name, text):
-        path = os.path.join(self.folder.name, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
+class InputsTest(TextFiles, unittest.TestCase):
     def test_missing_netlist(self):
         corner = characterise.corners()["tt"]
         with self.assertRaisesRegex(MeasureError, "no extracted netlist"):

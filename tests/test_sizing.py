@@ -4,12 +4,11 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import unittest
 
 import numpy
 
-from tests.common import ROOT
+from tests.common import ROOT, TextFiles
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import search  # noqa: E402
@@ -113,18 +112,8 @@ class ShippedWidthsTest(unittest.TestCase):
                     self.assertAlmostEqual(width, documented[cell][device][version], places=3, msg=f"{name} {device}")
 
 
-class BenchTest(unittest.TestCase):
+class BenchTest(TextFiles, unittest.TestCase):
     """The bench on schematics, with one cell whose output never moves."""
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
-
-    def write(self, name, text):
-        path = os.path.join(self.folder.name, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
 
     def schematic(self, cell, name=None, stuck=False):
         with open(os.path.join(CELLS, f"{cell}.spice")) as handle:
