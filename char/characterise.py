@@ -183,14 +183,14 @@ def crossings(time, volts, level, rising):
     return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
 
 
-def charge(time, amperes):
-    """What a source delivered, less its standing current at the end."""
-    flowing = -(amperes - amperes[-1])
+def charge(time, amperes, standing):
+    """What a source delivered, less its standing current."""
+    flowing = -(amperes - standing)
     return float(numpy.sum((flowing[1:] + flowing[:-1]) / 2 * numpy.diff(time)))
 
 
-def measure_arc(columns, trial, vdd, supplies, config):
-    """Delay, output slew, supply energy and input charge of one trial."""
+def measure_arc(columns, trial, vdd, supplies, config, standing):
+    """Delay, output slew, supply energy and input charge of one trial; standing holds each supply's leakage current in the end state."""
     time, vin, vout = columns[0], columns[1], columns[2]
     currents = columns[3:3 + supplies]
     source = columns[3 + supplies]
@@ -208,8 +208,8 @@ def measure_arc(columns, trial, vdd, supplies, config):
     return {
         "delay": float(middle - edge[0]),
         "slew": float(abs(upper - lower)),
-        "energy": vdd * sum(charge(time, amperes) for amperes in currents),
-        "input_charge": charge(time, source),
+        "energy": vdd * sum(charge(time, amperes, current) for amperes, current in zip(currents, standing, strict=True)),
+        "input_charge": charge(time, source, source[-1]),
     }
 
 
@@ -268,16 +268,21 @@ def characterise(cell, corner, config, netlists, folder):
     body = deck(cell, gate, ports, trials, holds, vdd, config)
     log = run_deck(work, cell, model_header(corner), [os.path.abspath(path)], body, title="characterisation")
     supplies = sum(port in POWER for port in ports)
+    figures["leakage"] = leakage(gate, holds, log, ports, vdd)
+    standing = {state["when"]: state["currents"] for state in figures["leakage"]}
     measured = []
     for index, trial in enumerate(trials):
         data = os.path.join(work, f"arc{index}.txt")
-        result = measure_arc(read_columns(data, 3 + supplies), trial, vdd, supplies, config)
+        after = {**trial.move.side, trial.move.pin: int(trial.move.rising)}
+        end = gates.leakage_when(gate, {name: after[name] for name in gate.inputs}, int(trial.rises))
+        if end not in standing:
+            raise MeasureError(f"{trial.move.describe()}: no leakage run of the end state {end}")
+        result = measure_arc(read_columns(data, 3 + supplies), trial, vdd, supplies, config, standing[end])
         os.remove(data)
         result.update(pin=trial.move.pin, rises=trial.rises, side=trial.move.side, slew_in=trial.slew, load=trial.load)
         measured.append(result)
     figures["arcs"] = tables(gate, measured, figures["slews"], figures["loads"], vdd)
     figures["capacitance"] = pin_capacitance(gate, measured, figures["slews"][0], figures["loads"][0], vdd)
-    figures["leakage"] = leakage(gate, holds, log, ports, vdd)
     return figures
 
 
@@ -333,9 +338,10 @@ def leakage(gate, holds, log, ports, vdd):
         level = values[f"hold{index}_out"]
         if abs(level - state.level * vdd) > 0.1 * vdd:
             raise MeasureError(f"leakage state {gates.leakage_when(gate, state.values, state.level)} lost its output ({level:.3f} V)")
-        power = -vdd * sum(values[f"hold{index}_{name}"] for name in supplies)
+        currents = [values[f"hold{index}_{name}"] for name in supplies]
+        power = -vdd * sum(currents)
         power -= vdd * sum(values[f"hold{index}_v{pin.lower()}"] for pin, value in state.values.items() if value)
-        found.append({"when": gates.leakage_when(gate, state.values, state.level), "power": power})
+        found.append({"when": gates.leakage_when(gate, state.values, state.level), "power": power, "currents": currents})
     return found
 
 
@@ -373,7 +379,8 @@ def step_check(cell, corner, config, netlists, folder):
     supplies = sum(port in POWER for port in ports)
     found = []
     for index, trial in enumerate(trials):
-        result = measure_arc(read_columns(os.path.join(work, f"arc{index}.txt"), 3 + supplies), trial, corner["vdd"], supplies, config)
+        columns = read_columns(os.path.join(work, f"arc{index}.txt"), 3 + supplies)
+        result = measure_arc(columns, trial, corner["vdd"], supplies, config, [0.0] * supplies)
         found.append((trial.step, result["delay"], result["slew"]))
     return found
 

@@ -86,9 +86,12 @@ each stop the cell with its name, corner, arc and grid point. No figure is ever 
 out or set to zero.
 
 The start state matters for the hysteresis cells, because the floating nodes of the
-series stacks keep the charge of the last vectors. A path that drops two inputs at once
-from all-1 left th23w2_1's A falling 12 % slower than the sign-off's own way there, so
-every run now reaches its start state the way a one-input-at-a-time NCL wave would.
+series stacks keep the charge of the last vectors. In a first version of the
+characteriser, which dropped B and C together from an all-1 preset, th23w2_1's A falling
+(B and C at 0, slew 0.1225 ns, 0.5 fF, tt) took 175.9 ps, while the sign-off's arcs
+check, which reaches that state from A=1 alone, measured 147.8 ps to 168 ps. Every run
+now reaches its start state the way a one-input-at-a-time NCL wave would, and the same
+entry is 157.4 ps, as the sign-off measures it.
 
 Hysteresis cells
 ----------------
@@ -142,8 +145,9 @@ Power and capacitance
    * - figure
      - definition
    * - internal energy (``rise_power``, ``fall_power``)
-     - the energy that VPWR and VPB deliver during the run, less their standing current
-       at its end, in pJ. For a rising output the load's C VDD^2, which the supply
+     - the energy that VPWR and VPB deliver between the start and the end of the run,
+       less the standing current of the state the edge ends in (taken from that state's
+       leakage run), in pJ. For a rising output the load's C VDD^2, which the supply
        delivers as it charges the load, is taken off. A falling output can show a small
        negative energy, because the input's edge pushes charge back into VPWR through
        the PMOS gate capacitance
@@ -164,8 +168,8 @@ Verilog delays
 ``verilog/NAME.v`` is written from the typical Liberty. A hysteresis cell is a
 user-defined primitive whose table comes from the ``statetable``. Each ``specify`` path
 ``(A => Z) = (rise, fall)`` takes the ``cell_rise`` and ``cell_fall`` entries at index 3
-of both axes, which is an input slew of 0.1225 ns and a load of 7.7 fF (about three
-inputs of the library's gates) for a ``_1`` cell. Where two groups hold the same edge,
+of both axes, which is an input slew of 0.1225 ns and a load of 7.7 fF (three inv_1
+inputs, or about one th23w2_1 input) for a ``_1`` cell. Where two groups hold the same edge,
 the larger entry is taken. Delays are rounded to 1 ps.
 
 Checks of our own
@@ -173,7 +177,9 @@ Checks of our own
 
 The sign-off simulates delays and slews again within 5 % or 2 ps, but energy, leakage
 and pin capacitance only within a factor of 1.35, and it does not say which entry a
-Verilog delay is. ``tests/test_char.py`` holds these to tighter checks at one point each.
+Verilog delay is. ``tests/test_char.py`` holds these to tighter bounds at one point
+each, on the committed typical Liberty. The results below are from that test at the
+commit that brought in this table.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +187,11 @@ Verilog delay is. ``tests/test_char.py`` holds these to tighter checks at one po
    * - figure
      - compared with
      - bound
-     - result
-   * - inv_1 rising-output energy, slew 0.01 ns, load 7.7 fF, tt
+     - result (Liberty against second simulation)
+   * - inv_1 rising-output energy, slew 0.01 ns, load 7.7 fF
      - a deck written in the test, with ngspice's own ``meas integ`` of the supply current
      - 3 %
-     - 7.088 fJ against 7.133 fJ (-0.6 %)
+     - 7.088 fJ against 7.133 fJ
    * - inv_1 falling-output energy, same point
      - the same deck
      - 3 % or 0.1 fJ
@@ -194,18 +200,43 @@ Verilog delay is. ``tests/test_char.py`` holds these to tighter checks at one po
      - a DC operating point in the same deck
      - 2 %
      - 3.295 pW and 519.1 pW, equal to four digits
+   * - inv_1 rise and fall capacitance of A, slew 0.01 ns, load 0.5 fF
+     - the input source's charge in the same deck, by ``meas integ``
+     - 3 %
+     - 2.310 fF against 2.303 fF, 2.294 fF against 2.300 fF
+   * - th23w2_1 energy of B rising with A at 0 and C at 1, slew 0.01 ns, load 0.5 fF
+     - a deck with the characteriser's own input run and window, its own integral, less
+       the Liberty's leakage of the end state over the window
+     - 3 %
+     - 20.63 fJ against 20.67 fJ
    * - Verilog delay entry
      - a test Liberty whose entries encode their edge, row and column
-       (``tests/cases/char/entries.lib``), and the committed models against the committed
-       Liberty
+       (``tests/cases/char/entries.lib``), and every specify path of the committed models
+       against the committed Liberty, which must hold the same paths
      - exact (1 ps rounding)
      - passes
 
 The tests also feed the measurement a missing netlist, a netlist without the cell, a
 model that ngspice cannot load, a garbled wave line and a garbled printed value, which
-must each fail, and an output that ends 1.9 % and 2.1 % short of its rail, on each side
-of the 2 % limit. The slowest side state is picked from unequal delays given in both
-orders.
+must each fail. Each limit of the measurement has a case on both sides: an output that
+ends 1.9 % and 2.1 % short of its rail (2 %), a held output at 0.17 V and 0.19 V (a
+state counts as lost past 10 % of VDD), and an input that crosses its half-swing once
+and twice. The slowest side state is picked from unequal delays given in both orders.
+
+What the tables leave out
+-------------------------
+
+Two parts of a cell's energy are not in the Liberty yet.
+
+- The slow recharge of floating stack nodes after the window. For th23w2_1's B rising
+  with A at 0 and C at 1 (tt, 0.01 ns, 0.5 fF), a review deck at commit 2081119 gave
+  20.67 fJ within the run's window and 24.04 fJ over 400 ns. th22_1 and inv_1 hardly
+  show it.
+- The energy of input edges that leave Z where it is. In a review deck at commit
+  2081119, th22_1 at tt with B at 0 took -6.27 fJ as A rose and 11.43 fJ as A fell,
+  about 11 % of the 47 fJ of the two switching arcs. The input pins have no
+  ``internal_power`` group yet, so a power analysis counts nothing for half of the
+  input events of an NCL wave.
 
 Step
 ----

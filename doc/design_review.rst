@@ -25,8 +25,10 @@ S1 to S5 come from the review of the sizing study.
        ``cargo build`` where the generator is patched).
      - ``signoff run --only faults`` at commit 5c585ff: poly_contact is caught by
        lvs:th22_1, whose port A lacks its two nfet and two pfet gates. The faults check
-       of the whole run in ``.ci/run`` at 5c585ff catches it again. Later faults are
-       proved the same way when they land.
+       of the whole run in ``.ci/run`` at 5c585ff catches it again. ``signoff run
+       --only faults`` on the change of commit 2081119 catches th23w2_swap by
+       logic:th23w2_1/tt/liberty/Z (A=1 with B and C at 0 leaves Z at 0 V, and the
+       model says 1). Later faults are proved the same way when they land.
    * - R2
      - Pads of neighbouring gates at 0.48 pitch sit 0.21 apart, exactly poly.2, and li1
        on neighbouring half-site columns sits 0.07 apart, which a 0.48 grid never sees.

@@ -44,31 +44,58 @@ class MeasureTest(unittest.TestCase):
     config = {"settled_share": 0.02}
 
     def test_delay_and_slew(self):
-        result = characterise.measure_arc(ramp_columns(VDD), fake_trial(), VDD, 1, self.config)
+        result = characterise.measure_arc(ramp_columns(VDD), fake_trial(), VDD, 1, self.config, [0.0])
         # input at half swing at 0.25 ns, output at 0.45 ns, 20 % to 80 % over 0.18 ns
         self.assertAlmostEqual(result["delay"], 0.2e-9, delta=1e-13)
         self.assertAlmostEqual(result["slew"], 0.18e-9, delta=1e-13)
 
     def test_falling_edges(self):
-        result = characterise.measure_arc(ramp_columns(VDD, rising=False), fake_trial(rising=False), VDD, 1, self.config)
+        result = characterise.measure_arc(ramp_columns(VDD, rising=False), fake_trial(rising=False), VDD, 1, self.config, [0.0])
         self.assertAlmostEqual(result["delay"], 0.2e-9, delta=1e-13)
 
     def test_settled_share(self):
         # ends 1.9 % short of VDD (passes) and 2.1 % short (fails)
-        characterise.measure_arc(ramp_columns(VDD * 0.981), fake_trial(), VDD, 1, self.config)
+        characterise.measure_arc(ramp_columns(VDD * 0.981), fake_trial(), VDD, 1, self.config, [0.0])
         with self.assertRaisesRegex(MeasureError, "short of its rail"):
-            characterise.measure_arc(ramp_columns(VDD * 0.979), fake_trial(), VDD, 1, self.config)
+            characterise.measure_arc(ramp_columns(VDD * 0.979), fake_trial(), VDD, 1, self.config, [0.0])
 
     def test_never_crosses(self):
         with self.assertRaisesRegex(MeasureError, "never crosses"):
-            characterise.measure_arc(ramp_columns(VDD * 0.7), fake_trial(), VDD, 1, self.config)
+            characterise.measure_arc(ramp_columns(VDD * 0.7), fake_trial(), VDD, 1, self.config, [0.0])
 
     def test_supply_energy(self):
         # 1 mA for 0.1 ns from VPWR is 0.1 pC, so 0.18 pJ at 1.8 V
         columns = ramp_columns(VDD)
         columns[3][(columns[0] >= 0.3e-9) & (columns[0] < 0.4e-9)] = -1e-3
-        result = characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config)
+        result = characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config, [0.0])
         self.assertAlmostEqual(result["energy"], 0.18e-12, delta=0.01e-12)
+
+    def test_standing_current(self):
+        # 1 uA drawn all along is the end state's leakage, not energy of the edge
+        columns = ramp_columns(VDD)
+        columns[3][:] = -1e-6
+        self.assertAlmostEqual(characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config, [-1e-6])["energy"], 0.0)
+        self.assertAlmostEqual(characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config, [0.0])["energy"], 1.8e-15)
+
+    def test_input_crosses_once(self):
+        columns = ramp_columns(VDD)
+        columns[1][(columns[0] > 0.5e-9) & (columns[0] < 0.6e-9)] = 0.0
+        with self.assertRaisesRegex(MeasureError, "crosses 0.9 V 2 times"):
+            characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config, [0.0])
+
+    def test_lost_state(self):
+        # th22_1 held at A=0, B=1 with Z at 0: 0.17 V is kept, 0.19 V is lost (10 % of VDD)
+        gate = gates.GATES["th22_1"]
+        config = characterise.settings()
+        holds = [characterise.Hold(gate, {"A": 0, "B": 1}, 0, VDD, config)]
+        names = ("vvpwr", "vvpb", "va", "vb")
+        for level, kept in ((0.17, True), (0.19, False)):
+            log = "".join(f"hold0_{name} = -1e-10\n" for name in names) + f"hold0_out = {level}\n"
+            if kept:
+                characterise.leakage(gate, holds, log, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"], VDD)
+            else:
+                with self.assertRaisesRegex(MeasureError, "lost its output"):
+                    characterise.leakage(gate, holds, log, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"], VDD)
 
 
 class SlowestTest(unittest.TestCase):
@@ -221,15 +248,24 @@ class VerilogTest(unittest.TestCase):
             with self.subTest(cell=cell.name):
                 with open(os.path.join(ROOT, "verilog", f"{cell.name}.v")) as handle:
                     committed = handle.read()
-                for path in re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\)", committed):
-                    related, output, rise, fall = path
-                    for timing in cell.get("pin", output).all("timing"):
-                        if timing.attributes["related_pin"] != related:
-                            continue
-                        for edge, stated in (("rise", rise), ("fall", fall)):
+                stated = {}
+                for block in re.findall(r"(?s)specify\n(.*?)endspecify", committed):
+                    for line in block.strip().splitlines():
+                        match = re.fullmatch(r"\s*\((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);", line)
+                        self.assertTrue(match, f"unread specify line {line!r}")
+                        stated[match.group(1), match.group(2)] = (float(match.group(3)), float(match.group(4)))
+                expected = {}
+                for pin in cell.all("pin"):
+                    for timing in pin.all("timing"):
+                        for edge, at in (("rise", 0), ("fall", 1)):
                             for table in timing.all(f"cell_{edge}"):
-                                value, slew, load = liberty.lookup(table, config["verilog_slew_index"], config["verilog_load_index"])
-                                self.assertAlmostEqual(float(stated), value, delta=0.0005)
+                                value, _, _ = liberty.lookup(table, config["verilog_slew_index"], config["verilog_load_index"])
+                                pair = expected.setdefault((timing.attributes["related_pin"], pin.name), [None, None])
+                                pair[at] = max(value, pair[at] or value)
+                self.assertEqual(set(stated), set(expected))
+                for path, (rise, fall) in stated.items():
+                    self.assertAlmostEqual(rise, expected[path][0], delta=0.0005)
+                    self.assertAlmostEqual(fall, expected[path][1], delta=0.0005)
 
     def test_bad_function(self):
         with self.assertRaises(MeasureError):
@@ -237,63 +273,81 @@ class VerilogTest(unittest.TestCase):
 
 
 class SecondSimulationTest(unittest.TestCase):
-    """inv_1's energy and leakage at one point, from a deck written here with ngspice's own integral."""
+    """Energy, leakage and pin capacitance at one point each, from decks written here with ngspice's own integral."""
 
-    def test_inverter(self):
-        netlist = os.path.join(EXTRACTED, "inv_1.spice")
+    def cell(self, name):
+        netlist = os.path.join(EXTRACTED, f"{name}.spice")
         self.assertTrue(os.path.exists(netlist), "run make build/extracted/.done first")
-        config = characterise.settings()
-        slews, loads = characterise.grid("inv_1", config)
-        slew, load = slews[0], loads[3]
         with open(TYPICAL) as handle:
-            cell = liberty.read(handle.read()).get("cell", "inv_1")
-        power = cell.get("pin", "Y").all("internal_power")[0]
-        stated = {edge: liberty.lookup(power.all(f"{edge}_power")[0], 0, 3)[0] * 1e-12 for edge in ("rise", "fall")}
-        leaks = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
+            return netlist, liberty.read(handle.read()).get("cell", name)
 
-        ramp = slew / 0.6
+    def simulate(self, netlist, circuit, control):
         models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-        deck = f"""* inv_1 energy and leakage, second simulation
-.lib {models} tt
-.temp 25
-.include "{netlist}"
-.option klu method=gear reltol=1e-4
-x1 a 0 0 s1 s1 y inv_1
-vs1 s1 0 {VDD}
-va a 0 pwl(0 {VDD} 1n {VDD} {1e-9 + ramp:.6g} 0 4n 0 {4e-9 + ramp:.6g} {VDD})
-cl y 0 {load:.6g}
-x2 lo 0 0 s2 s2 y2 inv_1
-vs2 s2 0 {VDD}
-vlo lo 0 0
-x3 hi 0 0 s3 s3 y3 inv_1
-vs3 s3 0 {VDD}
-vhi hi 0 {VDD}
-.control
-op
-let low = -{VDD}*i(vs2)
-let high = -{VDD}*i(vs3)
-print low high
-tran 1p 7n 0 1p
-meas tran rise integ i(vs1) from=0.9n to=3.9n
-meas tran fall integ i(vs1) from=3.9n to=6.9n
-quit
-.endc
-.end
-"""
+        deck = "\n".join(["* second simulation", f".lib {models} tt", ".temp 25", f'.include "{netlist}"',
+                           ".option klu method=gear reltol=1e-4", *circuit, ".control", *control, "quit", ".endc", ".end", ""])
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "second.sp")
             with open(path, "w") as handle:
                 handle.write(deck)
             done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.assertEqual(done.returncode, 0, done.stdout[-2000:])
-        values = {match[0].lower(): float(match[1]) for match in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+.\deE]+)", done.stdout)}
+        return {match[0].lower(): float(match[1]) for match in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+.\deE]+)", done.stdout)}
+
+    def test_inverter(self):
+        netlist, cell = self.cell("inv_1")
+        slews, loads = characterise.grid("inv_1", characterise.settings())
+        slew, load = slews[0], loads[3]
+        power = cell.get("pin", "Y").all("internal_power")[0]
+        stated = {edge: liberty.lookup(power.all(f"{edge}_power")[0], 0, 3)[0] * 1e-12 for edge in ("rise", "fall")}
+        leaks = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
+        pin = cell.get("pin", "A")
+        farads = {edge: float(pin.attributes[f"{edge}_capacitance"]) * 1e-12 for edge in ("rise", "fall")}
+
+        ramp = slew / 0.6
+        edges = f"pwl(0 {VDD} 1n {VDD} {1e-9 + ramp:.6g} 0 4n 0 {4e-9 + ramp:.6g} {VDD})"
+        circuit = [
+            "x1 a 0 0 s1 s1 y inv_1", f"vs1 s1 0 {VDD}", f"va a 0 {edges}", f"cl y 0 {load:.6g}",
+            "x2 lo 0 0 s2 s2 y2 inv_1", f"vs2 s2 0 {VDD}", "vlo lo 0 0",
+            "x3 hi 0 0 s3 s3 y3 inv_1", f"vs3 s3 0 {VDD}", f"vhi hi 0 {VDD}",
+            "x4 a4 0 0 s4 s4 y4 inv_1", f"vs4 s4 0 {VDD}", f"va4 a4 0 {edges}", f"cl4 y4 0 {loads[0]:.6g}",
+        ]
+        values = self.simulate(netlist, circuit, [
+            "op", f"let low = -{VDD}*i(vs2)", f"let high = -{VDD}*i(vs3)", "print low high",
+            "tran 1p 7n 0 1p",
+            "meas tran rise integ i(vs1) from=0.9n to=3.9n", "meas tran fall integ i(vs1) from=3.9n to=6.9n",
+            "meas tran qfall integ i(va4) from=0.9n to=3.9n", "meas tran qrise integ i(va4) from=3.9n to=6.9n",
+        ])
         drawn = {edge: -VDD * values[edge] for edge in ("rise", "fall")}
 
         # the rising output takes C VDD^2 from the supply, which the Liberty leaves out
-        self.assertAlmostEqual(stated["rise"], drawn["rise"] - load * VDD ** 2, delta=0.03 * (drawn["rise"] - load * VDD ** 2))
+        internal = drawn["rise"] - load * VDD ** 2
+        self.assertAlmostEqual(stated["rise"], internal, delta=0.03 * internal)
         self.assertAlmostEqual(stated["fall"], drawn["fall"], delta=max(0.03 * abs(drawn["fall"]), 0.1e-15))
         self.assertAlmostEqual(leaks["!A"], values["low"], delta=0.02 * leaks["!A"])
         self.assertAlmostEqual(leaks["A"], values["high"], delta=0.02 * leaks["A"])
+        for edge in ("rise", "fall"):
+            measured = abs(values[f"q{edge}"]) / VDD
+            self.assertAlmostEqual(farads[edge], measured, delta=0.03 * measured)
+
+    def test_weighted_gate(self):
+        # th23w2_1's B rising with A at 0 and C at 1, whose floating stack nodes draw a long tail
+        netlist, cell = self.cell("th23w2_1")
+        config = characterise.settings()
+        slews, loads = characterise.grid("th23w2_1", config)
+        gate = gates.GATES["th23w2_1"]
+        move = next(move for move in gates.transitions(gate) if move.pin == "B" and move.rising)
+        trial = characterise.Trial(gate, move, slews[0], loads[0], VDD, config)
+        power = next(group for group in cell.get("pin", "Z").all("internal_power")
+                     if group.attributes["related_pin"] == "B" and group.all("rise_power"))
+        stated = liberty.lookup(power.all("rise_power")[0], 0, 0)[0] * 1e-12
+        leak = next(float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power") if group.attributes["when"] == "!A&B&C")
+
+        circuit = ["x1 a b c 0 0 s s z th23w2_1", f"vs s 0 {VDD}", f"cl z 0 {loads[0]:.6g}"]
+        circuit += [f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+                    for pin, points in trial.sources.items()]
+        values = self.simulate(netlist, circuit, [f"tran 1p {trial.end:.6g} 0 1p", f"meas tran q integ i(vs) from={trial.start:.6g} to={trial.end:.6g}"])
+        internal = -VDD * values["q"] - leak * (trial.end - trial.start) - loads[0] * VDD ** 2
+        self.assertAlmostEqual(stated, internal, delta=0.03 * internal)
 
 
 if __name__ == "__main__":
