@@ -4,10 +4,11 @@ Time budget
 CI must end within 60 minutes on two cores. ``signoff`` spreads its tools over every
 core it finds, while the generator and the tests run one process at a time, so each
 figure is taken twice: with all cores of the development machine (8) and pinned to two
-with ``taskset -c 0,1``. The figures below were taken on 2026-12-20 at the sizes of the
-sizing study, with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1),
-four study cells, the two generator cases, the sizing bench, one fault (poly_contact)
-and no block or Liberty yet.
+with ``taskset -c 0,1``. The first rows were taken at the sizes of the sizing study,
+with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), four study
+cells, the two generator cases, the sizing bench, one fault (poly_contact) and no block
+or Liberty yet. The last rows add the characterisation at tt and ss and the second
+fault (th23w2_swap).
 
 .. list-table::
    :header-rows: 1
@@ -41,10 +42,22 @@ and no block or Liberty yet.
        fetching the crates, building and testing the generator, the Python tests (two
        builds of the library and the generator cases among them), ``make study`` and the
        whole sign-off
+   * - ``char/characterise.py``, all six cells at tt and ss (12 ngspice processes, one
+       thread each, in a pool as wide as the cores)
+     - 109 s
+     - 195 s
+     - one run each on the build of commit 2081119, whose characteriser differs from
+       the current one only in the energy's standing current. The processes spend
+       370 s and 309 s of CPU, th23w2_1 (392 transient runs a corner) the most
+   * - ``.ci/run`` on a clean clone, empty HOME, with the characterisation
+     - 972 s
+     - not measured at this commit
+     - one run at commit 2081119. Of it, the Python tests take 399 s, the
+       characterisation about 110 s and the whole sign-off (faults 56 s, spec 126 s) the
+       rest after the builds
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
 cores, while the sizing bench and signoff's own tools spread over them. The
 generator's own figures per cell are in ``doc/generator.rst``. The budget is measured
-again whenever a part lands that moves it: the characterisation at two corners and the
-block flow.
+again whenever a part lands that moves it, next the block flow.
