@@ -109,9 +109,10 @@ def steps(path, vdd, config):
 class Trial:
     """One transient run: the shortest input run to the start state, then one input edge."""
 
-    def __init__(self, gate, move, slew, load, vdd, config):
-        self.move, self.slew, self.load = move, slew, load
+    def __init__(self, gate, move, slew, load, vdd, config, quiet=False):
+        self.move, self.slew, self.load, self.quiet = move, slew, load, quiet
         self.rises = move.rising != gate.inverting
+        self.level = gate.next({**move.side, move.pin: int(move.rising)}, move.state)
         self.step = config["step_ps"] * 1e-12
         ramp = slew * RAMP_PER_SLEW
         begin = 0 if move.rising else 1
@@ -138,6 +139,11 @@ def arc_trials(gate, slews, loads, vdd, config):
             for load in loads:
                 trials.append(Trial(gate, move, slew, load, vdd, config))
     return trials
+
+
+def quiet_trials(gate, slews, load, vdd, config):
+    """Input edges that leave the output where it is, at every slew and the lightest load."""
+    return [Trial(gate, move, slew, load, vdd, config, quiet=True) for move in gates.quiet_transitions(gate) for slew in slews]
 
 
 def deck(cell, gate, ports, trials, holds, vdd, config):
@@ -213,6 +219,22 @@ def measure_arc(columns, trial, vdd, supplies, config, standing):
     }
 
 
+def measure_quiet(columns, trial, vdd, supplies, config, standing):
+    """Supply energy of an input edge that must leave the output where it is."""
+    time, vin, vout = columns[0], columns[1], columns[2]
+    currents = columns[3:3 + supplies]
+    what = trial.move.describe()
+    edge = crossings(time, vin, vdd / 2, trial.move.rising)
+    if len(edge) != 1:
+        raise MeasureError(f"{what}: the input crosses {vdd / 2:g} V {len(edge)} times")
+    level = trial.level * vdd
+    if numpy.max(numpy.abs(vout - level)) >= vdd / 2:
+        raise MeasureError(f"{what}: the output leaves {level:g} V by half the swing or more (slew {trial.slew * 1e12:g} ps)")
+    if abs(vout[-1] - level) > config["settled_share"] * vdd:
+        raise MeasureError(f"{what}: the output ends at {vout[-1]:.3f} V, off its rail (slew {trial.slew * 1e12:g} ps)")
+    return {"energy": vdd * sum(charge(time, amperes, current) for amperes, current in zip(currents, standing, strict=True))}
+
+
 def read_values(log, names):
     """The last value printed under each name; a name that is missing or not a number is an error."""
     found = {}
@@ -250,7 +272,7 @@ def characterise(cell, corner, config, netlists, folder):
     else:
         slews, loads = grid(cell, config)
         figures.update(slews=slews, loads=loads)
-        trials = arc_trials(gate, slews, loads, vdd, config)
+        trials = arc_trials(gate, slews, loads, vdd, config) + quiet_trials(gate, slews, loads[0], vdd, config)
         holds = [Hold(gate, values, level, vdd, config) for values, level in gates.leakage_states(gate)]
     if gate is None and any(port not in POWER + GROUND for port in ports):
         holds = [None]
@@ -274,15 +296,19 @@ def characterise(cell, corner, config, netlists, folder):
     for index, trial in enumerate(trials):
         data = os.path.join(work, f"arc{index}.txt")
         after = {**trial.move.side, trial.move.pin: int(trial.move.rising)}
-        end = gates.leakage_when(gate, {name: after[name] for name in gate.inputs}, int(trial.rises))
+        end = gates.leakage_when(gate, {name: after[name] for name in gate.inputs}, trial.level)
         if end not in standing:
             raise MeasureError(f"{trial.move.describe()}: no leakage run of the end state {end}")
-        result = measure_arc(read_columns(data, 3 + supplies), trial, vdd, supplies, config, standing[end])
+        measure = measure_quiet if trial.quiet else measure_arc
+        result = measure(read_columns(data, 3 + supplies), trial, vdd, supplies, config, standing[end])
         os.remove(data)
-        result.update(pin=trial.move.pin, rises=trial.rises, side=trial.move.side, slew_in=trial.slew, load=trial.load)
+        result.update(pin=trial.move.pin, rising=trial.move.rising, rises=trial.rises, quiet=trial.quiet, level=trial.level,
+                      side=trial.move.side, slew_in=trial.slew, load=trial.load)
         measured.append(result)
-    figures["arcs"] = tables(gate, measured, figures["slews"], figures["loads"], vdd)
-    figures["capacitance"] = pin_capacitance(gate, measured, figures["slews"][0], figures["loads"][0], vdd)
+    switching = [result for result in measured if not result["quiet"]]
+    figures["arcs"] = tables(gate, switching, figures["slews"], figures["loads"], vdd)
+    figures["capacitance"] = pin_capacitance(gate, switching, figures["slews"][0], figures["loads"][0], vdd)
+    figures["input_energy"] = input_energy(gate, [result for result in measured if result["quiet"]], figures["slews"])
     return figures
 
 
@@ -309,6 +335,23 @@ def tables(gate, measured, slews, loads, vdd):
             "slowest": sorted(set(picked)),
         })
     return found
+
+
+def input_energy(gate, measured, slews):
+    """Per input, one entry for each side state and output level that leave the output where it is: the energy of each edge at each slew."""
+    found = {}
+    for result in measured:
+        side = dict(result["side"])
+        state = gates.minterm(side) if side else ""
+        if gate.holds():
+            state = "&".join(filter(None, (state, gates.literal(gate.output, result["level"]))))
+        entry = found.setdefault(result["pin"], {}).setdefault(state, {"rise": [None] * len(slews), "fall": [None] * len(slews)})
+        entry["rise" if result["rising"] else "fall"][slews.index(result["slew_in"])] = result["energy"]
+    for pin, states in found.items():
+        for state, edges in states.items():
+            if any(value is None for values in edges.values() for value in values):
+                raise MeasureError(f"{pin}: the quiet edges when {state} were not measured at every slew")
+    return {pin: [{"when": state, **edges} for state, edges in states.items()] for pin, states in found.items()}
 
 
 def pin_capacitance(gate, measured, slew, load, vdd):

@@ -69,9 +69,8 @@ class Transition:
         return f"{self.pin} {'rising' if self.rising else 'falling'}" + (f" with {side}" if side else "")
 
 
-def transitions(gate):
-    """Every input edge that decides the output, over the side states and starting states."""
-    found = []
+def edges(gate):
+    """(pin, side, rising, state, whether the output moves) of every input edge from every state the inputs can hold."""
     for pin in gate.inputs:
         others = [name for name in gate.inputs if name != pin]
         for bits in itertools.product((0, 1), repeat=len(others)):
@@ -79,12 +78,19 @@ def transitions(gate):
             for rising, state in itertools.product((True, False), (0, 1)):
                 start = {**side, pin: 0 if rising else 1}
                 end = {**side, pin: 1 if rising else 0}
-                if gate.next(start, state) != state or gate.next(end, state) == state:
-                    continue
-                if preset(gate, state) is None:
-                    continue
-                found.append(Transition(pin, side, rising, state))
-    return found
+                if gate.next(start, state) == state:
+                    yield pin, side, rising, state, gate.next(end, state) != state
+
+
+def transitions(gate):
+    """Every input edge that decides the output, over the side states and starting states."""
+    return [Transition(pin, side, rising, state) for pin, side, rising, state, moves in edges(gate)
+            if moves and preset(gate, state) is not None]
+
+
+def quiet_transitions(gate):
+    """Every input edge that leaves the output where it is."""
+    return [Transition(pin, side, rising, state) for pin, side, rising, state, moves in edges(gate) if not moves]
 
 
 def path_to(gate, values, state):

@@ -17,6 +17,7 @@ from char.ngspice import MeasureError  # noqa: E402
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 TEMPLATE = "table_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
+INPUT_TEMPLATE = "energy_7"
 TIMES = 1e9
 FARADS = 1e12
 WATTS = 1e9
@@ -50,6 +51,12 @@ class Writer:
     def close(self):
         self.depth -= 1
         self.line("}")
+
+    def row_table(self, kind, template, slews, values, scale):
+        self.open(kind, f'"{template}"')
+        self.line(f"index_1 ({row(slew * TIMES for slew in slews)});")
+        self.line(f"values ({row(value * scale for value in values)});")
+        self.close()
 
     def table(self, kind, template, slews, loads, values, scale):
         self.open(kind, f'"{template}"')
@@ -97,6 +104,10 @@ def header(out, corner, library):
     for name in PG_TYPES:
         out.line(f"voltage_map ({name}, {number(corner['vdd'] if name in POWER else 0)});")
     points = ", ".join(str(k) for k in range(1, 8))
+    out.open("power_lut_template", f'"{INPUT_TEMPLATE}"')
+    out.attribute("variable_1", "input_transition_time")
+    out.line(f'index_1 ("{points}");')
+    out.close()
     for kind, name, first in (("lu_table_template", TEMPLATE, "input_net_transition"), ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
         out.open(kind, f'"{name}"')
         out.attribute("variable_1", first)
@@ -153,6 +164,13 @@ def gate_cell(out, figures, gate):
         out.attribute("rise_capacitance", number(capacitance["rise"] * FARADS))
         out.attribute("fall_capacitance", number(capacitance["fall"] * FARADS))
         related(out, ports)
+        for entry in figures["input_energy"].get(pin, []):
+            out.open("internal_power")
+            if entry["when"]:
+                out.attribute("when", entry["when"], quoted=True)
+            for edge in ("rise", "fall"):
+                out.row_table(f"{edge}_power", INPUT_TEMPLATE, slews, entry[edge], JOULES)
+            out.close()
         out.close()
     out.open("pin", f'"{gate.output}"')
     out.attribute("direction", "output")

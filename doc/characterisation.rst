@@ -151,6 +151,12 @@ Power and capacitance
        delivers as it charges the load, is taken off. A falling output can show a small
        negative energy, because the input's edge pushes charge back into VPWR through
        the PMOS gate capacitance
+   * - input energy (``internal_power`` of an input pin)
+     - the same energy for an input edge that leaves Z where it is, at each input slew
+       and the lightest load. There is one group for each side state and level of Z in
+       which both edges of the input are quiet, with that state as its ``when``
+       (th22_1's A has ``!B&!Z`` and ``B&Z``). The output may move by less than half
+       of VDD during such an edge and must end within 2 % of VDD of its rail
    * - pin capacitance
      - the charge that the input's source delivers over its edge, divided by VDD, at the
        quickest slew and the lightest load. ``rise_capacitance`` and
@@ -178,8 +184,8 @@ Checks of our own
 The sign-off simulates delays and slews again within 5 % or 2 ps, but energy, leakage
 and pin capacitance only within a factor of 1.35, and it does not say which entry a
 Verilog delay is. ``tests/test_char.py`` holds these to tighter bounds at one point
-each, on the committed typical Liberty. The results below are from that test at the
-commit that brought in this table.
+each, on the committed typical Liberty. The results below are from that test on the
+build of the commit that brought in the input energy.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +215,10 @@ commit that brought in this table.
        the Liberty's leakage of the end state over the window
      - 3 %
      - 20.63 fJ against 20.67 fJ
+   * - th22_1 energy of A rising and falling with B and Z at 0, slew 0.01 ns
+     - the same kind of deck
+     - 3 % or 0.1 fJ
+     - -6.828 fJ against -6.770 fJ, 11.38 fJ against 11.44 fJ
    * - Verilog delay entry
      - a test Liberty whose entries encode their edge, row and column
        (``tests/cases/char/entries.lib``), and every specify path of the committed models
@@ -226,17 +236,12 @@ and twice. The slowest side state is picked from unequal delays given in both or
 What the tables leave out
 -------------------------
 
-Two parts of a cell's energy are not in the Liberty yet.
-
-- The slow recharge of floating stack nodes after the window. For th23w2_1's B rising
-  with A at 0 and C at 1 (tt, 0.01 ns, 0.5 fF), a review deck at commit 2081119 gave
-  20.67 fJ within the run's window and 24.04 fJ over 400 ns. th22_1 and inv_1 hardly
-  show it.
-- The energy of input edges that leave Z where it is. In a review deck at commit
-  2081119, th22_1 at tt with B at 0 took -6.27 fJ as A rose and 11.43 fJ as A fell,
-  about 11 % of the 47 fJ of the two switching arcs. The input pins have no
-  ``internal_power`` group yet, so a power analysis counts nothing for half of the
-  input events of an NCL wave.
+The slow recharge of floating stack nodes after the end of a run is not in the energy
+tables. For th23w2_1's B rising with A at 0 and C at 1 (tt, 0.01 ns, 0.5 fF), a review
+deck at commit 2081119 gave 20.67 fJ within the run's window and 24.04 fJ over 400 ns.
+th22_1 and inv_1 hardly show it. The same review found that the input pins had no
+``internal_power`` at first (th22_1's quiet A edges took about 11 % of the energy of
+its two switching arcs), which the input energy above now covers.
 
 Step
 ----

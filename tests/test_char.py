@@ -83,6 +83,30 @@ class MeasureTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "crosses 0.9 V 2 times"):
             characterise.measure_arc(columns, fake_trial(), VDD, 1, self.config, [0.0])
 
+    def test_quiet_edge(self):
+        # the output of a quiet edge may move 0.89 V but not 0.91 V (half of VDD)
+        trial = fake_trial()
+        trial.level = 0
+        for peak, kept in ((0.89, True), (0.91, False)):
+            columns = ramp_columns(0.0)
+            columns[2][(columns[0] > 0.4e-9) & (columns[0] < 0.5e-9)] = peak
+            if kept:
+                characterise.measure_quiet(columns, trial, VDD, 1, self.config, [0.0])
+            else:
+                with self.assertRaisesRegex(MeasureError, "half the swing"):
+                    characterise.measure_quiet(columns, trial, VDD, 1, self.config, [0.0])
+        with self.assertRaisesRegex(MeasureError, "off its rail"):
+            characterise.measure_quiet(ramp_columns(0.05 * VDD), trial, VDD, 1, self.config, [0.0])
+
+    def test_quiet_edges_at_every_slew(self):
+        gate = gates.GATES["th22_1"]
+        measured = [{"pin": "A", "side": {"B": 0}, "rising": rising, "level": 0, "slew_in": slew, "energy": 1e-15}
+                    for rising in (True, False) for slew in (1e-11, 2e-11)]
+        found = characterise.input_energy(gate, measured, [1e-11, 2e-11])
+        self.assertEqual(found["A"][0]["when"], "!B&!Z")
+        with self.assertRaisesRegex(MeasureError, "every slew"):
+            characterise.input_energy(gate, measured[1:], [1e-11, 2e-11])
+
     def test_lost_state(self):
         # th22_1 held at A=0, B=1 with Z at 0: 0.17 V is kept, 0.19 V is lost (10 % of VDD)
         gate = gates.GATES["th22_1"]
@@ -329,25 +353,46 @@ class SecondSimulationTest(unittest.TestCase):
             measured = abs(values[f"q{edge}"]) / VDD
             self.assertAlmostEqual(farads[edge], measured, delta=0.03 * measured)
 
-    def test_weighted_gate(self):
-        # th23w2_1's B rising with A at 0 and C at 1, whose floating stack nodes draw a long tail
-        netlist, cell = self.cell("th23w2_1")
+    def trial_energy(self, name, move, load):
+        """Supply energy over the characteriser's own window, less the end state's leakage from the Liberty."""
+        netlist, cell = self.cell(name)
         config = characterise.settings()
-        slews, loads = characterise.grid("th23w2_1", config)
-        gate = gates.GATES["th23w2_1"]
-        move = next(move for move in gates.transitions(gate) if move.pin == "B" and move.rising)
-        trial = characterise.Trial(gate, move, slews[0], loads[0], VDD, config)
-        power = next(group for group in cell.get("pin", "Z").all("internal_power")
-                     if group.attributes["related_pin"] == "B" and group.all("rise_power"))
-        stated = liberty.lookup(power.all("rise_power")[0], 0, 0)[0] * 1e-12
-        leak = next(float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power") if group.attributes["when"] == "!A&B&C")
-
-        circuit = ["x1 a b c 0 0 s s z th23w2_1", f"vs s 0 {VDD}", f"cl z 0 {loads[0]:.6g}"]
+        slews, _ = characterise.grid(name, config)
+        gate = gates.GATES[name]
+        trial = characterise.Trial(gate, move, slews[0], load, VDD, config)
+        after = {**move.side, move.pin: int(move.rising)}
+        end = gates.leakage_when(gate, {pin: after[pin] for pin in gate.inputs}, trial.level)
+        leak = next(float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power") if group.attributes["when"] == end)
+        ports = " ".join({"VGND": "0", "VNB": "0", "VPB": "s", "VPWR": "s"}.get(port, port.lower()) for port in characterise.subckt_ports(netlist, name))
+        circuit = [f"x1 {ports} {name}", f"vs s 0 {VDD}", f"cl {gate.output.lower()} 0 {load:.6g}"]
         circuit += [f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
                     for pin, points in trial.sources.items()]
         values = self.simulate(netlist, circuit, [f"tran 1p {trial.end:.6g} 0 1p", f"meas tran q integ i(vs) from={trial.start:.6g} to={trial.end:.6g}"])
-        internal = -VDD * values["q"] - leak * (trial.end - trial.start) - loads[0] * VDD ** 2
+        return cell, -VDD * values["q"] - leak * (trial.end - trial.start)
+
+    def test_weighted_gate(self):
+        # th23w2_1's B rising with A at 0 and C at 1, whose floating stack nodes draw a long tail
+        gate = gates.GATES["th23w2_1"]
+        move = next(move for move in gates.transitions(gate) if move.pin == "B" and move.rising)
+        load = characterise.grid("th23w2_1", characterise.settings())[1][0]
+        cell, drawn = self.trial_energy("th23w2_1", move, load)
+        power = next(group for group in cell.get("pin", "Z").all("internal_power")
+                     if group.attributes["related_pin"] == "B" and group.all("rise_power"))
+        stated = liberty.lookup(power.all("rise_power")[0], 0, 0)[0] * 1e-12
+        internal = drawn - load * VDD ** 2
         self.assertAlmostEqual(stated, internal, delta=0.03 * internal)
+
+    def test_quiet_input(self):
+        # th22_1's A rising and falling with B and Z at 0
+        gate = gates.GATES["th22_1"]
+        load = characterise.grid("th22_1", characterise.settings())[1][0]
+        for rising in (True, False):
+            move = gates.Transition("A", {"B": 0}, rising, 0)
+            cell, drawn = self.trial_energy("th22_1", move, load)
+            power = next(group for group in cell.get("pin", "A").all("internal_power") if group.attributes["when"] == "!B&!Z")
+            values = power.all("rise_power" if rising else "fall_power")[0].complex["values"][0][0]
+            stated = liberty.numbers(values)[0] * 1e-12
+            self.assertAlmostEqual(stated, drawn, delta=max(0.03 * abs(drawn), 0.1e-15))
 
 
 if __name__ == "__main__":
