@@ -6,7 +6,8 @@ finding below came with a failing case worked through the plan. The table keeps 
 case, its severity, what was done and what now covers it. Rows R1 to R9 are the
 operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases
 of the second review, which were found by reading the plan and the specification.
-S1 to S5 come from the review of the sizing study.
+S1 to S5 come from the review of the sizing study, G1 to G7 from the review of the
+generator at scale and K1 to K5 from the review of the characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +278,59 @@ experiments on a copy. Each finding was checked and mended.
      - low
      - The test also refuses it with the nets-passing bounds lifted.
      - ``a_contact_between_two_of_another_net_needs_an_open_site``.
+
+Fourth round: the characterisation
+----------------------------------
+
+The characteriser, its Liberty and Verilog and the th23w2 fault went to a reviewer with
+no part in them, who read the code and ran decks of their own at commit 2081119.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - th23w2_1's B rising with A at 0 and C at 1 (tt, 0.01 ns, 0.5 fF) still draws
+       254 nA at the end of its run, against 27 pA of leakage, and the energy took that
+       current off as the standing one. The entry was 20.10 fJ, where a deck with
+       ``meas integ`` over the same window gives 20.67 fJ and 24.04 fJ over 400 ns.
+     - medium
+     - The energy now takes off the standing current of the end state from its
+       leakage run. The tail after the window is not in the tables, and
+       ``doc/characterisation.rst`` says so with these figures.
+     - ``test_weighted_gate`` (20.63 fJ against 20.67 fJ) and ``test_standing_current``.
+   * - K2
+     - Input edges that leave Z where it is had no energy in the Liberty. th22_1 with B
+       at 0 took -6.27 fJ as A rose and 11.43 fJ as A fell, about 11 % of the 47 fJ of
+       the two switching arcs.
+     - medium
+     - Input pins get ``internal_power`` with one group for each quiet side state and
+       level of Z, at each input slew.
+     - ``test_quiet_input`` and the sign-off's energy items of each input.
+   * - K3
+     - The test of the committed Verilog passed with two specify paths of th23w2_1
+       deleted and with a delay written as ``9.99e-1``.
+     - low
+     - The test reads every line between ``specify`` and ``endspecify`` and requires the
+       same set of paths as the Liberty.
+     - ``test_committed_models``.
+   * - K4
+     - The document claimed a tighter check of pin capacitance than any test made, and
+       the 10 % limit of a held state and the single input crossing had no case on
+       either side.
+     - low
+     - A capacitance row against a second simulation, and cases on both sides of both
+       limits.
+     - ``test_inverter`` (2.310 fF against 2.303 fF), ``test_lost_state``,
+       ``test_input_crosses_once``.
+   * - K5
+     - The Verilog section called 7.7 fF about three inputs of the library's gates, while
+       th22_1 and th23w2_1 inputs are 6 fF to 7.5 fF.
+     - low
+     - Reworded to three inv_1 inputs or about one th23w2_1 input.
+     - ``doc/characterisation.rst``.
