@@ -266,27 +266,24 @@ def characterise(cell, corner, config, netlists, folder):
     gate = gates.GATES.get(cell)
     vdd = corner["vdd"]
     figures = {"cell": cell, "corner": corner["name"], "vdd": vdd, "ports": ports}
-    if gate is None:
-        holds = []
-        trials = []
-    else:
-        slews, loads = grid(cell, config)
-        figures.update(slews=slews, loads=loads)
-        trials = arc_trials(gate, slews, loads, vdd, config) + quiet_trials(gate, slews, loads[0], vdd, config)
-        holds = [Hold(gate, values, level, vdd, config) for values, level in gates.leakage_states(gate)]
-    if gate is None and any(port not in POWER + GROUND for port in ports):
-        holds = [None]
     work = os.path.join(folder, corner["name"], cell)
     os.makedirs(work, exist_ok=True)
     for name in os.listdir(work):
         if name.startswith("arc") and name.endswith(".txt"):
             os.remove(os.path.join(work, name))
-    if not trials and not holds:
-        return figures
+
+    # a tie cell has its leakage alone, a tap cell nothing
     if gate is None:
+        if all(port in POWER + GROUND for port in ports):
+            return figures
         log = run_deck(work, cell, model_header(corner), [os.path.abspath(path)], tie_deck(cell, ports, vdd), title="characterisation")
         figures["leakage"] = [{"when": "", "power": tie_leakage(log, ports, vdd)}]
         return figures
+
+    slews, loads = grid(cell, config)
+    figures.update(slews=slews, loads=loads)
+    trials = arc_trials(gate, slews, loads, vdd, config) + quiet_trials(gate, slews, loads[0], vdd, config)
+    holds = [Hold(gate, values, level, vdd, config) for values, level in gates.leakage_states(gate)]
     body = deck(cell, gate, ports, trials, holds, vdd, config)
     log = run_deck(work, cell, model_header(corner), [os.path.abspath(path)], body, title="characterisation")
     supplies = sum(port in POWER for port in ports)
