@@ -44,17 +44,17 @@ fault (th23w2_swap).
        whole sign-off
    * - ``char/characterise.py``, all six cells at tt and ss (12 ngspice processes, one
        thread each, in a pool as wide as the cores)
-     - 109 s
-     - 195 s
-     - one run each on the build of commit 2081119, whose characteriser differs from
-       the current one only in the energy's standing current. The processes spend
-       370 s and 309 s of CPU, th23w2_1 (392 transient runs a corner) the most
+     - 137 s
+     - 287 s
+     - one run each on the build of commit 1c56ecc. The processes spend 446 s of CPU,
+       th23w2_1 (392 switching and 154 quiet transient runs a corner) the most. Before
+       the quiet input edges came in (commit 2081119) it took 109 s and 195 s
    * - ``.ci/run`` on a clean clone, empty HOME, with the characterisation
      - 972 s
-     - not measured at this commit
-     - one run at commit 2081119. Of it, the Python tests take 399 s, the
-       characterisation about 110 s and the whole sign-off (faults 56 s, spec 126 s) the
-       rest after the builds
+     - 1283 s
+     - one run at commit 2081119 on 8 cores and one at commit 0d70663 under
+       ``taskset -c 0,1``, both green. Of the 2-core run, the Python tests take 424 s,
+       the arcs check 131 s, logic 101 s and the faults 88 s
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
