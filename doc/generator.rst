@@ -251,5 +251,5 @@ sum of CP-SAT's deterministic time.
      - 2.041
      - 9.9 to 12.0
 
-tap_1 is drawn from the template with no solve. th23_1 spends 14 of its 20 units
+tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23_1 spends 14 of its 20 units
 proving that 14, 15 and 16 sites hold no placement.

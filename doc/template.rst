@@ -181,7 +181,14 @@ N tap (y = 2.265 to 3.015) and the substrate to VGND with a P tap (0.315 to 1.06
 across the bottom edge and psdm across the top, like every other cell, so the tap abuts
 anything in either flip. The flow places ``tap_1`` every 14 um in each row, inside the
 kit's 15 um from any diffusion to a tap. The tap has only the ports VGND and VPWR,
-because it joins VPB to VPWR and VNB to VGND itself.
+because it joins VPB to VPWR and VNB to VGND itself. Its LEF leaves the nwell out of the
+VPWR port, as ``scripts/lef.tcl`` does for every port that has metal, so a reader whose
+technology has no well layer keeps the rail.
+
+``fill_1`` and ``fill_2`` close gaps of one and two sites between cells. They hold the
+rails, the nwell and both implants of a logic cell and no devices, so a gap never leaves
+a notch in the well (nwell.1 and nwell.2a) or an implant. Their ports are VGND, VNB, VPB
+and VPWR, like the logic cells, and the taps tie the wells.
 
 Cell widths
 -----------
@@ -222,7 +229,7 @@ empty positions per break, and the two empty end positions).
    * - fill_1, fill_2
      - 1, 2
      -
-     - by definition
+     - drawn, with the width that ``[fill]`` of ``tech/slate.toml`` gives
    * - th12_1
      - 8
      - 7

@@ -258,6 +258,13 @@ pub fn draw(netlist: &Netlist, fingers: &[Finger], placement: &Placement, tech: 
     Ok(Frame { cell, columns })
 }
 
+/// A fill cell: rails, well and implants as in every logic cell, and no devices.
+pub fn draw_fill(netlist: &Netlist, sites: i64, tech: &Tech) -> Cell {
+    let mut cell = new_cell(&netlist.name, sites, tech);
+    wells(&mut cell, tech, false);
+    cell
+}
+
 /// The tap cell: one site, a P tap under VGND and an N tap under VPWR.
 pub fn draw_tap(netlist: &Netlist, tech: &Tech) -> Cell {
     let mut cell = new_cell(&netlist.name, 1, tech);

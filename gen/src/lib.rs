@@ -138,7 +138,12 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
             label_ports(&mut cell, &netlist, tech)?;
             return Ok(cell);
         }
-        return Err(format!("{}: {} has no devices and is not a tap cell of the template", netlist.path, netlist.name));
+        if let Some((_, sites)) = tech.fill_cells.iter().find(|(name, _)| name == &netlist.name) {
+            let mut cell = draw::draw_fill(&netlist, *sites, tech);
+            label_ports(&mut cell, &netlist, tech)?;
+            return Ok(cell);
+        }
+        return Err(format!("{}: {} has no devices and is neither a tap nor a fill cell of the template", netlist.path, netlist.name));
     }
     let fingers = fold::fold(&netlist, tech)?;
     let start = place::least_width(&fingers);

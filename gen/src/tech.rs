@@ -20,6 +20,7 @@ struct Raw {
     implant: RawImplant,
     npc: RawNpc,
     tap: RawTap,
+    fill: RawFill,
     place: Place,
     route: Route,
     solver: Solver,
@@ -128,6 +129,12 @@ struct RawTap {
     contact_enclosure: f64,
 }
 
+#[derive(Deserialize)]
+struct RawFill {
+    cells: Vec<String>,
+    sites: Vec<i64>,
+}
+
 #[derive(Deserialize, Clone, Debug)]
 pub struct Place {
     pub passing: i64,
@@ -220,6 +227,8 @@ pub struct Tech {
     pub npc_bottom: i64,
     pub npc_top: i64,
     pub tap_cells: Vec<String>,
+    /// fill cells with their widths in sites
+    pub fill_cells: Vec<(String, i64)>,
     pub tap_width: i64,
     pub tap_p_bottom: i64,
     pub tap_n_top: i64,
@@ -239,6 +248,9 @@ impl Tech {
 
     pub fn parse(text: &str) -> Result<Tech, String> {
         let raw: Raw = toml::from_str(text).map_err(|e| e.to_string())?;
+        if raw.fill.cells.len() != raw.fill.sites.len() || raw.fill.sites.iter().any(|&sites| sites < 1) {
+            return Err("[fill] needs one width of at least one site for each cell".to_string());
+        }
         let tech = Tech {
             grid: nm(raw.grid.step),
             height: nm(raw.row.height),
@@ -294,6 +306,7 @@ impl Tech {
             npc_bottom: nm(raw.npc.bottom),
             npc_top: nm(raw.npc.top),
             tap_cells: raw.tap.cells,
+            fill_cells: raw.fill.cells.into_iter().zip(raw.fill.sites).collect(),
             tap_width: nm(raw.tap.width),
             tap_p_bottom: nm(raw.tap.p_bottom),
             tap_n_top: nm(raw.tap.n_top),
@@ -419,6 +432,16 @@ mod tests {
         assert_eq!(t.contacts_in(585), 1);
         assert_eq!(t.contacts_in(590), 2);
         assert_eq!(t.contacts_in(930), 3);
+    }
+
+    #[test]
+    fn fill_widths_match_the_cells() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/slate.toml")).unwrap();
+        assert_eq!(tech().fill_cells, vec![("fill_1".to_string(), 1), ("fill_2".to_string(), 2)]);
+        for sites in ["sites = [1]", "sites = [1, 0]"] {
+            let err = Tech::parse(&text.replace("sites = [1, 2]", sites)).unwrap_err();
+            assert!(err.contains("[fill]"), "{}", err);
+        }
     }
 
     #[test]

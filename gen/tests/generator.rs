@@ -1,6 +1,6 @@
 // Generator tests that run the solver
 
-use slategen::{draw, fold, netlist, place, route, solver, tech, Report};
+use slategen::{draw, fold, geom, netlist, place, route, solver, tech, Report};
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -355,6 +355,32 @@ fn z3_and_cpsat_agree_on_conb_1() {
         assert!(a.objective.unwrap() > 0.0, "{}", net);
         assert_eq!(a.objective, b.objective, "{}", net);
     }
+}
+
+#[test]
+fn fill_cells_have_their_width_and_no_devices() {
+    let tech = template(&[]);
+    let run = runner("fill", python());
+    for (name, sites) in [("fill_1", 1), ("fill_2", 2)] {
+        let mut report = Report { records: Vec::new() };
+        let cell = slategen::generate(&root().join(format!("cells/{}.spice", name)), &tech, &run, &mut report, None).unwrap();
+        assert_eq!(cell.width, sites * tech.site, "{}", name);
+        let layers: Vec<_> = cell.shapes.iter().map(|s| s.layer).collect();
+        for absent in [geom::Layer::Diff, geom::Layer::Poly, geom::Layer::Tap, geom::Layer::Licon] {
+            assert!(!layers.contains(&absent), "{} draws {:?}", name, absent);
+        }
+        let mut ports: Vec<_> = cell.labels.iter().map(|l| l.text.as_str()).collect();
+        ports.sort();
+        assert_eq!(ports, ["VGND", "VNB", "VPB", "VPWR"], "{}", name);
+    }
+}
+
+#[test]
+fn a_cell_without_devices_must_be_a_tap_or_fill() {
+    let tech = template(&[("cells = [\"fill_1\", \"fill_2\"]", "cells = [\"fill_1\", \"other\"]")]);
+    let run = runner("not_fill", python());
+    let (message, _) = generate("cells/fill_2.spice", &tech, &run).unwrap_err();
+    assert!(message.contains("neither a tap nor a fill cell"), "{}", message);
 }
 
 #[test]
