@@ -1,0 +1,86 @@
+The ncl_add4 block
+==================
+
+``ncl_add4`` is a dual-rail 4-bit NCL ripple-carry adder with completion detection, and
+it is the block that proves the library in a placed and routed design. Its structural
+netlist ``block/ncl_add4.v`` is written by ``block/netlist.py``, so it grows with the
+library by editing one generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - a0[3:0], a1[3:0]
+     - input
+     - operand A, dual rail (a1 asserted means 1)
+   * - b0[3:0], b1[3:0]
+     - input
+     - operand B, dual rail
+   * - c0, c1
+     - input
+     - carry in, dual rail
+   * - s0[3:0], s1[3:0]
+     - output
+     - sum, dual rail
+   * - co0, co1
+     - output
+     - carry out, dual rail
+   * - done
+     - output
+     - 1 when every output pair holds DATA, 0 when every output is NULL
+   * - ko
+     - output
+     - the inverse of done, the acknowledge for the stage before
+
+Each bit forms generate G = th22(a1, b1), kill K = th22(a0, b0), propagate
+P = th12(th22(a1, b0), th22(a0, b1)) and N = th12(G, K). The sum is
+s1 = th12(th22(P, c0), th22(N, c1)) and s0 = th12(th22(P, c1), th22(N, c0)). For now
+every bit carries with th23w2, co1 = th23w2(G; P, c1) and co0 = th23w2(K; P, c0), so a
+carry asserts as soon as G or K does, without waiting for the carry in. Completion takes
+th12 of each of the five output pairs and a tree of four th22, and ko comes from inv_1.
+One spare of each logic cell has its inputs tied to NULL by conb_1's LO, for metal fixes.
+The th23 carries, th33, buf_2 and inv_2 join when those cells exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - count
+     - where
+   * - th22_1
+     - 37
+     - 8 a bit, 4 in the completion tree, 1 spare
+   * - th12_1
+     - 22
+     - 4 a bit, 5 on the output pairs, 1 spare
+   * - th23w2_1
+     - 9
+     - 2 a bit, 1 spare
+   * - inv_1
+     - 2
+     - ko and a spare
+   * - conb_1
+     - 1
+     - the NULL tie of the spares
+
+Testbench
+---------
+
+``block/tb_ncl_add4.v`` runs the netlist in Icarus with the cells' Verilog models and
+their specify delays (``-gspecify``). Every one of the 512 input words is applied as a
+NULL wave and then a DATA wave, whose nine inputs arrive one at a time, 5 ns apart, in an
+order shuffled from a fixed seed (``+seed``, 1 unless given). Whenever an output rail
+asserts, the testbench checks that the inputs that have arrived already decide its pair,
+whatever the missing ones turn out to be, and that it is the right rail. It also checks
+that done rises only with every pair at DATA, falls only with every output at NULL, that
+ko is its inverse, and that the final sum and carry are right. ``tests/test_block.py``
+runs it in ``make check``, and runs it again on a copy patched with
+``tests/faults/block_th12.patch`` (the generate gate of bit 0 as a th12), which must
+fail. On the structural netlist the testbench passes, and the patched copy fails with
+1213 errors, the first being sum bit 0 asserting before its last needed input (a run of
+the testbench on the patched copy at the commit that brought it in).
+
+Placement and routing by OpenROAD, the platform written from sky130hs and the run of
+the testbench on the routed netlist are not built yet.

@@ -39,6 +39,7 @@ each with its reason, and no release is cut while that list holds a row.
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
 | `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
 | `checks/` | the margin and contact-count checks |
+| `block/` | the ncl_add4 adder: its netlist generator, netlist and testbench (`doc/block.rst`) |
 | `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
 | `benches/` | the sizing bench, its width search and layout refinement, and the extraction of study cells |
 | `study/` | the sizing study: the study cells' schematics, the search plan and its result, and which sizing each cell ships |
@@ -46,7 +47,7 @@ each with its reason, and no release is cut while that list holds a row.
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | template, generator, sizing study, characterisation, design review and time budget |
+| `doc/` | template, generator, sizing study, characterisation, block, design review and time budget |
 
 ## Tools and packages
 
