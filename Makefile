@@ -10,6 +10,9 @@ SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder of the SKY130 PDK)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME must name the flow folder of the OpenROAD flow scripts)
+endif
 PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -24,16 +27,22 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 # Liberty of each corner of signoff/slate.limits.toml; the Verilog takes the typical one
 TYPICAL := build/lib/slate__tt_025C_1v80.lib
 LIBS := $(TYPICAL) build/lib/slate__ss_100C_1v60.lib
+# the block: the flow's platform, its results and the master list
+PLATFORM := build/platform/slate
+ROUTED := build/block/results/slate/ncl_add4/base
+FLOW_SOURCES := block/config.mk block/ncl_add4.v block/ncl_add4.sdc block/keep.tcl block/no_buffer.tcl
 CHAR_SOURCES := char/characterise.py char/gates.py char/ngspice.py tech/slate.toml signoff/slate.limits.toml
 
-.PHONY: all lib views gen venv lef-update views-update reports bench study check test test-gen test-py signoff clean
+.PHONY: all lib views block gen venv lef-update views-update reports bench study check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
-all: lib views
+all: lib views block
 
 lib: $(GDS) $(LEF)
 
 views: $(LIBS) build/verilog/.done
+
+block: build/block/.done
 
 venv: $(VENV)/.done
 
@@ -79,6 +88,19 @@ build/verilog/.done: $(TYPICAL) char/verilog.py
 	$(PYTHON) char/verilog.py $< $(CELLS) --out build/verilog
 	touch $@
 
+# ncl_add4, placed and routed by the OpenROAD flow scripts
+$(PLATFORM)/.done: block/write_platform.py block/platform.mk block/slate.map $(LEF) $(GDS) $(TYPICAL) $(VENV)/.done
+	$(PYTHON) block/write_platform.py --out $(PLATFORM) --lib $(TYPICAL) --lef $(CELLS:%=build/lef/%.lef) --gds $(GDS)
+	touch $@
+
+$(ROUTED)/6_final.odb: $(PLATFORM)/.done $(FLOW_SOURCES)
+	rm -rf build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) SLATE_ROOT=$(CURDIR) > build/flow.log 2>&1 || (tail -40 build/flow.log; exit 1)
+
+build/block/.done: $(ROUTED)/6_final.odb block/masters.tcl
+	SLATE_ODB=$< SLATE_CELLS="$(CELLS)" openroad -no_init -exit block/masters.tcl
+	touch $@
+
 # study cells: drawn like library cells, extracted with capacitance for the benches
 study: $(STUDY:%=build/study/%.spice)
 
@@ -121,16 +143,16 @@ test: test-gen test-py
 test-gen: $(VENV)/.done
 	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
 
-test-py: lib build/extracted/.done
+test-py: lib build/extracted/.done build/block/.done
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt
 	$(PYTHON) checks/contacts.py --report build/reports/contacts.txt $(GDS)
 	diff reports/contacts.txt build/reports/contacts.txt
 
-signoff: lib study views
+signoff: lib study views block
 	signoff run signoff/slate.toml
 
 clean:
 	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study \
-		build/extracted build/char build/lib build/verilog
+		build/extracted build/char build/lib build/verilog build/platform build/block

@@ -82,5 +82,61 @@ fail. On the structural netlist the testbench passes, and the patched copy fails
 1213 errors, the first being sum bit 0 asserting before its last needed input (a run of
 the testbench on the patched copy at the commit that brought it in).
 
-Placement and routing by OpenROAD, the platform written from sky130hs and the run of
-the testbench on the routed netlist are not built yet.
+``tests/test_block.py`` also runs the testbench on the routed netlist
+(``6_final.v``, with the tap and fill cells), where it passes as well.
+
+Placement and routing
+---------------------
+
+``make block`` places and routes the netlist with the OpenROAD flow scripts
+(``block/config.mk``). The netlist goes in through ``SYNTH_NETLIST_FILES``, so synthesis
+leaves it as it is. ``block/write_platform.py`` writes the platform into
+``build/platform/slate`` at build time, and nothing of it is committed:
+
+- the sky130hs technology LEF with nwell and pwell added as masterslice layers, because
+  without them the reader drops VPB and VNB,
+- the sky130hs tracks, power grid, tap rule (every 14 um), RC and KLayout files as they
+  lie,
+- our merged LEF, the typical Liberty, the cells' GDS and ``block/platform.mk``,
+- a LEF/DEF layer map (``block/slate.map``) for the merge into GDS. The sky130hs KLayout
+  technology maps no routing layer with the KLayout of this machine, so without the map
+  the routes land on layers 3/0 to 14/0, where no deck sees them.
+
+tap_1 is the tap cell, conb_1 the tie cell and fill_1 and fill_2 the fill cells.
+``block/keep.tcl`` runs before the floorplan. It connects the supplies first, because
+nothing can be connected to a dont_touch instance afterwards, and then puts
+``set_dont_touch`` on every instance, so the floorplan step keeps the spares and their
+tie. After routing, ``block/masters.tcl`` lists the masters in ``6_final.odb`` and fails
+if a row cell of the library is missing.
+
+The flow asks for a buffer in the resizer, the timing repair and clock tree synthesis,
+and SLATE has none until buf_2 exists. The design has no clock either, so
+``block/no_buffer.tcl`` replaces those three steps with a message and the configuration
+skips the rest of the repair (``REMOVE_ABC_BUFFERS``, ``SKIP_CTS_REPAIR_TIMING``,
+``SKIP_INCREMENTAL_REPAIR``, ``DONT_BUFFER_PORTS``, and global placement without timing).
+``block/ncl_add4.sdc`` bounds every path from an input to an output at 10 ns, since NCL
+has no clock period.
+
+The figures below are from ``make block`` at the commit that brought in the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 61.4 um by 61.4 um, core 3315 um2 in 17 rows
+   * - cells of the netlist
+     - 71, 1413 um2, 43 % of the core
+   * - instances after the flow
+     - 712, with 38 tap_1, 549 fill_2 and 54 fill_1
+   * - detailed route
+     - 1187 um of wire, 0 violations
+   * - signoff ``routed``
+     - every row cell used as now drawn, DRC clean in Magic and in the kit's KLayout
+       deck, LVS 727 devices matched
+
+The router places its li1-to-met1 vias from the LEF alone. Magic writes no cut layer
+into the LEF, so ``scripts/lef.tcl`` adds every mcon of a cell that is off the rails as
+an obstruction. Without them a router via sat 0.07 um from an mcon of th23w2_1
+(mcon.2).

@@ -75,7 +75,9 @@ generator at scale and K1 to K5 from the review of the characterisation.
      - high
      - Netlist through ``SYNTH_NETLIST_FILES``, ``set_dont_touch`` before the floorplan,
        and a master-list step after routing.
-     - Not built yet (pending ``slate:routed`` and ``release1:block:ncl_add4``).
+     - ``make block`` (``block/keep.tcl`` and ``block/masters.tcl``), the master-list
+       cases of ``tests/test_block.py``, and signoff ``routed`` in every run, which
+       finds every row cell in the block as now drawn.
    * - R7
      - A contact 0.24 um from the edge leaves 0.23 um between the diffusions of inv_1 and
        its mirror, under difftap.3.

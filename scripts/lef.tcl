@@ -46,6 +46,42 @@ foreach line $lines {
         lappend kept $line
     }
 }
+# The cell's own mcons off the rails become obstructions on mcon, so the router keeps
+# its li1-to-met1 vias 0.19 um from them (mcon.2); Magic writes no cut layer.
+set in [open $::env(SLATE_MAG)/$cell.mag r]
+set section ""
+set cuts {}
+foreach line [split [read $in] "\n"] {
+    if {[regexp {^<< (\S+) >>} $line -> section]} {
+        continue
+    }
+    if {$section eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+        lappend cuts [list $x0 $y0 $x1 $y1]
+    }
+}
+close $in
+set height [lindex [regexp -inline {SIZE \S+ BY (\S+) ;} [join $kept "\n"]] 1]
+set obstructions {}
+foreach cut $cuts {
+    lassign $cut x0 y0 x1 y1
+    # .mag units are 5 nm under magscale 1 2
+    set middle [expr {($y0 + $y1) * 0.0025}]
+    if {abs($middle) < 0.01 || abs($middle - $height) < 0.01} {
+        continue
+    }
+    lappend obstructions [format "        RECT %.3f %.3f %.3f %.3f ;" [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+}
+if {[llength $obstructions]} {
+    set at [lsearch -exact $kept "  OBS"]
+    set block [list "      LAYER mcon ;" {*}$obstructions]
+    if {$at < 0} {
+        set at [lsearch -regexp $kept "^END $cell\$"]
+        set kept [linsert $kept $at "  OBS" {*}$block "  END"]
+    } else {
+        set kept [linsert $kept [expr {$at + 1}] {*}$block]
+    }
+}
+
 set fh [open $out.tmp w]
 puts -nonewline $fh [join $kept "\n"]
 close $fh

@@ -37,5 +37,17 @@ class LefTest(unittest.TestCase):
         self.assertEqual(logic["VNB"], [["pwell"]])
 
 
+    def test_cell_mcons_are_obstructions(self):
+        # th22_1 has met1 straps off the rails, and the rail mcons stay in the rail ports
+        with open(os.path.join(ROOT, "lef", "th22_1.lef")) as handle:
+            text = handle.read()
+        obstruction = re.search(r"(?ms)^\s*OBS\s*$(.*?)^\s*END\s*$", text).group(1)
+        cuts = re.search(r"LAYER mcon ;\n((?:\s*RECT .*\n)+)", obstruction)
+        self.assertTrue(cuts, "no mcon obstruction")
+        for rect in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", cuts.group(1)):
+            middle = (float(rect[1]) + float(rect[3])) / 2
+            self.assertTrue(0.1 < middle < 3.23, rect)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,23 @@
+# ncl_add4 in the OpenROAD flow scripts; SLATE_ROOT is the project's folder
+export DESIGN_NAME = ncl_add4
+export PLATFORM = slate
+export PLATFORM_DIR = $(SLATE_ROOT)/build/platform/slate
+export WORK_HOME = $(SLATE_ROOT)/build/block
+export SYNTH_NETLIST_FILES = $(SLATE_ROOT)/block/ncl_add4.v
+export SDC_FILE = $(SLATE_ROOT)/block/ncl_add4.sdc
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# every instance kept, the spares and their tie among them
+export PRE_FLOORPLAN_TCL = $(SLATE_ROOT)/block/keep.tcl
+
+# no buffer and no clock: the repair steps and clock tree synthesis are left out
+export REMOVE_ABC_BUFFERS = 1
+export GPL_TIMING_DRIVEN = 0
+export DONT_BUFFER_PORTS = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export PRE_RESIZE_TCL = $(SLATE_ROOT)/block/no_buffer.tcl
+export PRE_CTS_TCL = $(SLATE_ROOT)/block/no_buffer.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(SLATE_ROOT)/block/no_buffer.tcl

@@ -15,7 +15,7 @@ as a Magic `.mag` and as GDS. Magic writes the LEF from the `.mag`.
 
 On a fresh machine of the kind this project runs on:
 
-    make          # builds the library with its Liberty and Verilog (the block joins it when it lands)
+    make          # builds the library with its Liberty and Verilog, and the routed ncl_add4 block
     make check    # runs the tests and the whole sign-off
 
 `.ci/run` does the same from a clean clone and prints `signoff/pending` at the end.
@@ -39,7 +39,7 @@ each with its reason, and no release is cut while that list holds a row.
 | `tech/slate.toml` | every number of the template, explained in `doc/template.rst` |
 | `gen/`, `solver/solve.py` | the generator and its solver process (`doc/generator.rst`) |
 | `checks/` | the margin and contact-count checks |
-| `block/` | the ncl_add4 adder: its netlist generator, netlist and testbench (`doc/block.rst`) |
+| `block/` | the ncl_add4 adder: its netlist generator, netlist, testbench, flow configuration and platform writer (`doc/block.rst`) |
 | `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
 | `benches/` | the sizing bench, its width search and layout refinement, and the extraction of study cells |
 | `study/` | the sizing study: the study cells' schematics, the search plan and its result, and which sizing each cell ships |
@@ -51,7 +51,8 @@ each with its reason, and no release is cut while that list holds a row.
 
 ## Tools and packages
 
-The build uses tools that come with the machine: Magic, KLayout, ngspice and `signoff`,
+The build uses tools that come with the machine: Magic, KLayout, ngspice, `signoff`,
+OpenROAD with its flow scripts (`$FLOW_HOME`), Yosys and Icarus Verilog,
 the SKY130 PDK under `$PDK_ROOT`, Rust (cargo) and Python 3.11. `.ci/run` installs the
 rest:
 
