@@ -7,8 +7,8 @@ figure is taken twice: with all cores of the development machine (8) and pinned 
 with ``taskset -c 0,1``. The first rows were taken at the sizes of the sizing study,
 with six library cells (inv_1, tap_1, conb_1, th12_1, th22_1, th23w2_1), four study
 cells, the two generator cases, the sizing bench, one fault (poly_contact) and no block
-or Liberty yet. The last rows add the characterisation at tt and ss and the second
-fault (th23w2_swap).
+or Liberty yet. Later rows add the characterisation at tt and ss, the second fault
+(th23w2_swap) and the routed block with fill_1 and fill_2.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +55,14 @@ fault (th23w2_swap).
      - one run at commit 2081119 on 8 cores and one at commit 0d70663 under
        ``taskset -c 0,1``, both green. Of the 2-core run, the Python tests take 424 s,
        the arcs check 131 s, logic 101 s and the faults 88 s
+   * - ``make block``: the OpenROAD flow on ncl_add4 and the master list, with the
+       platform already written
+     - 95 s
+     - 136 s
+     - one run each at commit d691792
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
 cores, while the sizing bench and signoff's own tools spread over them. The
 generator's own figures per cell are in ``doc/generator.rst``. The budget is measured
-again whenever a part lands that moves it, next the block flow.
+again whenever a part lands that moves it.
