@@ -51,7 +51,11 @@ foreach line $lines {
 set in [open $::env(SLATE_MAG)/$cell.mag r]
 set section ""
 set cuts {}
+set scaled 0
 foreach line [split [read $in] "\n"] {
+    if {$line eq "magscale 1 2"} {
+        set scaled 1
+    }
     if {[regexp {^<< (\S+) >>} $line -> section]} {
         continue
     }
@@ -60,6 +64,10 @@ foreach line [split [read $in] "\n"] {
     }
 }
 close $in
+if {!$scaled} {
+    puts stderr "lef.tcl: $cell.mag is not at magscale 1 2, so its mcons cannot be placed"
+    exit 1
+}
 set height [lindex [regexp -inline {SIZE \S+ BY (\S+) ;} [join $kept "\n"]] 1]
 set obstructions {}
 foreach cut $cuts {
