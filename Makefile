@@ -2,7 +2,7 @@
 
 CELLS := inv_1 tap_1 conb_1 th12_1 th22_1 th23w2_1 fill_1 fill_2
 # generator cases that are no library cells yet
-CASES := th23_1 th33_1
+CASES := th23_1 th33_1 th22_frozen
 # sizing-study variants, drawn and extracted but never part of the library
 STUDY := $(patsubst study/%.spice,%,$(wildcard study/*.spice))
 
@@ -128,13 +128,20 @@ reports: $(GDS)
 	$(PYTHON) checks/margins.py --report reports/margins.txt $(GDS)
 	$(PYTHON) checks/contacts.py --report reports/contacts.txt $(GDS)
 
-# generation figures of every cell and generator case, each drawn afresh in its own run on one core
+# generation figures of every cell, generator case and study cell, each drawn afresh in its
+# own run on one core; HELD=refused or HELD=allowed sets the held-contact rule of every cell
 BENCH_CORE ?= 0
-BENCH := $(CELLS:%=cells/%.spice) $(CASES:%=tests/cases/%.spice)
+BENCH := $(CELLS:%=cells/%.spice) $(CASES:%=tests/cases/%.spice) $(STUDY:%=study/%.spice)
+BENCH_OUT := build/bench$(HELD:%=-%)
+ifdef HELD
+$(if $(filter-out refused allowed,$(HELD)),$(error HELD must be refused or allowed))
+HELD_EDIT := /^\[held_contacts\]/,/^\[/s/"\(refused\|allowed\)"/"$(HELD)"/
+endif
 bench: $(SLATEGEN) $(VENV)/.done
-	rm -rf build/bench
-	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --out build/bench $$schematic || exit 1; done
-	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),build/bench/gen/$(basename $(notdir $(s))).json)
+	rm -rf $(BENCH_OUT) && mkdir -p $(BENCH_OUT)
+	sed -e '$(HELD_EDIT)' tech/slate.toml > $(BENCH_OUT)/slate.toml
+	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --tech $(BENCH_OUT)/slate.toml --out $(BENCH_OUT) $$schematic; done
+	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),$(BENCH_OUT)/gen/$(basename $(notdir $(s))).json)
 
 check: test signoff
 

@@ -6,6 +6,7 @@ import concurrent.futures
 import os
 import subprocess
 import sys
+import tomllib
 
 import search
 import sizing
@@ -14,10 +15,27 @@ ROOT = sizing.ROOT
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 
-def draw(schematic, name, folder, python):
+def candidate_template(folder, cell, names):
+    """A copy of the template in which every candidate takes the held-contact setting of its cell."""
+    path = os.path.join(ROOT, "tech", "slate.toml")
+    with open(path, "rb") as handle:
+        setting = tomllib.load(handle)["held_contacts"].get(cell)
+    if setting is None:
+        raise sizing.MeasureError(f"{cell}: tech/slate.toml has no [held_contacts] setting for it")
+    with open(path) as handle:
+        text = handle.read()
+    lines = "".join(f'{name} = "{setting}"\n' for name in names)
+    copy = os.path.join(folder, "slate.toml")
+    with open(copy, "w") as handle:
+        handle.write(text.replace("[held_contacts]\n", "[held_contacts]\n" + lines, 1))
+    return copy
+
+
+def draw(schematic, name, folder, python, template):
     """Draw and extract one candidate; returns its netlist."""
     generator = os.path.join(ROOT, "gen", "target", "release", "slategen")
-    done = subprocess.run([generator, "--python", python, "--out", folder, schematic], capture_output=True, text=True, cwd=ROOT)
+    done = subprocess.run([generator, "--python", python, "--tech", template, "--out", folder, schematic],
+                          capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise sizing.MeasureError(f"slategen failed on {name}: {done.stderr.strip() or done.stdout.strip()}")
     netlist = os.path.join(folder, "study", f"{name}.spice")
@@ -52,15 +70,16 @@ def main():
     python = os.path.join(ROOT, "build", "venv", "bin", "python")
 
     # candidates and the driver
+    names = [f"cand_{args.cell}_{number}" for number in range(len(args.widths))]
+    template = candidate_template(folder, args.cell, names)
     jobs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        for number, width in enumerate(args.widths):
-            name = f"cand_{args.cell}_{number}"
+        for name, width in zip(names, args.widths):
             path = os.path.join(folder, f"{name}.spice")
             with open(path, "w") as handle:
                 handle.write(search.with_widths(text, base, name, {device: width for device in args.devices}))
-            jobs[name] = pool.submit(draw, path, name, folder, python)
-        jobs["inv_1"] = pool.submit(draw, os.path.join(ROOT, "cells", "inv_1.spice"), "inv_1", folder, python)
+            jobs[name] = pool.submit(draw, path, name, folder, python, template)
+        jobs["inv_1"] = pool.submit(draw, os.path.join(ROOT, "cells", "inv_1.spice"), "inv_1", folder, python, template)
         netlists = {name: job.result() for name, job in jobs.items()}
 
     files = list(netlists.values())

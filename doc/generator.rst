@@ -51,29 +51,46 @@ two empty positions. One empty position is not enough, because the two contacted
 diffusion ends beside it are 0.19 um apart, under difftap.3 (0.27 um).
 
 Every net on both diffusions must own a strap: a cell end, an empty strap column, or a
-column where both rows have its contact (a met1 strap). Two rules keep a placement
-routable:
+column where both rows have its contact (a met1 strap). Nets passing over a half-column,
+that is with a terminal on each side of it, must also fit the met1 tracks. Seven tracks
+cross every half-column, and we keep one for the pieces that end there, so at most
+``passing`` (6) nets may pass anywhere. A met1 strap covers its column from track 1 to
+track 6, so at most ``passing_strap`` (1) other net may pass over it.
 
-- Nets passing over a half-column, that is with a terminal on each side of it, must fit
-  the met1 tracks. Seven tracks cross every half-column, and we keep one for the pieces
-  that end there, so at most ``passing`` (6) nets may pass anywhere. A met1 strap
-  covers its column from track 1 to track 6, so at most ``passing_strap`` (1) other net
-  may pass over it.
-- A diffusion contact with gates on both sides can only leave its row through an mcon on
-  met1, because li1 beside it comes within 0.07 um of the neighbouring contacts and pads.
-  Such a contact must not sit between two contacts of another net in the same row, whose
-  route would have to cross its own on met1. A contact beside a site with no gate in
-  either row is exempt, because it can leave on li1 through that site.
+Held contacts
+~~~~~~~~~~~~~
 
-A series node of two fingers that share its contact column gets no contact, so it is
-never a held contact (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
+A diffusion contact with gates on both sides can only leave its row through an mcon on
+met1, because li1 beside it comes within 0.07 um of the neighbouring contacts and pads.
+When such a contact sits between two contacts of another net in the same row, it is
+held, and the outer net's route must cross its own. A contact beside a site with no gate
+in either row is never held, because it can leave on li1 through that site, and neither
+is a series node of two fingers that share its contact column, which gets no contact
+(``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
 
-The second rule is stricter than routing needs. Where the outer net can itself cross on
-li1 at some open site, a held contact still routes. The hand placement of
-``tests/cases/parallel_three.spice`` in the generator tests is refused by the rule,
-yet a copy of the generator without the rule routes it. A rule that also asked the outer
-contacts to be held made th23_1's placement model too expensive to decide within its
-limit, so we keep the strict one and pay for it in width (see ``doc/template.rst``).
+A held contact often routes all the same, wherever the outer net can cross on li1 at
+some open site. The hand placement of ``tests/cases/parallel_three.spice`` in the
+generator tests holds two contacts and routes. Refusing every held contact in placement
+is therefore stricter than routing needs, and it costs sites. It also keeps placements
+that would never route away from the router. Which of the two matters more depends on
+the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
+name: ``refused`` keeps it in the placement model and ``allowed`` leaves held contacts
+to routing. A cell with no setting fails with its name, and so does a value that is
+neither. Each build runs one placement search with its cell's setting. A search that
+sent rule-free placements to routing first and fell back to the rule would spend the
+cell limit of th23_1 and th23w2_1 on widths where nothing routes, as their rule-free
+runs below do.
+
+The setting of each cell comes from two runs of ``make bench``, one with every cell set
+to ``refused`` (``HELD=refused``) and one with every cell set to ``allowed``
+(``HELD=allowed``), each on one core at commit @COMMIT@. A cell takes the setting that
+draws it in fewer sites, and ``refused`` where both draw the same width, because it sends
+fewer placements to the router and spends less work.
+
+@HELD_TABLE@
+
+A rule that also asked the outer contacts to be held made th23_1's placement model too
+expensive to decide within its limit, so the rule stays as it is where it is refused.
 
 Interchangeable fingers keep their index order, and of a placement and its mirror image
 only the one with the first finger in the left half is taken. The objective is the

@@ -193,23 +193,27 @@ and VPWR, like the logic cells, and the taps tie the wells.
 Cell widths
 -----------
 
-Widths of th12_1, th22_1 and th23w2_1 come from ``make lib`` at commit f59bede, and
-those of the other drawn cells and the generator cases from ``make bench`` at commit
-7dd6c7c (``doc/generator.rst``). The others are estimates until their cells are drawn. The
-least width in the third column is what the rows alone allow (each row's trails, two
-empty positions per break, and the two empty end positions).
+A cell's lower bound is the width that its rows alone allow: the fingers of its fuller
+row after folding, two positions for each diffusion trail past the first (a break leaves
+two empty positions), and the two empty end positions. A row needs one trail for each
+pair of nets of odd degree in each connected part, and at least one. The generator
+computes the bound from the schematic, starts its search there and prints it with its
+result. Drawn widths come from ``make bench`` at commit @COMMIT@ (``doc/generator.rst``),
+and the others are estimates until their cells are drawn. The cause of an excess is
+taken from placement models at each width under the bound, solved with each placement
+rule lifted in turn.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
-     - least
-     - source
+     - bound
+     - cause of the excess, or source
    * - inv_1
      - 3
      - 3
-     - drawn
+     -
    * - inv_2
      - 4
      -
@@ -221,40 +225,46 @@ empty positions per break, and the two empty end positions).
    * - conb_1
      - 4
      - 4
-     - drawn
+     -
    * - tap_1
      - 1
      -
-     - drawn
+     - drawn from the template with no placement
    * - fill_1, fill_2
      - 1, 2
      -
-     - drawn, with the width that ``[fill]`` of ``tech/slate.toml`` gives
+     - drawn with the width that ``[fill]`` of ``tech/slate.toml`` gives
    * - th12_1
      - 8
      - 7
-     - drawn at the study's sizes (``doc/sizing.rst``), 1.48 um of PMOS in each of the
-       NOR's two series devices, two fingers each. It was 6 sites at 1.05 um
+     - At 7 sites a placement needs both the held-contact rule and the bound on nets
+       passing a half-column lifted, and the second is a routing limit. 1.48 um of PMOS in
+       each of the NOR's two series devices takes two fingers each (``doc/sizing.rst``).
    * - th22_1
-     - 14
+     - 11
      - 10
-     - drawn at the study's sizes, with 1.22 um reset PMOS in two fingers each. It was
-       10 sites at uniform sizes
+     - At 10 sites some half-column is passed by more nets than the tracks hold. Held
+       contacts are allowed, and with the rule it takes 14 sites
    * - th23w2_1
      - 20
      - 15
-     - drawn at the study's sizes, with 2.01 um in each of the three reset PMOS, two
-       fingers each. Their inner nodes can only alternate, and no placement holds them
-       under 20 sites. It was 14 sites at uniform sizes, where the three hold NMOS
-       between ZN and NH already broke the held-contact rule at 13
+     - Held contacts. With the rule no placement holds 15 to 19 sites. Without it
+       placements exist from 15 sites, but none that was tried routes before the cell
+       limit is spent. Each of the three reset PMOS (2.01 um) takes two fingers, and their
+       inner nodes can only alternate
    * - th23_1
      - 17
      - 14
-     - generator case (``tests/cases/th23_1.spice``). The estimate was 16. Its three hold
-       NMOS alternate like those of th23w2_1, and ``make bench`` proved 14 to 16 sites
-       INFEASIBLE. A probe with the held-contact rule taken out of a copy of the generator
-       found placements at 14, 15 and 16 sites, so that rule costs three sites here
+     - generator case (``tests/cases/th23_1.spice``). Held contacts, as for th23w2_1,
+       with 14 to 16 sites free of placements under the rule
    * - th33_1
      - 12
      - 10
-     - generator case (``tests/cases/th33_1.spice``), as estimated
+     - generator case (``tests/cases/th33_1.spice``). At 10 sites as th22_1. At 11 sites
+       placements exist with held contacts allowed, but none of them routes with a via
+       spot for every port
+   * - th22_frozen
+     - 11
+     - 10
+     - generator case (``tests/cases/th22_frozen.spice``), th22_1 at its widths of commit
+       12cc67e. As th22_1

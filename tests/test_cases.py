@@ -1,16 +1,20 @@
-"""The th23_1 and th33_1 generator cases build and pass Magic's full DRC between two taps."""
+"""Generator cases through Magic's full DRC between two taps, and every build within its work limits."""
 
 import json
 import os
 import re
 import sys
 import tempfile
+import tomllib
 import unittest
 
-from tests.common import MAGICRC, OUTPUT, ROOT, SLATEGEN, run
+from tests.common import MAGICRC, OUTPUT, ROOT, SLATEGEN, library_cells, run
 from tests.test_template import outcome, row_of
 
-CASES = ("th23_1", "th33_1")
+CASES = ("th23_1", "th33_1", "th22_frozen")
+DECIDED = ("OPTIMAL", "INFEASIBLE")
+# deterministic units between a cell limit that holds a build and one that stops it
+STEP = 0.001
 
 
 def template_width(cell):
@@ -23,20 +27,52 @@ def template_width(cell):
     return int(match.group(1))
 
 
+def solver_settings():
+    with open(os.path.join(ROOT, "tech", "slate.toml"), "rb") as handle:
+        return tomllib.load(handle)["solver"]
+
+
+def pending_near_limit():
+    """Cells that signoff/pending lists for a solve near its limit."""
+    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+        return {match.group(1) for match in re.finditer(r"^gen:near_limit:(\S+)\t", handle.read(), re.M)}
+
+
+def limit_faults(record, settings):
+    """What a generation record breaks of the work limits, as a list of reasons."""
+    faults = []
+    if "failed" in record:
+        return [f"failed: {record['failed']}"]
+    if record["work"] > settings["cell_limit"]:
+        faults.append(f"work {record['work']:.3f} past the cell limit {settings['cell_limit']}")
+    for solve in (r for r in record["solves"] if "model" in r):
+        if solve["status"] not in DECIDED:
+            faults.append(f"{solve['model']} ended {solve['status']}")
+        if solve["work"] > solve["limit"]:
+            faults.append(f"{solve['model']} spent {solve['work']:.3f} of its {solve['limit']}")
+    return faults
+
+
 class GeneratorCases(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         os.makedirs(OUTPUT, exist_ok=True)
         cls.out = tempfile.mkdtemp(prefix="cases.", dir=OUTPUT)
         run([SLATEGEN, "--python", sys.executable, "--out", cls.out,
-             "tests/cases/th23_1.spice", "tests/cases/th33_1.spice", "cells/tap_1.spice"])
+             *[f"tests/cases/{cell}.spice" for cell in CASES], "cells/tap_1.spice"])
+
+    def record(self, cell):
+        with open(os.path.join(self.out, "gen", f"{cell}.json")) as handle:
+            return json.load(handle)
 
     def test_width(self):
         for cell in CASES:
             with self.subTest(cell=cell):
-                with open(os.path.join(self.out, "gen", f"{cell}.json")) as handle:
-                    sites = json.load(handle)["sites"]
-                self.assertLessEqual(sites, template_width(cell))
+                self.assertLessEqual(self.record(cell)["sites"], template_width(cell))
+
+    def test_th22_at_its_present_widths(self):
+        # three sites under the 14 that the held-contact rule cost it
+        self.assertLessEqual(self.record("th22_frozen")["sites"], 11)
 
     def test_magic_full_drc(self):
         tap = os.path.join(self.out, "gds", "tap_1.gds")
@@ -49,6 +85,73 @@ class GeneratorCases(unittest.TestCase):
                 counts = re.findall(r"^DRC (\d+)$", done.stdout, re.M)
                 self.assertEqual(len(counts), 1, done.stdout[-2000:] + done.stderr[-2000:])
                 self.assertEqual(int(counts[0]), 0, done.stdout)
+
+    def records(self):
+        """Every case of this run and every library cell of the build (make lib)."""
+        found = {cell: os.path.join(self.out, "gen", f"{cell}.json") for cell in CASES}
+        found.update({cell: os.path.join(ROOT, "build", "gen", f"{cell}.json") for cell in library_cells()})
+        for cell, path in found.items():
+            with open(path) as handle:
+                yield cell, json.load(handle)
+
+    def test_within_work_limits(self):
+        settings = solver_settings()
+        for cell, record in self.records():
+            with self.subTest(cell=cell):
+                self.assertEqual(limit_faults(record, settings), [])
+
+    def test_near_limit_rows(self):
+        near = {cell for cell, record in self.records() if record.get("near_limit")}
+        self.assertEqual(pending_near_limit(), near)
+
+    def test_limit_one_step_either_side(self):
+        spent = self.record("th22_frozen")["work"]
+        with open(os.path.join(ROOT, "tech", "slate.toml")) as handle:
+            text = handle.read()
+        line = f"cell_limit = {solver_settings()['cell_limit']}"
+        self.assertIn(line, text)
+        for limit, holds in ((spent + STEP, True), (spent - STEP, False)):
+            with self.subTest(limit=limit):
+                folder = tempfile.mkdtemp(prefix="limit.", dir=self.out)
+                tech = os.path.join(folder, "slate.toml")
+                with open(tech, "w") as handle:
+                    handle.write(text.replace(line, f"cell_limit = {limit:.6f}"))
+                done = outcome([SLATEGEN, "--python", sys.executable, "--tech", tech, "--out", folder,
+                                "tests/cases/th22_frozen.spice"])
+                self.assertEqual(done.returncode == 0, holds, done.stdout + done.stderr)
+                if not holds:
+                    self.assertIn("past its limit", done.stderr)
+
+
+class LimitFaults(unittest.TestCase):
+    """The reading of a record against the limits, on records written here."""
+
+    SETTINGS = {"cell_limit": 120.0}
+
+    def record(self, **changes):
+        solve = {"model": "c/place/w3/a0", "status": "OPTIMAL", "work": 1.0, "limit": 20.0}
+        solve.update(changes.pop("solve", {}))
+        return {"cell": "c", "work": 1.0, "solves": [solve, {"result": {"width": 3}}], **changes}
+
+    def test_within(self):
+        self.assertEqual(limit_faults(self.record(work=120.0), self.SETTINGS), [])
+
+    def test_just_past_the_cell_limit(self):
+        self.assertEqual(len(limit_faults(self.record(work=120.001), self.SETTINGS)), 1)
+
+    def test_solve_just_past_its_limit(self):
+        self.assertEqual(len(limit_faults(self.record(solve={"work": 20.001}), self.SETTINGS)), 1)
+
+    def test_undecided_solve(self):
+        for status in ("UNKNOWN", "FEASIBLE"):
+            self.assertEqual(len(limit_faults(self.record(solve={"status": status}), self.SETTINGS)), 1)
+
+    def test_failed_build(self):
+        self.assertIn("failed", limit_faults(self.record(failed="c: no routable layout"), self.SETTINGS)[0])
+
+    def test_garbled_record(self):
+        with self.assertRaises(KeyError):
+            limit_faults({"cell": "c", "solves": []}, self.SETTINGS)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ module th22_1 (
 );
   th22_1_state state (Z, A, B);
   specify
-    (A => Z) = (0.254, 0.264);
-    (B => Z) = (0.259, 0.274);
+    (A => Z) = (0.250, 0.262);
+    (B => Z) = (0.237, 0.268);
   endspecify
 endmodule

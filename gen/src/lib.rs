@@ -24,8 +24,7 @@ pub fn label_ports(cell: &mut Cell, netlist: &Netlist, tech: &tech::Tech) -> Res
     cell.labels.retain(|l| netlist.is_port(&l.text));
     for (index, port) in netlist.ports.iter().enumerate() {
         let number = index + 1;
-        let body = port == "VPB" || port == "VNB";
-        if Netlist::is_rail(port) || body {
+        if Netlist::is_rail(port) || Netlist::is_body(port) {
             for label in cell.labels.iter_mut().filter(|l| &l.text == port) {
                 label.port = number;
             }
@@ -80,6 +79,11 @@ impl Report {
             "vars": vars, "constraints": constraints, "detail": extra,
         }));
     }
+}
+
+/// The solve that came nearest its own limit, as a share of that limit.
+pub fn largest_share(records: &[serde_json::Value]) -> f64 {
+    records.iter().filter_map(|r| Some(r["work"].as_f64()? / r["limit"].as_f64()?)).fold(0.0, f64::max)
 }
 
 /// A placement written by hand: `width W`, then `N|P POSITION DEVICE LEFT_NET` lines.
@@ -146,6 +150,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         return Err(format!("{}: {} has no devices and is neither a tap nor a fill cell of the template", netlist.path, netlist.name));
     }
     let fingers = fold::fold(&netlist, tech)?;
+    let refuse_held = tech.refuses_held(&netlist.name)?;
     let start = place::least_width(&fingers);
     let last_width = start + tech.solver.extra_sites;
     let mut last = String::new();
@@ -155,7 +160,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         let placement = read_placement(file, &fingers, &netlist)?;
         let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
         // a placement given by hand must keep the rules of the placement model as well
-        let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, Some(&placement));
+        let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, refuse_held, Some(&placement));
         pm.model.name = format!("{}/place/fixed", netlist.name);
         let answer = runner.solve(&pm.model, tech.solver.place_limit)?;
         report.add(&pm.model.name, &answer.status, answer.work, answer.limit, pm.model.var_count(), pm.model.constraint_count(), json!({"width": placement.width, "seconds": answer.seconds}));
@@ -182,7 +187,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
     for width in start..=last_width {
         let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
         for attempt in 0..tech.solver.placements {
-            let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &cuts, &tech.place, None);
+            let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &cuts, &tech.place, refuse_held, None);
             let name = format!("{}/place/w{}/a{}", netlist.name, width, attempt);
             pm.model.name = name.clone();
             let model = &pm.model;
@@ -213,7 +218,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                     let mut cell = frame.cell;
                     cell.shapes.extend(shapes);
                     label_ports(&mut cell, &netlist, tech)?;
-                    report.records.push(json!({"result": {"width": width, "cost": cost, "settled": settled,
+                    report.records.push(json!({"result": {"width": width, "bound": start, "held": if refuse_held { "refused" } else { "allowed" }, "cost": cost, "settled": settled,
                         "contacts": frame.columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}}));
                     return Ok(cell);
                 }
@@ -229,4 +234,19 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         "{}: no routable layout from {} to {} sites; last: {}",
         netlist.name, start, last_width, last
     ))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn largest_share_in_both_orders() {
+        let place = json!({"model": "c/place/w3/a0", "work": 15.0, "limit": 20.0});
+        let route = json!({"model": "c/route/w3a0/region", "work": 30.0, "limit": 60.0});
+        let result = json!({"result": {"width": 3}});
+        assert_eq!(largest_share(&[place.clone(), route.clone(), result.clone()]), 0.75);
+        assert_eq!(largest_share(&[result, route, place]), 0.75);
+        assert_eq!(largest_share(&[]), 0.0);
+    }
 }

@@ -93,6 +93,8 @@ fn main() {
         let work: f64 = report.records.iter().filter_map(|r| r["work"].as_f64()).sum::<f64>() + 0.0;
         let solves = report.records.iter().filter(|r| r["model"].is_string()).count();
         let settled = report.records.iter().find_map(|r| r["result"]["settled"].as_bool());
+        let bound = report.records.iter().find_map(|r| r["result"]["bound"].as_i64());
+        let nearest = slategen::largest_share(&report.records);
         let stem = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
         let name = outcome.as_ref().map(|cell| cell.name.clone()).unwrap_or(stem);
 
@@ -101,6 +103,9 @@ fn main() {
         let written = match &outcome {
             Ok(cell) => {
                 summary["sites"] = json!(cell.width / tech.site);
+                summary["bound"] = json!(bound);
+                summary["largest_share"] = json!(nearest);
+                summary["near_limit"] = json!(nearest > tech.solver.near_limit);
                 mag::write(cell)
                     .and_then(|m| write(&opts.out, "mag", &cell.name, "mag", m.as_bytes()))
                     .and_then(|_| write(&opts.out, "gds", &cell.name, "gds", &gds::write(cell)))
@@ -113,8 +118,21 @@ fn main() {
         let recorded = write(&opts.out, "gen", &name, "json", serde_json::to_string_pretty(&summary).unwrap().as_bytes());
         match (outcome, written.and(recorded)) {
             (Ok(cell), Ok(())) => {
-                let note = if settled == Some(false) { ", routing not settled" } else { "" };
-                println!("slategen: {} {} sites, {} solves, work {:.3}, {:.1} s{}", cell.name, cell.width / tech.site, solves, work, seconds, note);
+                let mut note = String::new();
+                if settled == Some(false) {
+                    note.push_str(", routing not settled");
+                }
+                if nearest > tech.solver.near_limit {
+                    note.push_str(", near its limit");
+                }
+                let sites = cell.width / tech.site;
+                match bound {
+                    Some(bound) => println!(
+                        "slategen: {} {} sites (bound {}), {} solves, work {:.3}, largest solve {:.0} % of its limit, {:.1} s{}",
+                        cell.name, sites, bound, solves, work, 100.0 * nearest, seconds, note
+                    ),
+                    None => println!("slategen: {} {} sites, drawn with no solve", cell.name, sites),
+                }
             }
             (Ok(_), Err(e)) | (Err(e), _) => {
                 eprintln!("slategen: {}", e);

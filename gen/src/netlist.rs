@@ -41,6 +41,10 @@ impl Netlist {
         net == POWER || net == GROUND
     }
 
+    pub fn is_body(net: &str) -> bool {
+        net == "VPB" || net == "VNB"
+    }
+
     pub fn is_port(&self, net: &str) -> bool {
         self.ports.iter().any(|p| p == net)
     }

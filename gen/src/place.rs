@@ -97,7 +97,7 @@ fn pair(f: &Finger) -> (&str, &str) {
 
 /// The placement model at one width. A pinned placement (one given by hand) fixes every
 /// finger, and the symmetry rules that only prune relabellings and mirror images are left out.
-pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts: &[Vec<Slot>], rules: &Place, pinned: Option<&Placement>) -> PlaceModel {
+pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts: &[Vec<Slot>], rules: &Place, refuse_held: bool, pinned: Option<&Placement>) -> PlaceModel {
     let mut m = Model::new(&format!("{}/place/w{}", name, width));
     let positions: Vec<i64> = (1..width - 1).collect();
     let pw = width as usize;
@@ -340,7 +340,7 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
 
     // A contact with gates on both sides leaves its row only on met1, so it must not sit
     // between two contacts of another net. Beside a site with no gate it can leave on li1.
-    for (r, kind) in ROWS.iter().enumerate() {
+    for (r, kind) in ROWS.iter().enumerate().filter(|_| refuse_held) {
         let mut row_nets: Vec<String> = Vec::new();
         for f in fingers.iter().filter(|f| f.kind == *kind) {
             for net in [&f.source, &f.drain] {

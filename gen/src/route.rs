@@ -312,7 +312,7 @@ impl<'a> Router<'a> {
         let tech = self.tech;
         let all: Vec<usize> = (0..nets.len()).collect();
         let name = format!("{}/route/{}/{}", netlist.name, attempt, scope.name);
-        let built = self.build(&name, netlist, g, fixed, nets, scope, &all, false);
+        let built = self.build(&name, netlist, g, fixed, nets, scope, &all, false, &BTreeMap::new());
         let answer = self.decide(&built, &name, false)?;
         if answer.status == Status::Infeasible {
             return Ok(None);
@@ -356,7 +356,7 @@ impl<'a> Router<'a> {
     fn least(&mut self, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, n: usize,
         others: &BTreeMap<usize, usize>, name: &str) -> Result<Option<BTreeMap<usize, usize>>, String> {
         let focus = self.focus(g, scope, n, others);
-        let mut built = self.build(name, netlist, g, fixed, nets, &focus, &[n], true);
+        let mut built = self.build(name, netlist, g, fixed, nets, &focus, &[n], true, others);
         let terms = built.cost_terms.clone();
         built.model.minimize(&terms);
         let answer = self.decide(&built, name, true)?;
@@ -379,7 +379,7 @@ impl<'a> Router<'a> {
         let fixed = fixed_shapes(netlist, cell, self.tech)?;
         let nets = vec![net.to_string()];
         let scope = self.scope(&g, &fixed, &nets, None);
-        let mut built = self.build(&format!("{}/least/{}", netlist.name, net), netlist, &g, &fixed, &nets, &scope, &[0], true);
+        let mut built = self.build(&format!("{}/least/{}", netlist.name, net), netlist, &g, &fixed, &nets, &scope, &[0], true, &BTreeMap::new());
         let terms = built.cost_terms.clone();
         built.model.minimize(&terms);
         Ok(built.model)
@@ -503,7 +503,9 @@ impl<'a> Router<'a> {
         Scope { name: if margin.is_some() { "region" } else { "cell" }, allowed, fixed_gap, fixed_touch }
     }
 
-    fn build(&self, name: &str, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, active: &[usize], strong: bool) -> Built {
+    #[allow(clippy::too_many_arguments)]
+    fn build(&self, name: &str, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, active: &[usize], strong: bool,
+        held: &BTreeMap<usize, usize>) -> Built {
         let tech = self.tech;
         let mut m = Model::new(name);
         let elems = &g.elems;
@@ -681,6 +683,8 @@ impl<'a> Router<'a> {
             }
         }
 
+        self.keep_access(&mut m, netlist, g, fixed, nets, scope, held, &use_var);
+
         // wire length
         let mut cost_terms = Vec::new();
         for (&(_, e), &v) in &use_var {
@@ -689,6 +693,55 @@ impl<'a> Router<'a> {
             }
         }
         Built { model: m, use_var, cost_terms }
+    }
+
+    /// Every signal port keeps a spot where the block router can drop a via to met2: a track
+    /// crossing of the port's own fixed li1 whose via1 landing on met1 stays a met1 space from
+    /// every other net's met1, and from the spots kept for the other ports.
+    #[allow(clippy::too_many_arguments)]
+    fn keep_access(&self, m: &mut Model, netlist: &Netlist, g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope,
+        held: &BTreeMap<usize, usize>, use_var: &BTreeMap<(usize, usize), Var>) {
+        let tech = self.tech;
+        let mut kept: Vec<(usize, Rect, Var)> = Vec::new();
+        for (port_index, port) in netlist.ports.iter().enumerate() {
+            if Netlist::is_rail(port) || Netlist::is_body(port) {
+                continue;
+            }
+            let mut spots: Vec<Var> = Vec::new();
+            for el in g.elems.iter().filter(|el| el.layer == Layer::Li1 && el.kind == Kind::Node) {
+                if !fixed.iter().any(|f| &f.net == port && f.rect.contains(&el.rect)) {
+                    continue;
+                }
+                let pad = access_pad(el, tech);
+                let zone: Vec<usize> = (el.k - 3..=el.k + 3)
+                    .flat_map(|k| g.by_column.get(&k).map(|v| v.as_slice()).unwrap_or(&[]).iter().copied())
+                    .filter(|&e| g.elems[e].layer == Layer::Met1 && g.elems[e].rect.closer_than(&pad, tech.met1_space))
+                    .collect();
+                if zone.iter().any(|e| held.get(e).is_some_and(|&n| &nets[n] != port)) {
+                    continue;
+                }
+                let spot = m.boolean();
+                for &e in &zone {
+                    for &n in scope.allowed[e].iter().filter(|&&n| &nets[n] != port) {
+                        m.clause(&[spot.no(), use_var[&(n, e)].no()]);
+                    }
+                }
+                for (other, other_pad, other_spot) in &kept {
+                    if *other != port_index && pad.closer_than(other_pad, tech.met1_space) {
+                        m.clause(&[spot.no(), other_spot.no()]);
+                    }
+                }
+                kept.push((port_index, pad, spot));
+                spots.push(spot);
+            }
+            if spots.is_empty() {
+                // no spot at all, so the model has no answer
+                let dead = m.int(0, 0);
+                m.linear(&[(1, dead)], 1, 1);
+            } else {
+                m.clause(&spots.iter().map(|v| v.yes()).collect::<Vec<Lit>>());
+            }
+        }
     }
 
     /// Elements of a layer that hold a whole gap region, other than the pair itself.
@@ -705,6 +758,13 @@ impl<'a> Router<'a> {
         found.sort();
         found
     }
+}
+
+/// The met1 that a via1 landing covers at a node, its longer side along the track.
+fn access_pad(node: &Elem, tech: &Tech) -> Rect {
+    let half = tech.via1 / 2;
+    let (x, y) = ((node.rect.x0 + node.rect.x1) / 2, (node.rect.y0 + node.rect.y1) / 2);
+    Rect::around(x, y, half + tech.met1_via1_end, half + tech.met1_via1_enclosure)
 }
 
 /// Flow conservation: the source sends `units`, each sink takes one, every other vertex passes on.
@@ -777,6 +837,22 @@ fn unreachable(g: &Grid, fixed: &[Fixed], nets: &[String], scope: &Scope, netlis
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn via_landing_against_the_next_track() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/slate.toml")).unwrap();
+        let tech = Tech::parse(&text).unwrap();
+        let node = |k: i64, t: i64| Elem { layer: Layer::Met1, kind: Kind::Node, rect: Rect::around(k * 240, tech.track_y(t), 145, 115), k, t, cost: 0 };
+        let pad = access_pad(&node(9, 3), &tech);
+        assert_eq!((pad.width(), pad.height()), (320, 260));
+        // met1 on the next track one half-column over is 125 nm off, under the 140 nm met1 space
+        let above = node(10, 4).rect;
+        assert!(pad.closer_than(&above, tech.met1_space));
+        assert!(!pad.closer_than(&above, 125) && pad.closer_than(&above, 126));
+        // two half-columns over it keeps its distance
+        assert!(!pad.closer_than(&node(11, 4).rect, tech.met1_space));
+        assert!(!pad.closer_than(&node(11, 3).rect, tech.met1_space));
+    }
 
     #[test]
     fn fixed_shape_tracks() {

@@ -1,6 +1,7 @@
 // Library template, read from tech/slate.toml. Lengths are held in nm.
 
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::Path;
 
 fn nm(um: f64) -> i64 {
@@ -22,6 +23,7 @@ struct Raw {
     tap: RawTap,
     fill: RawFill,
     place: Place,
+    held_contacts: BTreeMap<String, toml::Value>,
     route: Route,
     solver: Solver,
 }
@@ -92,6 +94,9 @@ struct RawRules {
     met1_mcon_end: f64,
     met1_space: f64,
     met1_min_area: f64,
+    via1: f64,
+    met1_via1_enclosure: f64,
+    met1_via1_end: f64,
     diff_space: f64,
     nwell_p_enclosure: f64,
     nwell_n_space: f64,
@@ -168,6 +173,7 @@ pub struct Solver {
     pub cell_limit: f64,
     pub placements: usize,
     pub extra_sites: i64,
+    pub near_limit: f64,
 }
 
 /// Every number the generator uses, in nm.
@@ -213,6 +219,9 @@ pub struct Tech {
     pub met1_end: i64,
     pub met1_space: i64,
     pub met1_min_area: i64,
+    pub via1: i64,
+    pub met1_via1_enclosure: i64,
+    pub met1_via1_end: i64,
     pub diff_space: i64,
     pub nwell_p_enclosure: i64,
     pub nwell_n_space: i64,
@@ -235,6 +244,8 @@ pub struct Tech {
     pub tap_contacts: i64,
     pub tap_enclosure: i64,
     pub place: Place,
+    /// cells whose placement refuses held contacts (true) or leaves them to routing (false)
+    pub held_contacts: BTreeMap<String, bool>,
     pub route: Route,
     pub solver: Solver,
 }
@@ -250,6 +261,15 @@ impl Tech {
         let raw: Raw = toml::from_str(text).map_err(|e| e.to_string())?;
         if raw.fill.cells.len() != raw.fill.sites.len() || raw.fill.sites.iter().any(|&sites| sites < 1) {
             return Err("[fill] needs one width of at least one site for each cell".to_string());
+        }
+        let mut held_contacts = BTreeMap::new();
+        for (cell, value) in &raw.held_contacts {
+            let refused = match value.as_str() {
+                Some("refused") => true,
+                Some("allowed") => false,
+                _ => return Err(format!("{}: [held_contacts] gives {}, where \"refused\" or \"allowed\" is read", cell, value)),
+            };
+            held_contacts.insert(cell.clone(), refused);
         }
         let tech = Tech {
             grid: nm(raw.grid.step),
@@ -292,6 +312,9 @@ impl Tech {
             met1_end: nm(raw.rules.met1_mcon_end),
             met1_space: nm(raw.rules.met1_space),
             met1_min_area: (raw.rules.met1_min_area * 1e6).round() as i64,
+            via1: nm(raw.rules.via1),
+            met1_via1_enclosure: nm(raw.rules.met1_via1_enclosure),
+            met1_via1_end: nm(raw.rules.met1_via1_end),
             diff_space: nm(raw.rules.diff_space),
             nwell_p_enclosure: nm(raw.rules.nwell_p_enclosure),
             nwell_n_space: nm(raw.rules.nwell_n_space),
@@ -313,6 +336,7 @@ impl Tech {
             tap_contacts: raw.tap.contacts,
             tap_enclosure: nm(raw.tap.contact_enclosure),
             place: raw.place,
+            held_contacts,
             route: raw.route,
             solver: raw.solver,
         };
@@ -367,6 +391,14 @@ impl Tech {
         } else {
             Err(format!("the template breaks its rules: {}", faults.join("; ")))
         }
+    }
+
+    /// Whether placement refuses held contacts in this cell.
+    pub fn refuses_held(&self, cell: &str) -> Result<bool, String> {
+        self.held_contacts
+            .get(cell)
+            .copied()
+            .ok_or_else(|| format!("{}: [held_contacts] of the template gives no setting for this cell", cell))
     }
 
     /// Height of met1 track k.
@@ -452,6 +484,20 @@ mod tests {
         assert!(err.contains("poly margin"), "{}", err);
         let err = Tech::parse(&text.replace("nwell_bottom = 1.515", "nwell_bottom = 1.285")).unwrap_err();
         assert!(err.contains("nwell too close"), "{}", err);
+    }
+
+    #[test]
+    fn held_contact_setting_is_read_for_each_cell() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../tech/slate.toml")).unwrap();
+        let t = tech();
+        assert_eq!(t.refuses_held("th23w2_1"), Ok(true));
+        assert_eq!(t.refuses_held("th22_1"), Ok(false));
+        let err = t.refuses_held("th34_1").unwrap_err();
+        assert!(err.starts_with("th34_1: ") && err.contains("[held_contacts]"), "{}", err);
+        for garbled in ["th22_1 = \"yes\"", "th22_1 = 1", "th22_1 = \"Allowed\""] {
+            let err = Tech::parse(&text.replace("th22_1 = \"allowed\"", garbled)).unwrap_err();
+            assert!(err.starts_with("th22_1: [held_contacts]"), "{}", err);
+        }
     }
 
     #[test]

@@ -55,7 +55,7 @@ fn inv_2_enumerates_distinct_placements() {
     let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
     let mut found = 0;
     for attempt in 0..20 {
-        let mut pm = place::build("inv_2_like", &fingers, &netlist.ports, 4, &cuts, &tech.place, None);
+        let mut pm = place::build("inv_2_like", &fingers, &netlist.ports, 4, &cuts, &tech.place, true, None);
         pm.model.name = format!("inv_2_like/a{}", attempt);
         let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
         if answer.status == solver::Status::Infeasible {
@@ -128,12 +128,33 @@ fn least_width_counts_the_trails_of_each_row() {
 }
 
 fn place_status(cell: &str, width: i64, rules: &tech::Place, run: &solver::Runner) -> solver::Status {
+    place_status_held(cell, width, rules, true, run)
+}
+
+fn place_status_held(cell: &str, width: i64, rules: &tech::Place, refuse_held: bool, run: &solver::Runner) -> solver::Status {
     let tech = template(&[]);
     let netlist = netlist::read(&root().join(cell)).unwrap();
     let fingers = fold::fold(&netlist, &tech).unwrap();
-    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], rules, None);
-    pm.model.name = format!("{}/w{}/p{}/s{}", netlist.name, width, rules.passing, rules.passing_strap);
+    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], rules, refuse_held, None);
+    pm.model.name = format!("{}/w{}/p{}/s{}/h{}", netlist.name, width, rules.passing, rules.passing_strap, refuse_held);
     run.solve(&pm.model, tech.solver.place_limit).unwrap().status
+}
+
+#[test]
+fn a_site_over_the_bound_goes_to_the_passing_nets() {
+    // doc/template.rst gives these causes for the cells one site over their bound
+    let run = runner("excess", python());
+    let tracks = template(&[]).place;
+    let lifted = tech::Place { passing: 99, passing_strap: 99 };
+    use solver::Status::{Infeasible, Optimal};
+    for (cell, bound) in [("tests/cases/th22_frozen.spice", 10), ("tests/cases/th33_1.spice", 10), ("cells/th12_1.spice", 7)] {
+        let statuses = [
+            place_status_held(cell, bound, &tracks, false, &run),
+            place_status_held(cell, bound, &lifted, false, &run),
+            place_status_held(cell, bound, &lifted, true, &run),
+        ];
+        assert_eq!(statuses, [Infeasible, Optimal, Infeasible], "{}", cell);
+    }
 }
 
 #[test]
@@ -176,6 +197,43 @@ fn a_contact_between_two_of_another_net_needs_an_open_site() {
     let loose = template(&[("passing = 6", "passing = 99"), ("passing_strap = 1", "passing_strap = 99")]);
     let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &loose, &run, &mut report, Some(&held)).unwrap_err();
     assert!(err.contains("breaks a rule of the placement model"), "{}", err);
+    // with held contacts allowed for this cell alone, the placement model takes the same placement
+    let allowed = template(&[("parallel_three = \"refused\"", "parallel_three = \"allowed\"")]);
+    let mut report = Report { records: Vec::new() };
+    let outcome = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &allowed, &run, &mut report, Some(&held));
+    assert!(outcome.as_ref().err().is_none_or(|e| !e.contains("breaks a rule of the placement model")), "{:?}", outcome.err());
+    let check = report.records.iter().find(|r| r["model"] == "parallel_three/place/fixed").unwrap();
+    assert_eq!(check["status"], "OPTIMAL");
+}
+
+#[test]
+fn a_cell_without_a_held_contact_setting_fails_with_its_name() {
+    let tech = template(&[("inv_1 = \"refused\"\n", "")]);
+    let run = runner("no_setting", python());
+    let (message, _) = generate("cells/inv_1.spice", &tech, &run).unwrap_err();
+    assert!(message.starts_with("inv_1: [held_contacts]"), "{}", message);
+}
+
+#[test]
+fn each_cell_of_a_run_takes_its_own_setting() {
+    let out = work("own_setting");
+    let tech = out.join("slate.toml");
+    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
+    let text = text.replace("inv_1 = \"refused\"", "inv_1 = \"allowed\"").replace("conb_1 = \"allowed\"", "conb_1 = \"refused\"");
+    std::fs::write(&tech, text).unwrap();
+    let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
+        .current_dir(root())
+        .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap()])
+        .args(["cells/inv_1.spice", "cells/conb_1.spice"])
+        .output()
+        .unwrap();
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    for (cell, held) in [("inv_1", "allowed"), ("conb_1", "refused")] {
+        let summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join(format!("gen/{}.json", cell))).unwrap()).unwrap();
+        let result = summary["solves"].as_array().unwrap().iter().find_map(|r| r.get("result")).unwrap();
+        assert_eq!(result["held"], held, "{}", cell);
+        assert_eq!(summary["bound"], summary["sites"], "{}", cell);
+    }
 }
 
 #[test]
@@ -200,7 +258,7 @@ fn cuts_take_parallel_gates_as_one() {
     let run = runner("parallel_cut", python());
     let netlist = netlist::read(&root().join("tests/cases/th22_uniform.spice")).unwrap();
     let fingers = fold::fold(&netlist, &tech).unwrap();
-    let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, &[], &tech.place, None);
+    let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, &[], &tech.place, true, None);
     pm.model.name = "th22_uniform/parallel".into();
     let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
     let placement = pm.decode(&fingers, &answer);
@@ -230,7 +288,7 @@ fn cuts_take_parallel_gates_as_one() {
     // the swapped placement keeps every rule, and the cut of the first one takes it away
     let cuts = vec![placement.sequence(&fingers), placement.mirrored_sequence(&fingers)];
     for (cut, status) in [(&[][..], solver::Status::Optimal), (&cuts[..], solver::Status::Infeasible)] {
-        let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, cut, &tech.place, Some(&hold));
+        let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, cut, &tech.place, true, Some(&hold));
         pm.model.name = format!("th22_uniform/swapped/{}", cut.len());
         assert_eq!(run.solve(&pm.model, tech.solver.place_limit).unwrap().status, status);
     }
@@ -337,7 +395,7 @@ fn z3_and_cpsat_agree_on_conb_1() {
     let fingers = fold::fold(&netlist, &tech).unwrap();
 
     // the same placement model has the same least objective under both
-    let pm = place::build("conb_1", &fingers, &netlist.ports, 4, &[], &tech.place, None);
+    let pm = place::build("conb_1", &fingers, &netlist.ports, 4, &[], &tech.place, true, None);
     let a = cpsat.solve(&pm.model, tech.solver.place_limit).unwrap();
     let b = z3.solve(&pm.model, tech.solver.place_limit).unwrap();
     assert_eq!((a.status.clone(), b.status.clone()), (solver::Status::Optimal, solver::Status::Optimal));
@@ -413,4 +471,70 @@ fn hand_placement_that_joins_two_nets_fails() {
     let mut report = Report { records: Vec::new() };
     let err = slategen::generate(&root().join("tests/cases/template_cell.spice"), &tech, &run, &mut report, Some(&bad)).unwrap_err();
     assert!(err.contains("share a diffusion but face X and Z"), "{}", err);
+}
+
+/// For each signal port, the pads of the via1 landings that sit on its own li1 at a track
+/// crossing and keep a met1 space from the met1 of every other net.
+fn via_spots(cell: &geom::Cell, netlist: &netlist::Netlist, tech: &tech::Tech) -> Vec<(String, Vec<geom::Rect>)> {
+    let half = tech.li1_width / 2;
+    let pad_x = tech.via1 / 2 + tech.met1_via1_end;
+    let pad_y = tech.via1 / 2 + tech.met1_via1_enclosure;
+    let mut found = Vec::new();
+    for port in netlist.ports.iter().filter(|p| !netlist::Netlist::is_rail(p) && !netlist::Netlist::is_body(p)) {
+        let mut pads = Vec::new();
+        for t in 1..tech.tracks - 1 {
+            let y = tech.track_y(t);
+            let mut x = tech.site / 2;
+            while x < cell.width {
+                let node = geom::Rect::around(x, y, half, half);
+                let pad = geom::Rect::around(x, y, pad_x, pad_y);
+                let own = cell.shapes.iter().any(|s| s.layer == geom::Layer::Li1 && s.net.as_ref() == Some(port) && s.rect.contains(&node));
+                let clear = !cell.shapes.iter().any(|s| s.layer == geom::Layer::Met1 && s.net.as_ref() != Some(port) && s.rect.closer_than(&pad, tech.met1_space));
+                if own && clear {
+                    pads.push(pad);
+                }
+                x += tech.site / 2;
+            }
+        }
+        found.push((port.clone(), pads));
+    }
+    found
+}
+
+/// One pad per port, each a met1 space from the others.
+fn spots_apart(ports: &[(String, Vec<geom::Rect>)], chosen: &mut Vec<geom::Rect>, space: i64) -> bool {
+    let Some(((_, pads), rest)) = ports.split_first() else { return true };
+    for pad in pads {
+        if chosen.iter().all(|c| !c.closer_than(pad, space)) {
+            chosen.push(*pad);
+            if spots_apart(rest, chosen, space) {
+                return true;
+            }
+            chosen.pop();
+        }
+    }
+    false
+}
+
+#[test]
+fn every_port_keeps_a_via_spot() {
+    let tech = template(&[]);
+    let run = runner("via_spots", python());
+    for case in ["tests/cases/th12_uniform.spice", "tests/cases/th22_frozen.spice"] {
+        let path = root().join(case);
+        let netlist = netlist::read(&path).unwrap();
+        let mut report = Report { records: Vec::new() };
+        let mut cell = slategen::generate(&path, &tech, &run, &mut report, None).unwrap();
+        let spots = via_spots(&cell, &netlist, &tech);
+        assert!(spots_apart(&spots, &mut Vec::new(), tech.met1_space), "{}: {:?}", case, spots);
+
+        // met1 of another net over every spot of the first input takes its access away
+        let (port, pads) = spots[0].clone();
+        for pad in pads {
+            cell.add(geom::Layer::Met1, pad, Some("other"));
+        }
+        let spots = via_spots(&cell, &netlist, &tech);
+        assert!(spots.iter().any(|(p, pads)| *p == port && pads.is_empty()), "{}", case);
+        assert!(!spots_apart(&spots, &mut Vec::new(), tech.met1_space), "{}", case);
+    }
 }
