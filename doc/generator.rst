@@ -69,8 +69,8 @@ is a series node of two fingers that share its contact column, which gets no con
 (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
 
 A held contact often routes all the same, wherever the outer net can cross on li1 at
-some open site. The hand placement of ``tests/cases/parallel_three.spice`` in the
-generator tests holds two contacts and routes. Refusing every held contact in placement
+some open site. th22_1 is drawn in 11 sites with held contacts, where the rule would
+take 14. Refusing every held contact in placement
 is therefore stricter than routing needs, and it costs sites. It also keeps placements
 that would never route away from the router. Which of the two matters more depends on
 the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
@@ -139,6 +139,31 @@ length, and the new route is kept when it is shorter. Here each piece gets a uni
 of its own, which bounds the length far better than a shared flow. The routing has
 settled when a pass changes nothing. Wire length counts li1 edges at 2 (along) and 3
 (across), met1 at 6 and 9, and an mcon at 4.
+
+Via spots
+~~~~~~~~~
+
+The block router reaches a pin by dropping an mcon and a via1 onto it, and the via1's
+met1 landing is 0.32 um along the track and 0.26 um across it (via.1a, via.4a and
+via.5a). Centred on a track, that landing comes 0.125 um from met1 on the next track,
+under the 0.14 um met1 space. A cell whose in-cell met1 runs on both neighbours of every
+track crossing of a pin therefore leaves the block router no clean via there, and it
+then routes on met1 through the cell to find one. When th22_1 was first drawn in 11
+sites, with held contacts allowed, its pins A and B had no such crossing, and
+``make block`` ended detailed routing with 71 met1 shorts and spacing faults, every one
+against the cell's vertical met1 strap beside the input pad bars.
+
+Every routing model therefore keeps a via spot for each signal port: a track crossing of
+the port's own fixed li1 (a pad bar or a contact strip) whose landing keeps the met1
+space from every other net's met1. The spots kept for different ports also keep that
+space from each other, because the block router lands on all pins of a cell at once.
+The rule holds in the first routing and in every pass, where the nets held still count
+against the spots of the net being rerouted. The rule is stricter than the block router
+needs, because the router can also land off the track or leave the pin on met1, and the
+cells drawn before the rule routed in the block with no clean spot on some inputs. It
+costs th33_1 one site (12 instead of 11, ``doc/template.rst``) and leaves every library
+cell at its width. With it the block routes with no violation
+(``doc/block.rst``).
 
 Once the routing has settled, no net can be shortened while the others stay, which is
 weaker than the least total length. A routing that has not settled after the last pass

@@ -277,7 +277,7 @@ class VerilogTest(unittest.TestCase):
                     for line in block.strip().splitlines():
                         match = re.fullmatch(r"\s*\((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);", line)
                         self.assertTrue(match, f"unread specify line {line!r}")
-                        stated[match.group(1), match.group(2)] = (float(match.group(3)), float(match.group(4)))
+                        stated[match.group(1), match.group(2)] = (match.group(3), match.group(4))
                 expected = {}
                 for pin in cell.all("pin"):
                     for timing in pin.all("timing"):
@@ -287,9 +287,9 @@ class VerilogTest(unittest.TestCase):
                                 pair = expected.setdefault((timing.attributes["related_pin"], pin.name), [None, None])
                                 pair[at] = max(value, pair[at] or value)
                 self.assertEqual(set(stated), set(expected))
+                # exactly the entry, rounded as the writer rounds it (0.3075 is written 0.307)
                 for path, (rise, fall) in stated.items():
-                    self.assertAlmostEqual(rise, expected[path][0], delta=0.0005)
-                    self.assertAlmostEqual(fall, expected[path][1], delta=0.0005)
+                    self.assertEqual((rise, fall), tuple(f"{value:.3f}" for value in expected[path]), path)
 
     def test_bad_function(self):
         with self.assertRaises(MeasureError):
