@@ -7,6 +7,9 @@ export SYNTH_NETLIST_FILES = $(SLATE_ROOT)/block/ncl_add4.v
 export SDC_FILE = $(SLATE_ROOT)/block/ncl_add4.sdc
 
 export CORE_UTILIZATION = 40
+# an IO pin reaches 0.8 um in from the die edge and the met3 pads of a met4 strap at the
+# core edge up to 0.8 um out of the core; at the default 1 um they came 0.27 um apart (met3.2)
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
 
 # every instance kept, the spares and their tie among them

@@ -117,7 +117,21 @@ skips the rest of the repair (``REMOVE_ABC_BUFFERS``, ``SKIP_CTS_REPAIR_TIMING``
 ``block/ncl_add4.sdc`` bounds every path from an input to an output at 10 ns, since NCL
 has no clock period.
 
-The figures below are from ``make block`` at the commit that brought in the flow.
+The core keeps 2 um from the die edge (``CORE_MARGIN``). An IO pin on met3 reaches
+0.8 um in from the die edge, and the met3 pads where a met4 strap of the power grid
+meets the rails reach up to 0.8 um out of the core. With the default margin of 1 um,
+once th22_1 was drawn in 11 sites, the last strap sat at the core edge and three pins
+came 0.27 um from its pads, which met3.2 (0.3 um) refuses. The flow's own router did
+not see them, and ``routed`` failed in Magic's and the kit's KLayout DRC.
+
+The Liberty gives ``default_max_transition``, the slowest input edge of its tables.
+Without any slew limit, OpenSTA gave the flow's metrics report a limit that changed
+from run to run (5.7e34, 4.6e11 and minus infinity were seen), and two runs stopped
+with a Tcl domain error in that report, once after global routing and once after clock
+tree synthesis.
+
+The figures below are from ``make block`` on the tree of this document's commit, with
+th22_1 in 11 sites.
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +139,13 @@ The figures below are from ``make block`` at the commit that brought in the flow
    * - figure
      - value
    * - die
-     - 61.4 um by 61.4 um, core 3315 um2 in 17 rows
+     - 59.6 um by 59.6 um, core 2915 um2 in 16 rows
    * - cells of the netlist
-     - 71, 1413 um2, 43 % of the core
+     - 71, 1236 um2, 42 % of the core
    * - instances after the flow
-     - 712, with 38 tap_1, 549 fill_2 and 54 fill_1
+     - 634, with 27 tap_1, 488 fill_2 and 48 fill_1
    * - detailed route
-     - 1187 um of wire, 0 violations
+     - 1192 um of wire, 0 violations
    * - signoff ``routed``
      - every row cell used as now drawn, DRC clean in Magic and in the kit's KLayout
        deck, LVS 727 devices matched

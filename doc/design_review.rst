@@ -7,7 +7,9 @@ case, its severity, what was done and what now covers it. Rows R1 to R9 are the
 operation and limits findings, B1 to B5 the budget findings, and C1 and C2 the cases
 of the second review, which were found by reading the plan and the specification.
 S1 to S5 come from the review of the sizing study, G1 to G7 from the review of the
-generator at scale and K1 to K5 from the review of the characterisation.
+generator at scale, K1 to K5 from the review of the characterisation and D1 from the
+review of the dense central gates. A1 onwards come from the review of the per-cell
+held-contact rule and the via spots.
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +338,110 @@ no part in them, who read the code and ran decks of their own at commit 2081119.
      - low
      - Reworded to three inv_1 inputs or about one th23w2_1 input.
      - ``doc/characterisation.rst``.
+
+Fifth round: dense central threshold gates
+------------------------------------------
+
+The plan for denser central gates (the 14-device th23w2_1, the narrowest-cell sizing rule
+and the held-contact rule) went to a reviewer with no part in it. Its finding on the
+generator is kept here. The findings on the sizing and on the 14-device form come with
+those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - A fallback that sends rule-free placements to routing first spends th23_1's work
+       on widths 14 to 16, where no placement routes. One UNKNOWN fails the cell, and
+       INFEASIBLE proofs near their limits use up the 120-unit cell limit before 17 sites.
+     - high
+     - The held-contact rule is a setting of each cell in ``[held_contacts]`` of
+       ``tech/slate.toml``, chosen from two recorded runs of ``make bench`` with every
+       cell refused and every cell allowed (``doc/generator.rst``). Each build runs one
+       placement search. In the rule-free run th23w2_1 stops at the cell limit after 36
+       placements from 15 to 19 sites, none of which routes.
+     - ``held_contact_setting_is_read_for_each_cell``,
+       ``a_cell_without_a_held_contact_setting_fails_with_its_name`` and
+       ``each_cell_of_a_run_takes_its_own_setting`` in ``gen/``, and
+       ``test_within_work_limits`` and ``test_limit_one_step_either_side`` in
+       ``tests/test_cases.py``.
+
+
+Sixth round: the held-contact setting and the via spots
+-------------------------------------------------------
+
+The per-cell held-contact setting and the via spots of routing (commit 6466314) went to a
+reviewer with no part in them, who read the code, ran the generator and its tests on a
+copy, and planted breaks in the copy to see which test caught them. The block flow was
+not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - th33_1 was set to ``allowed``, although both settings draw it in 12 sites and
+       ``refused`` spends 1.9 units against 15.2.
+     - medium
+     - Set to ``refused`` (commit 8cd5f86).
+     - The runs with every cell refused and allowed in ``doc/generator.rst``.
+   * - A2
+     - With the placement search handed ``true`` in place of the cell's setting, every
+       generator test still passed, because the tests read the setting's label or call
+       the placement model directly.
+     - low
+     - A test draws th23_1 at its bound both ways.
+     - ``the_setting_reaches_the_placement_search``.
+   * - A3
+     - A build from a hand placement printed that it ran no solve, and its record had no
+       bound, which ``scripts/genstats.py`` refuses.
+     - low
+     - The hand-placement branch records its result with the bound and the setting.
+     - ``a_series_node_shared_by_its_two_fingers_is_no_held_contact``.
+   * - A4
+     - The documents of commit 6466314 still held placeholders for the commit and the
+       table of settings.
+     - low
+     - Filled in from the runs.
+     - ``doc/generator.rst``, ``doc/template.rst``.
+   * - A5
+     - No test needs the clause that keeps the spots of two ports apart. With it removed,
+       ``every_port_keeps_a_via_spot`` still passed. Two landings on neighbouring tracks
+       are 0.11 apart, so the clause can bind.
+     - low
+     - None yet. No drawn cell needs the clause, and a case that does is still to be
+       written.
+     - nothing
+   * - A6
+     - An output's spots lie on the site edges, midway between the met2 tracks of the
+       block, so the block router needs a met1 step to use one.
+     - low
+     - Written down in ``doc/generator.rst``. The block routes with no violation.
+     - ``routed`` in every sign-off run.
+   * - A7
+     - The test's spot finder takes any li1 of the port, routed li1 included, while the
+       rule takes fixed li1 only, so a rule that slipped onto routed li1 would pass.
+     - low
+     - None. A drawn cell does not keep its fixed and routed li1 apart. The finder still
+       fails a cell whose port has lost every spot, which the test plants.
+     - ``every_port_keeps_a_via_spot``.
+   * - A8
+     - A width that the via spots alone make unroutable fails without naming the spots,
+       and a ``[held_contacts]`` entry for a cell that does not exist was accepted
+       without a word.
+     - low
+     - CP-SAT's INFEASIBLE names no constraint, so the message stays. Every entry must
+       now name a schematic of the project, and every schematic with devices must have
+       an entry.
+     - ``test_settings_name_the_schematics`` in ``tests/test_cases.py``.

@@ -83,11 +83,65 @@ runs below do.
 
 The setting of each cell comes from two runs of ``make bench``, one with every cell set
 to ``refused`` (``HELD=refused``) and one with every cell set to ``allowed``
-(``HELD=allowed``), each on one core at commit @COMMIT@. A cell takes the setting that
+(``HELD=allowed``), each on one core at commit 6466314. A cell takes the setting that
 draws it in fewer sites, and ``refused`` where both draw the same width, because it sends
 fewer placements to the router and spends less work.
 
-@HELD_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - refused: sites, work
+     - allowed: sites, work
+     - setting
+   * - inv_1
+     - 3, 0.002
+     - 3, 0.002
+     - refused
+   * - conb_1
+     - 4, 0.104
+     - 4, 0.104
+     - refused
+   * - th12_1
+     - 8, 2.326
+     - 8, 1.883
+     - refused
+   * - th22_1
+     - 14, 3.864
+     - 11, 10.956
+     - allowed
+   * - th23w2_1
+     - 20, 35.130
+     - stops at the cell limit (121.8 units) after 36 placements at 15 to 19 sites, none routed
+     - refused
+   * - th23_1 (case)
+     - 17, 19.799
+     - stops at the cell limit (120.9 units) after 40 placements at 14 to 18 sites, none routed
+     - refused
+   * - th33_1 (case)
+     - 12, 1.878
+     - 12, 15.200
+     - refused
+   * - th22_frozen (case)
+     - 14, 3.864
+     - 11, 10.956
+     - allowed
+   * - study_inv_1_centred
+     - 4, 0.035
+     - 4, 0.035
+     - refused
+   * - study_th12_1_ratio
+     - 8, 2.326
+     - 8, 1.883
+     - refused
+   * - study_th22_1_ratio
+     - 14, 3.864
+     - 11, 10.956
+     - allowed
+   * - study_th23w2_1_centred
+     - 20, 75.071
+     - placement at 17 sites UNKNOWN at its 20-unit limit
+     - refused
 
 A rule that also asked the outer contacts to be held made th23_1's placement model too
 expensive to decide within its limit, so the rule stays as it is where it is refused.
@@ -97,13 +151,15 @@ only the one with the first finger in the left half is taken. The objective is t
 fewest met1 straps. An estimated wire length used to come second, but it made the
 optimum of th23_1 far harder to prove, and the router shortens every net itself.
 
-The search starts at the least width that the rows allow. Each row needs as many
-diffusion segments as its nets and fingers need trails (half the odd-degree nets of each
-connected part, or one), and segments are two positions apart. It then widens one site
-at a time, at most ``extra_sites`` (6) sites past that start. The bound was 4 until the
-sizing study. Three reset PMOS of 2 um in series fold into six fingers whose inner nodes
-can only alternate, and th23w2_1 with such a stack first places at 20 sites, 5 past its
-least width. When a placement does not
+The search starts at the cell's lower bound, the least width that the rows allow (the
+fingers of the fuller row, two positions for each extra diffusion trail and two for the
+ends, ``doc/template.rst``). Each row needs as many diffusion segments as its nets and
+fingers need trails (half the odd-degree nets of each connected part, or one), and
+segments are two positions apart. ``slategen`` prints the bound with its result and
+records it. The search then widens one site at a time, at most ``extra_sites`` (6) sites
+past the bound. Three reset PMOS of 2 um in series fold into six fingers whose inner
+nodes can only alternate, and th23w2_1 with such a stack first places at 20 sites, 5
+past its bound. When a placement does not
 route, its net sequence and its mirror image are cut from the model and the next
 placement at that width is tried, up to eight. A cut names a parallel group instead of
 its gates (fingers of one row that join the same two nets through different gates), so a
@@ -158,11 +214,17 @@ the port's own fixed li1 (a pad bar or a contact strip) whose landing keeps the 
 space from every other net's met1. The spots kept for different ports also keep that
 space from each other, because the block router lands on all pins of a cell at once.
 The rule holds in the first routing and in every pass, where the nets held still count
-against the spots of the net being rerouted. The rule is stricter than the block router
-needs, because the router can also land off the track or leave the pin on met1, and the
-cells drawn before the rule routed in the block with no clean spot on some inputs. It
-costs th33_1 one site (12 instead of 11, ``doc/template.rst``) and leaves every library
-cell at its width. With it the block routes with no violation
+against the spots of the net being rerouted. An input's spots lie on its pad bars, at
+the gate columns, which are also the met2 tracks of the block. An output's fixed li1 is
+its contact strips on the site edges, so its spots lie midway between two met2 tracks,
+and the block router steps 0.24 um on met1 to reach one.
+
+The rule is stricter than the block router needs, because the router can also land off
+the track or leave a pin on met1. Pin A of the 14-site th22_1 had no clean crossing
+(read from its LEF), and that cell routed in the block all the same. The rule costs
+th33_1 the eleventh site: with held contacts allowed, none of its placements at 11
+sites routes with a spot for every port, and both settings draw it in 12. With the
+rule, th22_1 keeps its 11 sites and the block routes with no violation
 (``doc/block.rst``).
 
 Once the routing has settled, no net can be shortened while the others stay, which is
@@ -198,7 +260,7 @@ was reached, fails the cell at once with the model's size and the limit in the m
    * - cell limit
      - 120 deterministic units over all the solves of one cell
    * - widths
-     - the least width and up to 4 more sites
+     - the lower bound and up to 6 more sites
    * - placements per width
      - 8
    * - routing per placement
@@ -209,7 +271,7 @@ With CP-SAT's default probing, ``make bench`` at commit 8504851 took 18.0 s for
 th23w2_1 and 43.1 s for th23_1 on one core, and level 0 brought them to the figures
 below.
 
-The product of the limits and attempts is 5 widths of 8 placements, each one placement
+The product of the limits and attempts is 7 widths of 8 placements, each one placement
 solve of 20 units and two scopes of (1 + 3 N) routing solves of 60 units for N routed
 nets. That is far too much for a cell with a dozen nets, so the cell limit stops a cell
 as soon as its solves have spent 120 units, which bounds its work at 180 units (the last
@@ -218,80 +280,152 @@ solve may take its whole limit). The measured work below is what the cells take.
 Measured
 --------
 
-From four runs of ``make bench`` on single cores of the development machine: two at
-commit b0ddc36 (cores 2 and 5), one at c31a509 (core 2) and one at 7dd6c7c (core 6). Each
-cell is drawn in its own run, so each pays one Python start. The four runs gave the same
-layouts and the same work, and the time column gives the least and the most of them. ``places`` counts placement
-solves, ``vars`` and ``cons`` are the size of the first routing model, and ``work`` is the
-sum of CP-SAT's deterministic time.
+``make bench`` draws every library cell, generator case and study cell afresh, each in
+its own ``slategen`` run on one core, so each pays one Python start. The table is its
+run at commit 8cd5f86 on core 5, while other runs shared the machine, so the times are
+a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
+``cons`` are the size of the first routing model, ``work`` is the sum of CP-SAT's
+deterministic time and ``largest`` is the solve that came nearest its own limit, as a
+share of that limit.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
+     - bound
      - places
      - solves
      - vars
      - cons
      - work
+     - largest (%)
      - time (s)
    * - inv_1
      - 3
+     - 3
      - 1
      - 4
-     - 239
-     - 492
-     - 0.005
-     - 0.9 to 1.1
+     - 244
+     - 546
+     - 0.002
+     - 0.0
+     - 2.0
    * - conb_1
+     - 4
      - 4
      - 1
      - 8
-     - 1,363
-     - 5,497
-     - 0.114
-     - 1.6 to 1.7
+     - 1,367
+     - 5,641
+     - 0.104
+     - 0.1
+     - 2.9
    * - th12_1
-     - 6
+     - 8
+     - 7
      - 2
-     - 9
-     - 1,517
-     - 6,285
-     - 0.084
-     - 1.7 to 2.0
+     - 18
+     - 3,343
+     - 16,016
+     - 2.326
+     - 1.3
+     - 12.4
    * - th22_1
+     - 11
      - 10
-     - 1
-     - 20
-     - 4,276
-     - 20,102
-     - 1.627
-     - 7.8 to 8.6
+     - 6
+     - 36
+     - 7,973
+     - 40,953
+     - 10.956
+     - 2.1
+     - 40.8
    * - th23w2_1
-     - 14
-     - 3
-     - 28
-     - 8,334
-     - 40,324
-     - 2.953
-     - 10.0 to 12.5
+     - 20
+     - 15
+     - 6
+     - 37
+     - 12,267
+     - 62,381
+     - 35.130
+     - 78.3
+     - 50.6
    * - th23_1 (case)
      - 17
+     - 14
      - 4
-     - 23
-     - 9,915
-     - 47,814
-     - 20.309
-     - 32.5 to 40.3
+     - 32
+     - 9,938
+     - 50,461
+     - 19.799
+     - 46.2
+     - 25.1
    * - th33_1 (case)
      - 12
+     - 10
      - 3
-     - 25
-     - 6,513
-     - 31,493
-     - 2.041
-     - 9.9 to 12.0
+     - 18
+     - 6,530
+     - 33,335
+     - 1.878
+     - 2.4
+     - 6.7
+   * - th22_frozen (case)
+     - 11
+     - 10
+     - 6
+     - 36
+     - 7,973
+     - 40,953
+     - 10.956
+     - 2.1
+     - 43.8
+   * - study_inv_1_centred
+     - 4
+     - 4
+     - 1
+     - 6
+     - 1,115
+     - 4,396
+     - 0.035
+     - 0.0
+     - 1.0
+   * - study_th12_1_ratio
+     - 8
+     - 7
+     - 2
+     - 18
+     - 3,343
+     - 16,016
+     - 2.326
+     - 1.3
+     - 7.2
+   * - study_th22_1_ratio
+     - 11
+     - 10
+     - 6
+     - 36
+     - 7,973
+     - 40,953
+     - 10.956
+     - 2.1
+     - 32.1
+   * - study_th23w2_1_centred
+     - 20
+     - 17
+     - 5
+     - 38
+     - 21,404
+     - 114,251
+     - 75.071
+     - 53.3
+     - 271.3
 
-tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23_1 spends 14 of its 20 units
-proving that 14, 15 and 16 sites hold no placement.
+tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23w2_1's largest
+solve is its proof that 19 sites hold no placement, 15.7 of its 20 units. A build whose
+largest solve passes ``near_limit`` (80 %) of its limit gets a row in ``signoff/pending``,
+because one more site of widening could then leave a solve undecided, and
+``tests/test_cases.py`` checks that the rows and the records agree. No build passes it
+now. study_th23w2_1_centred spends 51 units on proving that its first placement at 20
+sites does not route with the via spots, and routes the second.

@@ -122,6 +122,8 @@ schematics (``benches/sizing.py --schematic``) and in the whole sign-off run, on
 netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
 for the study cells. Only the columns marked schematic are of the first. Area is the
 cell boundary, and single contacts are the diffusion nodes on one licon
-(``checks/contacts.py``).
+(``checks/contacts.py``). th22_1 and study_th22_1_ratio were drawn in 14 sites then.
+Since commit 6466314 both are drawn in 11 sites (``doc/generator.rst``), and the tables
+still give the figures of the 14-site layouts.
 
 .. include:: sizing_figures.rst

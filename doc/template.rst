@@ -55,6 +55,12 @@ lower edge) to 1.75, across tracks 3 and 4. An input pin is that bar. An output 
 is the li1 of its net, which the router of the generator must stretch across a second
 track where the contacts cross only one.
 
+Every signal pin also keeps one via spot: a track crossing of its pad bar or contact
+strip where a via1 landing (0.32 by 0.26, from via.1a, via.4a and via.5a) stays 0.14
+from every other net's met1 and from the spots of the other pins. In-cell met1 on both
+neighbouring tracks of every crossing would leave the block router no clean via onto
+the pin (``doc/generator.rst``).
+
 Cell edge
 ---------
 
@@ -198,10 +204,12 @@ row after folding, two positions for each diffusion trail past the first (a brea
 two empty positions), and the two empty end positions. A row needs one trail for each
 pair of nets of odd degree in each connected part, and at least one. The generator
 computes the bound from the schematic, starts its search there and prints it with its
-result. Drawn widths come from ``make bench`` at commit @COMMIT@ (``doc/generator.rst``),
-and the others are estimates until their cells are drawn. The cause of an excess is
-taken from placement models at each width under the bound, solved with each placement
-rule lifted in turn.
+result. Drawn widths come from ``make bench`` at commit 8cd5f86 (``doc/generator.rst``),
+and the others are estimates until their cells are drawn. Where a cell is one site over
+its bound, the generator test ``a_site_over_the_bound_goes_to_the_passing_nets`` solves
+its placement at the bound with each placement rule lifted in turn. The causes of the
+larger excesses come from the runs with the held-contact rule refused and allowed in
+``doc/generator.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +247,7 @@ rule lifted in turn.
      - 7
      - At 7 sites a placement needs both the held-contact rule and the bound on nets
        passing a half-column lifted, and the second is a routing limit. 1.48 um of PMOS in
-       each of the NOR's two series devices takes two fingers each (``doc/sizing.rst``).
+       each of the NOR's two series devices takes two fingers each (``doc/sizing.rst``)
    * - th22_1
      - 11
      - 10
@@ -249,9 +257,9 @@ rule lifted in turn.
      - 20
      - 15
      - Held contacts. With the rule no placement holds 15 to 19 sites. Without it
-       placements exist from 15 sites, but none that was tried routes before the cell
-       limit is spent. Each of the three reset PMOS (2.01 um) takes two fingers, and their
-       inner nodes can only alternate
+       placements exist from 15 sites, but none of the 36 tried up to 19 sites routes
+       before the cell limit is spent. Each of the three reset PMOS (2.01 um) takes two
+       fingers, and their inner nodes can only alternate
    * - th23_1
      - 17
      - 14
@@ -261,8 +269,8 @@ rule lifted in turn.
      - 12
      - 10
      - generator case (``tests/cases/th33_1.spice``). At 10 sites as th22_1. At 11 sites
-       placements exist with held contacts allowed, but none of them routes with a via
-       spot for every port
+       placements exist with held contacts allowed, but none of the four routes with a
+       via spot for every port. Both settings draw it at 12 sites, so it keeps the rule
    * - th22_frozen
      - 11
      - 10

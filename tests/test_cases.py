@@ -123,6 +123,27 @@ class GeneratorCases(unittest.TestCase):
                     self.assertIn("past its limit", done.stderr)
 
 
+class Settings(unittest.TestCase):
+    """[held_contacts] of the template against the schematics that the project draws."""
+
+    def test_settings_name_the_schematics(self):
+        with open(os.path.join(ROOT, "tech", "slate.toml"), "rb") as handle:
+            settings = set(tomllib.load(handle)["held_contacts"])
+        placed = set()
+        for folder in ("cells", "study", os.path.join("tests", "cases")):
+            for name in os.listdir(os.path.join(ROOT, folder)):
+                if not name.endswith(".spice"):
+                    continue
+                with open(os.path.join(ROOT, folder, name)) as handle:
+                    text = handle.read()
+                subcircuit = re.search(r"(?im)^\.subckt\s+(\S+)", text)
+                if subcircuit and re.search(r"(?im)^x\S*\s.*sky130_fd_pr__[np]fet_01v8", text):
+                    placed.add(subcircuit.group(1))
+        self.assertTrue({"th22_1", "th23_1", "th22_frozen", "study_th22_1_ratio"} <= placed)
+        self.assertEqual(settings - placed, set(), "settings for cells that no schematic draws")
+        self.assertEqual(placed - settings, set(), "schematics with devices and no setting")
+
+
 class LimitFaults(unittest.TestCase):
     """The reading of a record against the limits, on records written here."""
 

@@ -238,6 +238,16 @@ class LibertyTest(unittest.TestCase):
         library = liberty.read(text)
         self.assertEqual({cell.name for cell in library.all("cell")}, set(library_cells()))
 
+    def test_slew_limit_is_the_end_of_the_tables(self):
+        for path in (TYPICAL, TYPICAL.replace("tt_025C_1v80", "ss_100C_1v60")):
+            with self.subTest(path=path), open(path) as handle:
+                text = handle.read()
+            limits = re.findall(r"default_max_transition : ([\d.]+);", text)
+            slowest = {max(float(value) for value in row.split(", "))
+                       for row in re.findall(r'index_1 \("([^"]+)"\);', text) if "." in row}
+            self.assertEqual(len(limits), 1, path)
+            self.assertEqual({float(limits[0])}, slowest, path)
+
     def test_garbled_library(self):
         with open(TYPICAL) as handle:
             text = handle.read()

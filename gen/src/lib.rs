@@ -86,6 +86,13 @@ pub fn largest_share(records: &[serde_json::Value]) -> f64 {
     records.iter().filter_map(|r| Some(r["work"].as_f64()? / r["limit"].as_f64()?)).fold(0.0, f64::max)
 }
 
+/// The record of a drawn cell: its width against its bound, the setting it was placed with,
+/// the routing and the contact columns.
+fn result_record(width: i64, bound: i64, refuse_held: bool, cost: i64, settled: bool, columns: &[draw::ContactColumn]) -> serde_json::Value {
+    json!({"result": {"width": width, "bound": bound, "held": if refuse_held { "refused" } else { "allowed" }, "cost": cost, "settled": settled,
+        "contacts": columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}})
+}
+
 /// A placement written by hand: `width W`, then `N|P POSITION DEVICE LEFT_NET` lines.
 pub fn read_placement(path: &Path, fingers: &[fold::Finger], netlist: &Netlist) -> Result<place::Placement, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read the placement ({})", path.display(), e))?;
@@ -174,10 +181,11 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
             report.add(&r.name, &r.status, r.work, r.limit, r.vars, r.constraints, json!({"least": r.least, "cost": r.cost, "seconds": r.seconds}));
         }
         return match outcome? {
-            route::Outcome::Routed { shapes, .. } => {
+            route::Outcome::Routed { shapes, cost, settled } => {
                 let mut cell = frame.cell;
                 cell.shapes.extend(shapes);
                 label_ports(&mut cell, &netlist, tech)?;
+                report.records.push(result_record(placement.width, start, refuse_held, cost, settled, &frame.columns));
                 Ok(cell)
             }
             route::Outcome::Infeasible(why) => Err(format!("{}: the placement in {} does not route ({})", netlist.name, file.display(), why)),
@@ -218,8 +226,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                     let mut cell = frame.cell;
                     cell.shapes.extend(shapes);
                     label_ports(&mut cell, &netlist, tech)?;
-                    report.records.push(json!({"result": {"width": width, "bound": start, "held": if refuse_held { "refused" } else { "allowed" }, "cost": cost, "settled": settled,
-                        "contacts": frame.columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}}));
+                    report.records.push(result_record(width, start, refuse_held, cost, settled, &frame.columns));
                     return Ok(cell);
                 }
                 route::Outcome::Infeasible(why) => {

@@ -245,6 +245,9 @@ fn a_series_node_shared_by_its_two_fingers_is_no_held_contact() {
     let placement = root().join("tests/cases/aoi21_shared.place");
     let mut report = Report { records: Vec::new() };
     slategen::generate(&root().join("tests/cases/aoi21.spice"), &tech, &run, &mut report, Some(&placement)).unwrap();
+    // a hand placement is recorded like a searched one
+    let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
+    assert!(result["bound"].is_i64() && result["held"] == "refused", "{}", result);
     let text = std::fs::read_to_string(root().join("tests/cases/aoi21.spice")).unwrap();
     let port = work("series_node_port").join("aoi21.spice");
     std::fs::write(&port, text.replace(".subckt aoi21 A B C VGND", ".subckt aoi21 A B C S VGND")).unwrap();
@@ -537,4 +540,45 @@ fn every_port_keeps_a_via_spot() {
         assert!(spots.iter().any(|(p, pads)| *p == port && pads.is_empty()), "{}", case);
         assert!(!spots_apart(&spots, &mut Vec::new(), tech.met1_space), "{}", case);
     }
+}
+
+#[test]
+fn a_build_past_its_near_limit_share_says_so() {
+    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
+    let run = |name: &str, near: Option<f64>| -> (serde_json::Value, String) {
+        let out = work(name);
+        let tech = out.join("slate.toml");
+        let edited = match near {
+            Some(share) => text.replace("near_limit = 0.8", &format!("near_limit = {:.9}", share)),
+            None => text.clone(),
+        };
+        std::fs::write(&tech, edited).unwrap();
+        let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
+            .current_dir(root())
+            .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap(), "cells/conb_1.spice"])
+            .output()
+            .unwrap();
+        assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+        let summary = serde_json::from_str(&std::fs::read_to_string(out.join("gen/conb_1.json")).unwrap()).unwrap();
+        (summary, String::from_utf8_lossy(&done.stdout).to_string())
+    };
+    let (summary, line) = run("near_default", None);
+    let share = summary["largest_share"].as_f64().unwrap();
+    assert!(share > 0.0 && summary["near_limit"] == false && !line.contains("near its limit"), "{}", line);
+    let (summary, line) = run("near_under", Some(share * 0.99));
+    assert!(summary["near_limit"] == true && line.contains("near its limit"), "{}", line);
+    let (summary, _) = run("near_over", Some(share * 1.01));
+    assert_eq!(summary["near_limit"], false);
+}
+
+#[test]
+fn the_setting_reaches_the_placement_search() {
+    // th23_1 places at its bound of 14 sites only with held contacts allowed, and that placement does not route
+    let run = runner("setting_search", python());
+    let one = [("extra_sites = 6", "extra_sites = 0"), ("placements = 8", "placements = 1")];
+    let (message, _) = generate("tests/cases/th23_1.spice", &template(&one), &run).unwrap_err();
+    assert!(message.contains("last: placement at 14 sites is INFEASIBLE"), "{}", message);
+    let allowed = template(&[one[0], one[1], ("th23_1 = \"refused\"", "th23_1 = \"allowed\"")]);
+    let (message, _) = generate("tests/cases/th23_1.spice", &allowed, &run).unwrap_err();
+    assert!(message.contains("last: routing of placement 0 at 14 sites is INFEASIBLE"), "{}", message);
 }
