@@ -44,6 +44,24 @@ fn generate(cell: &str, tech: &tech::Tech, runner: &solver::Runner) -> Result<Re
     }
 }
 
+/// slategen itself on some cells, with the template's text edited, in a folder of the test's own.
+fn run_slategen(name: &str, edit: impl Fn(String) -> String, cells: &[&str]) -> (std::process::Output, PathBuf) {
+    let out = work(name);
+    let tech = out.join("slate.toml");
+    std::fs::write(&tech, edit(std::fs::read_to_string(root().join("tech/slate.toml")).unwrap())).unwrap();
+    let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
+        .current_dir(root())
+        .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap()])
+        .args(cells)
+        .output()
+        .unwrap();
+    (done, out)
+}
+
+fn summary(out: &Path, cell: &str) -> serde_json::Value {
+    serde_json::from_str(&std::fs::read_to_string(out.join(format!("gen/{}.json", cell))).unwrap()).unwrap()
+}
+
 #[test]
 fn inv_2_enumerates_distinct_placements() {
     let tech = template(&[]);
@@ -216,23 +234,14 @@ fn a_cell_without_a_held_contact_setting_fails_with_its_name() {
 
 #[test]
 fn each_cell_of_a_run_takes_its_own_setting() {
-    let out = work("own_setting");
-    let tech = out.join("slate.toml");
-    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
-    let text = text.replace("inv_1 = \"refused\"", "inv_1 = \"allowed\"").replace("conb_1 = \"allowed\"", "conb_1 = \"refused\"");
-    std::fs::write(&tech, text).unwrap();
-    let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
-        .current_dir(root())
-        .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap()])
-        .args(["cells/inv_1.spice", "cells/conb_1.spice"])
-        .output()
-        .unwrap();
+    let edit = |text: String| text.replace("inv_1 = \"refused\"", "inv_1 = \"allowed\"").replace("conb_1 = \"allowed\"", "conb_1 = \"refused\"");
+    let (done, out) = run_slategen("own_setting", edit, &["cells/inv_1.spice", "cells/conb_1.spice"]);
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     for (cell, held) in [("inv_1", "allowed"), ("conb_1", "refused")] {
-        let summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join(format!("gen/{}.json", cell))).unwrap()).unwrap();
-        let result = summary["solves"].as_array().unwrap().iter().find_map(|r| r.get("result")).unwrap();
+        let record = summary(&out, cell);
+        let result = record["solves"].as_array().unwrap().iter().find_map(|r| r.get("result")).unwrap();
         assert_eq!(result["held"], held, "{}", cell);
-        assert_eq!(summary["bound"], summary["sites"], "{}", cell);
+        assert_eq!(record["bound"], record["sites"], "{}", cell);
     }
 }
 
@@ -446,19 +455,12 @@ fn a_cell_without_devices_must_be_a_tap_or_fill() {
 
 #[test]
 fn failed_cell_leaves_its_summary() {
-    let out = work("failed_summary");
-    let tech = out.join("slate.toml");
-    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
-    std::fs::write(&tech, text.replace("passes = 3\n", "passes = 3\ntracks = [1]\n").replace("extra_sites = 6", "extra_sites = 4")).unwrap();
-    let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
-        .current_dir(root())
-        .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap(), "cells/inv_1.spice"])
-        .output()
-        .unwrap();
+    let edit = |text: String| text.replace("passes = 3\n", "passes = 3\ntracks = [1]\n").replace("extra_sites = 6", "extra_sites = 4");
+    let (done, out) = run_slategen("failed_summary", edit, &["cells/inv_1.spice"]);
     assert_eq!(done.status.code(), Some(1));
-    let summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out.join("gen/inv_1.json")).unwrap()).unwrap();
-    assert!(summary["failed"].as_str().unwrap().contains("from 3 to 7 sites"), "{}", summary["failed"]);
-    let mut widths: Vec<i64> = summary["solves"].as_array().unwrap().iter().filter_map(|r| r["detail"]["width"].as_i64()).collect();
+    let record = summary(&out, "inv_1");
+    assert!(record["failed"].as_str().unwrap().contains("from 3 to 7 sites"), "{}", record["failed"]);
+    let mut widths: Vec<i64> = record["solves"].as_array().unwrap().iter().filter_map(|r| r["detail"]["width"].as_i64()).collect();
     widths.dedup();
     assert_eq!(widths, vec![3, 4, 5, 6, 7]);
 }
@@ -544,31 +546,22 @@ fn every_port_keeps_a_via_spot() {
 
 #[test]
 fn a_build_past_its_near_limit_share_says_so() {
-    let text = std::fs::read_to_string(root().join("tech/slate.toml")).unwrap();
     let run = |name: &str, near: Option<f64>| -> (serde_json::Value, String) {
-        let out = work(name);
-        let tech = out.join("slate.toml");
-        let edited = match near {
+        let edit = |text: String| match near {
             Some(share) => text.replace("near_limit = 0.8", &format!("near_limit = {:.9}", share)),
-            None => text.clone(),
+            None => text,
         };
-        std::fs::write(&tech, edited).unwrap();
-        let done = std::process::Command::new(env!("CARGO_BIN_EXE_slategen"))
-            .current_dir(root())
-            .args(["--python", python().to_str().unwrap(), "--tech", tech.to_str().unwrap(), "--out", out.to_str().unwrap(), "cells/conb_1.spice"])
-            .output()
-            .unwrap();
+        let (done, out) = run_slategen(name, edit, &["cells/conb_1.spice"]);
         assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-        let summary = serde_json::from_str(&std::fs::read_to_string(out.join("gen/conb_1.json")).unwrap()).unwrap();
-        (summary, String::from_utf8_lossy(&done.stdout).to_string())
+        (summary(&out, "conb_1"), String::from_utf8_lossy(&done.stdout).to_string())
     };
-    let (summary, line) = run("near_default", None);
-    let share = summary["largest_share"].as_f64().unwrap();
-    assert!(share > 0.0 && summary["near_limit"] == false && !line.contains("near its limit"), "{}", line);
-    let (summary, line) = run("near_under", Some(share * 0.99));
-    assert!(summary["near_limit"] == true && line.contains("near its limit"), "{}", line);
-    let (summary, _) = run("near_over", Some(share * 1.01));
-    assert_eq!(summary["near_limit"], false);
+    let (record, line) = run("near_default", None);
+    let share = record["largest_share"].as_f64().unwrap();
+    assert!(share > 0.0 && record["near_limit"] == false && !line.contains("near its limit"), "{}", line);
+    let (record, line) = run("near_under", Some(share * 0.99));
+    assert!(record["near_limit"] == true && line.contains("near its limit"), "{}", line);
+    let (record, _) = run("near_over", Some(share * 1.01));
+    assert_eq!(record["near_limit"], false);
 }
 
 #[test]
