@@ -70,8 +70,8 @@ is a series node of two fingers that share its contact column, which gets no con
 
 A held contact often routes all the same, wherever the outer net can cross on li1 at
 some open site. th22_1 is drawn in 11 sites with held contacts, where the rule would
-take 14. Refusing every held contact in placement
-is therefore stricter than routing needs, and it costs sites. It also keeps placements
+take 14. Refusing every held contact in placement is therefore stricter than routing
+needs, and it costs sites. It also keeps placements
 that would never route away from the router. Which of the two matters more depends on
 the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
 name: ``refused`` keeps it in the placement model and ``allowed`` leaves held contacts
@@ -84,8 +84,8 @@ runs below do.
 The setting of each cell comes from two runs of ``make bench``, one with every cell set
 to ``refused`` (``HELD=refused``) and one with every cell set to ``allowed``
 (``HELD=allowed``), each on one core at commit 6466314. A cell takes the setting that
-draws it in fewer sites, and ``refused`` where both draw the same width, because it sends
-fewer placements to the router and spends less work.
+draws it in fewer sites, and ``refused`` where both draw the same width, so that only
+placements that keep the rule reach the router.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +159,7 @@ segments are two positions apart. ``slategen`` prints the bound with its result 
 records it. The search then widens one site at a time, at most ``extra_sites`` (6) sites
 past the bound. Three reset PMOS of 2 um in series fold into six fingers whose inner
 nodes can only alternate, and th23w2_1 with such a stack first places at 20 sites, 5
-past its bound. When a placement does not
-route, its net sequence and its mirror image are cut from the model and the next
+past its bound. When a placement does not route, its net sequence and its mirror image are cut from the model and the next
 placement at that width is tried, up to eight. A cut names a parallel group instead of
 its gates (fingers of one row that join the same two nets through different gates), so a
 placement with parallel gates permuted is not tried again. That is a guess, not a proof.
