@@ -68,7 +68,7 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        tests for about a minute, and one at commit f43bd31 under ``taskset -c 0,1``,
        both green. Of the 2-core run, the Python tests take 713 s and drawing
        study_th23w2_1_centred 364 s, because its first placement at 20 sites must be
-       proved to leave some port without a via spot (``doc/generator.rst``)
+       proved not to route with the via spots (``doc/generator.rst``)
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
