@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Width search of the sizing study on the schematics, bounded by a count of sweeps."""
+"""Width search of the sizing study, on the schematics and then on drawn and extracted cells."""
 
 import argparse
+import hashlib
 import concurrent.futures
+import json
 import os
 import re
+import subprocess
 import sys
+import threading
 import tomllib
 
 import numpy
@@ -14,8 +18,13 @@ import sizing
 
 ROOT = sizing.ROOT
 SEARCH = os.path.join(ROOT, "study", "search.toml")
+LIMITS = os.path.join(ROOT, "signoff", "slate.limits.toml")
 OUTPUT = os.path.join(ROOT, "study", "widths.toml")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+FIGURE = {"ratio": "delay_match", "centred": "threshold_centre"}
 
+
+# Netlists
 
 def with_widths(text, cell, name, widths):
     """The schematic of cell renamed to name, with the given device widths in um."""
@@ -34,163 +43,456 @@ def devices(text):
     return {line.split()[0]: float(re.search(r"\bw=(\S+)", line).group(1)) for line in text.splitlines() if re.match(r"(?i)^x\w+\s.*\bw=", line)}
 
 
-def snap(width, grid):
-    return round(round(width / grid) * grid, 3)
+def kinds(text):
+    """n or p for every device, from its model."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(?i)^(x\w+)\s.*\bsky130_fd_pr__([np])fet_01v8\b", line)
+        if match:
+            found[match.group(1)] = match.group(2).lower()
+    return found
 
 
-def allowed(width, avoid):
-    """A width outside the open span avoid, moved to its nearer end."""
-    if not avoid or not avoid[0] < width < avoid[1]:
-        return width
-    return avoid[0] if width - avoid[0] <= avoid[1] - width else avoid[1]
+def drive_floor(text, output, inverter):
+    """The output stage keeps at least the widths of inv_1, so a cell of drive 1 drives what inv_1 drives."""
+    floor = {}
+    for line in text.splitlines():
+        match = re.match(r"(?i)^(x\w+)\s+(\S+)\s+\S+\s+(\S+)\s.*\bsky130_fd_pr__([np])fet_01v8\b", line)
+        if match and output in (match.group(2), match.group(3)):
+            floor[match.group(1)] = inverter[match.group(4).lower()]
+    return floor
 
+
+def inverter_widths(path=os.path.join(ROOT, "cells", "inv_1.spice")):
+    with open(path) as handle:
+        text = handle.read()
+    found = kinds(text)
+    return {found[device]: width for device, width in devices(text).items()}
+
+
+def subckt_name(text):
+    match = re.search(r"(?im)^\.subckt\s+(\S+)", text)
+    if not match:
+        raise sizing.MeasureError("the schematic holds no .subckt")
+    return match.group(1)
+
+
+# Drawable widths
+
+class Fingers:
+    """Finger limits of the template, as the generator's fold stage takes them."""
+
+    def __init__(self, path=sizing.TECH):
+        try:
+            with open(path, "rb") as handle:
+                tech = tomllib.load(handle)
+            grid = tech["grid"]["step"]
+            pad, rules, diff = tech["pad"], tech["rules"], tech["diff"]
+            implant = tech["implant"]["boundary"]
+        except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+            raise sizing.MeasureError(f"cannot read the finger limits of {path} ({error})")
+        self.grid = grid
+        self.narrowest = diff["min_width"]
+        licon_top = pad["lower_licon"] + pad["row_step"] + rules["licon"]
+        self.limit = {
+            "n": round(pad["lower_licon"] - rules["pc_to_diff"] - diff["n_bottom"], 3),
+            "p": round(diff["p_top"] - max(licon_top + rules["pc_to_pdiff"], implant + rules["implant_enclosure"]), 3),
+        }
+
+    def count(self, width, kind):
+        """Fingers of a device, or None where the fold leaves one under the narrowest."""
+        steps = round(width / self.grid)
+        if abs(steps * self.grid - width) > 1e-9 or width < self.narrowest - 1e-9:
+            return None
+        limit = round(self.limit[kind] / self.grid)
+        count = -(-steps // limit)
+        return count if (steps // count) * self.grid >= self.narrowest - 1e-9 else None
+
+    def spans(self, kind, most):
+        """Drawable widths of up to most fingers, as closed spans."""
+        found = []
+        for count in range(1, most + 1):
+            low, high = count * self.narrowest, count * self.limit[kind]
+            if found and low <= found[-1][1] + self.grid:
+                found[-1] = (found[-1][0], high)
+            else:
+                found.append((low, high))
+        return [(round(low, 3), round(high, 3)) for low, high in found]
+
+    def snap(self, width, kind, most):
+        """The drawable width of up to most fingers nearest to width, on the grid."""
+        best = None
+        for low, high in self.spans(kind, most):
+            value = min(max(width, low), high)
+            if best is None or abs(value - width) < abs(best - width):
+                best = value
+        return round(round(best / self.grid) * self.grid, 3)
+
+    def sweep(self, kind, most, window, points):
+        """points widths spread over the window, each moved to its nearest drawable width."""
+        return sorted({self.snap(value, kind, most) for value in numpy.linspace(window[0], window[1], points)})
+
+
+# Scores
+
+def predicted(figures, shift):
+    """Schematic figures moved by the shift measured on a drawn version: thresholds add, delays scale."""
+    moved = {}
+    for label, entry in figures.items():
+        entry = dict(entry)
+        if "threshold" in entry:
+            entry["threshold"] += shift.get(label, {}).get("threshold", 0.0)
+        if "delay" in entry:
+            entry["delay"] *= shift.get(label, {}).get("delay", 1.0)
+        moved[label] = entry
+    return moved
+
+
+def figure(figures, version, vdd):
+    """Threshold error in mV or delay mismatch in %, with t_pLH + t_pHL in ps."""
+    moves = list(figures.values())
+    if version == "centred":
+        return sizing.threshold_error(moves, vdd) * 1000, None
+    mismatch, plh, phl = sizing.delay_mismatch(moves)
+    return mismatch, (plh + phl) * 1e12
+
+
+def rank(score, aim, fingers=0):
+    """Candidates inside the aim rank by fingers, then delay sum (ratio) or error (centred), the others by how far out they are."""
+    value, total = score
+    excess = max(value - aim, 0.0)
+    return (excess, fingers if excess == 0 else 0, value if total is None else total)
+
+
+def shift_of(drawn, schematic):
+    """Per transition: threshold added and delay factor of a drawn version over its schematic."""
+    found = {}
+    for label, entry in drawn.items():
+        base = schematic[label]
+        found[label] = {}
+        if "threshold" in entry and "threshold" in base:
+            found[label]["threshold"] = entry["threshold"] - base["threshold"]
+        if "delay" in entry and "delay" in base:
+            found[label]["delay"] = entry["delay"] / base["delay"]
+    return found
+
+
+# Runs
+
+def measure_one(gate_name, netlist, name, version, config, folder, driver=None):
+    """Figures of one candidate by transition label, in a run of its own, driven and loaded by inv_1."""
+    files = [netlist, driver or os.path.join(ROOT, "cells", "inv_1.spice")]
+    with open(netlist) as handle:
+        own = handle.read()
+    saved = os.path.join(folder, "figures.json")
+    if os.path.isfile(saved):
+        with open(saved) as handle:
+            kept = json.load(handle)
+        if kept["netlist"] == own and kept["version"] == version:
+            return kept["figures"]
+    text = sizing.subcircuits(files, os.devnull)
+    pins = {name: sizing.ports(text, name)}
+    both = version == "both"
+    gate = sizing.GATES[gate_name]
+    found = {}
+    for kind in (("thresholds", "delays") if both else ("thresholds" if version == "centred" else "delays",)):
+        results = sizing.measure(gate, {"c": name}, pins, sizing.ports(text, "inv_1"), sizing.model_header(config), files,
+                                 os.path.join(folder, kind), config["vdd"], config, thresholds=kind == "thresholds",
+                                 delays=kind == "delays", name="run")
+        for move in results["c"]:
+            entry = found.setdefault(move["transition"].label().lower(), {})
+            for key in ("threshold", "delay", "energy", "output_rises"):
+                if key in move:
+                    entry[key] = move[key]
+    with open(saved, "w") as handle:
+        json.dump({"netlist": own, "version": version, "figures": found}, handle)
+    return found
+
+
+def draw(schematic, name, folder, template):
+    """Draw and extract one candidate; returns its netlist and its width in sites."""
+    generator = os.path.join(ROOT, "gen", "target", "release", "slategen")
+    python = os.path.join(ROOT, "build", "venv", "bin", "python")
+    done = subprocess.run([generator, "--python", python, "--tech", template, "--out", folder, schematic],
+                          capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        raise sizing.MeasureError(f"slategen failed on {name}: {done.stderr.strip() or done.stdout.strip()}")
+    with open(os.path.join(folder, "gen", f"{name}.json")) as handle:
+        sites = json.load(handle)["sites"]
+    netlist = os.path.join(folder, "study", f"{name}.spice")
+    work = os.path.join(folder, "study", name)
+    os.makedirs(work, exist_ok=True)
+    environment = dict(os.environ, SLATE_CELL=name, SLATE_MAG=os.path.join(folder, "mag"), SLATE_WORK=work, SLATE_SPICE=netlist)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, os.path.join(ROOT, "benches", "extract.tcl")],
+                          capture_output=True, text=True, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL)
+    if done.returncode != 0 or not os.path.isfile(netlist):
+        raise sizing.MeasureError(f"extraction failed on {name}: {done.stdout[-500:]}")
+    return netlist, sites
+
+
+def candidate_template(folder, cell, names):
+    """A copy of the template in which every candidate takes the held-contact setting of its cell."""
+    path = sizing.TECH
+    with open(path, "rb") as handle:
+        setting = tomllib.load(handle)["held_contacts"].get(cell)
+    if setting is None:
+        raise sizing.MeasureError(f"{cell}: tech/slate.toml has no [held_contacts] setting for it")
+    with open(path) as handle:
+        text = handle.read()
+    if "[held_contacts]\n" not in text:
+        raise sizing.MeasureError(f"{path} has no [held_contacts] table")
+    lines = "".join(f'{name} = "{setting}"\n' for name in names)
+    copy = os.path.join(folder, "slate.toml")
+    with open(copy, "w") as handle:
+        handle.write(text.replace("[held_contacts]\n", "[held_contacts]\n" + lines, 1))
+    return copy
+
+
+def row_limit(cell, version, path=LIMITS):
+    """The locked limit of a version's study row."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    name = f"study_{cell}_{FIGURE[version]}"
+    for row in rows:
+        if row["name"] == name:
+            return row["max"]
+    raise sizing.MeasureError(f"no spec row {name} in {path}")
+
+
+# Search
 
 class Search:
-    def __init__(self, cell, version, plan, config, folder):
-        self.cell = cell
-        self.version = version
+    """One version of one study unit: a coordinate search by count, then drawn refinements."""
+
+    def __init__(self, unit, plan, version, config, folder, pool, fingers, driver):
+        self.unit = unit
         self.plan = plan
+        self.version = version
         self.config = config
         self.folder = os.path.abspath(folder)
-        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+        self.pool = pool
+        self.fingers = fingers
+        self.driver = driver
+        self.gate = plan["gate"]
+        with open(os.path.join(ROOT, plan["schematic"])) as handle:
             self.text = handle.read()
-        self.widths = devices(self.text)
-        for group in plan["groups"]:
-            for device in group["devices"]:
-                if device not in self.widths:
-                    raise sizing.MeasureError(f"{cell}: no device {device}")
+        self.base = subckt_name(self.text)
+        self.kinds = kinds(self.text)
+        self.order = list(self.kinds)
+        self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths())
+        self.limit = row_limit(self.gate, version)
+        self.guard = plan["guard"][version]
+        self.seen = {}
+        self.count = 0
         self.trace = []
-        self.runs = 0
+        self.drawn = []
+        self.lock = threading.Lock()
 
-    def candidates(self, group, values):
-        files = []
-        versions = {}
-        for number, value in enumerate(values):
-            name = f"cand_{self.cell}_{number}"
-            widths = dict(self.widths, **{device: value for device in group["devices"]})
-            path = os.path.join(self.folder, f"{name}.spice")
-            with open(path, "w") as handle:
-                handle.write(with_widths(self.text, self.cell, name, widths))
-            files.append(path)
-            versions[f"c{number}"] = name
-        return versions, files
+    def name(self, number):
+        return f"cand_{self.unit}_{self.version}_{number}"
 
-    def evaluate(self, group, values):
-        """Scores of the candidate widths, the candidates split over runs of their own."""
-        versions, files = self.candidates(group, values)
-        self.runs += 1
-        labels = list(versions)
-        chunks = [labels[start::self.plan["split"]] for start in range(self.plan["split"])]
-        with concurrent.futures.ProcessPoolExecutor(max_workers=len(chunks)) as pool:
-            jobs = [
-                pool.submit(score, self.cell, self.version, {label: versions[label] for label in chunk}, files, self.config,
-                            os.path.join(self.folder, f"sweep{self.runs}_{number}"))
-                for number, chunk in enumerate(chunks) if chunk
-            ]
-            found = {}
-            for job in jobs:
-                found.update(job.result())
-        return [found[label] for label in labels]
+    def start(self, most):
+        """NMOS at the narrowest finger and PMOS at the widest single one, whatever the schematic holds."""
+        widths = {device: self.fingers.narrowest if kind == "n" else self.fingers.limit["p"] for device, kind in self.kinds.items()}
+        return {device: self.fingers.snap(max(width, self.low(device)), self.kinds[device], most) for device, width in widths.items()}
+
+    def low(self, device):
+        return max(self.fingers.narrowest, self.floor.get(device, 0.0))
+
+    def schematic(self, widths):
+        """Figures of a sizing on the schematic, run once per sizing."""
+        key = tuple(widths[device] for device in self.order)
+        with self.lock:
+            if key in self.seen:
+                return self.seen[key]
+            self.count += 1
+        name = self.name(hashlib.sha1(repr(key).encode()).hexdigest()[:10])
+        path = os.path.join(self.folder, "schematic", f"{name}.spice")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(with_widths(self.text, self.base, name, widths))
+        job = self.pool.submit(measure_one, self.gate, path, name, self.version, self.config, os.path.join(self.folder, "runs", name))
+        figures = job.result()
+        with self.lock:
+            self.seen[key] = figures
+        return figures
+
+    def score(self, figures, shift):
+        return figure(predicted(figures, shift), self.version, self.config["vdd"])
+
+    def descend(self, widths, most, shift, aim):
+        """Rounds of sweeps, one device at a time, each over points drawable widths."""
+        widths = dict(widths)
+        windows = {device: (self.low(device), self.fingers.spans(kind, most)[-1][1]) for device, kind in self.kinds.items()}
+        points = self.plan["points"]
+        best = self.score(self.schematic(widths), shift)
+        for round_number in range(self.plan["rounds"]):
+            for device in self.order:
+                kind = self.kinds[device]
+                values = sorted(set(self.fingers.sweep(kind, most, windows[device], points)) | {widths[device]})
+                with concurrent.futures.ThreadPoolExecutor(max_workers=len(values)) as threads:
+                    figures = list(threads.map(lambda value: self.schematic(dict(widths, **{device: value})), values))
+                scores = [self.score(entry, shift) for entry in figures]
+                counts = [self.fingers.count(value, kind) for value in values]
+                chosen = min(range(len(values)), key=lambda index: (rank(scores[index], aim, counts[index]), values[index]))
+                widths[device] = values[chosen]
+                best = scores[chosen]
+                step = (windows[device][1] - windows[device][0]) / (points - 1)
+                windows[device] = (max(self.low(device), values[chosen] - step), values[chosen] + step)
+                self.trace.append((round_number + 1, device, values[0], values[-1], values[chosen], best[0]))
+        return widths, best
+
+    def trim(self, widths, best, shift, aim):
+        """Back to one finger, device by device, wherever that leaves the sizing no further outside the aim."""
+        widths = dict(widths)
+        for device in self.order:
+            kind = self.kinds[device]
+            if self.fingers.count(widths[device], kind) == 1:
+                continue
+            trial = dict(widths, **{device: self.fingers.limit[kind]})
+            score = self.score(self.schematic(trial), shift)
+            if rank(score, aim)[0] <= rank(best, aim)[0]:
+                widths, best = trial, score
+                self.trace.append(("trim", device, trial[device], trial[device], trial[device], score[0]))
+        return widths, best
+
+    def refine(self, number, widths):
+        """Draw and extract one sizing and measure both its thresholds and its delays."""
+        name = f"drawn_{self.unit}_{self.version}_{number}"
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"{name}.spice")
+        with open(path, "w") as handle:
+            handle.write(with_widths(self.text, self.base, name, widths))
+        template = candidate_template(folder, self.plan["held_contacts"], [name])
+        netlist, sites = draw(path, name, folder, template)
+        drawn = self.pool.submit(measure_one, self.gate, netlist, name, "both", self.config, os.path.join(folder, "extracted"), self.driver)
+        schematic = self.pool.submit(measure_one, self.gate, path, name, "both", self.config, os.path.join(folder, "schematic"))
+        return drawn.result(), schematic.result(), sites
 
     def run(self):
-        points = self.plan["points"]
-        grid = self.plan["grid"]
-        spans = {index: (group["min"], group["max"]) for index, group in enumerate(self.plan["groups"])}
-        for round_number in range(self.plan["rounds"]):
-            for index, group in enumerate(self.plan["groups"]):
-                low, high = spans[index]
-                values = sorted({allowed(snap(value, grid), self.plan.get("avoid")) for value in numpy.linspace(low, high, points)})
-                scores = self.evaluate(group, values)
-                if self.version == "centred":
-                    best = int(numpy.argmin(scores))
-                    chosen = values[best]
-                else:
-                    chosen = allowed(zero_crossing(values, scores, grid), self.plan.get("avoid"))
-                    best = int(numpy.argmin(numpy.abs(numpy.array(scores))))
-                for device in group["devices"]:
-                    self.widths[device] = chosen
-                step = (high - low) / (points - 1)
-                spans[index] = (max(group["min"], chosen - step), min(group["max"], chosen + step))
-                self.trace.append((round_number + 1, "+".join(group["devices"]), values[0], values[-1], chosen, scores[best]))
-        return self.widths
+        most = 1
+        shift = {}
+        guard = self.guard
+        widths = self.start(most)
+        for number in range(self.plan["refinements"]):
+            aim = self.limit - guard
+            widths, best = self.descend(widths, most, shift, aim)
+            if best[0] > self.limit and most < self.plan["fingers"] and self.drawn:
+                # a drawn single-finger sizing missed and no corrected one meets the row, so devices may fold
+                most = self.plan["fingers"]
+                widths, best = self.trim(*self.descend(widths, most, shift, aim), shift, aim)
+            try:
+                drawn, schematic, sites = self.refine(number + 1, widths)
+            except sizing.MeasureError as error:
+                # the next search would return the same sizing, so this version ends here
+                self.drawn.append({"widths": dict(widths), "failed": str(error), "predicted": best[0], "aim": aim,
+                                   "candidates": self.count, "fingers": most})
+                break
+            value = figure(drawn, self.version, self.config["vdd"])[0]
+            record = {
+                "widths": dict(widths), "sites": sites, "predicted": best[0], "aim": aim,
+                "schematic": figure(schematic, self.version, self.config["vdd"])[0], "extracted": value,
+                "candidates": self.count, "fingers": most, "figures": {"extracted": drawn, "schematic": schematic},
+            }
+            self.drawn.append(record)
+            if value <= self.limit:
+                break
+            if shift:
+                # the error of a corrected prediction becomes the guard
+                guard = abs(value - best[0])
+            shift = shift_of(drawn, schematic)
+        return self.result()
+
+    def result(self):
+        chosen, meets = choose(self.drawn, self.limit)
+        return {"unit": self.unit, "version": self.version, "limit": self.limit, "meets": meets,
+                "chosen": chosen, "drawn": self.drawn, "trace": self.trace, "candidates": self.count}
 
 
-def score(cell, version, versions, files, config, folder):
-    netlists = [files[int(label[1:])] for label in versions] + [os.path.join(ROOT, "cells", "inv_1.spice")]
-    text = ""
-    for path in netlists:
-        with open(path) as handle:
-            text += handle.read()
-    pins = {name: sizing.ports(text, name) for name in versions.values()}
-    centred = version == "centred"
-    results = sizing.measure(
-        sizing.GATES[cell], versions, pins, sizing.ports(text, "inv_1"), sizing.model_header(config), netlists,
-        folder, config["vdd"], config, thresholds=centred, delays=not centred, name="sweep",
-    )
-    scores = {}
-    for label in versions:
-        if centred:
-            scores[label] = sizing.threshold_error(results[label], config["vdd"])
-        else:
-            _, plh, phl = sizing.delay_mismatch(results[label])
-            scores[label] = (plh - phl) / ((plh + phl) / 2)
-    return scores
+def choose(drawn, limit):
+    """The first drawn sizing that meets the row, else the one with the least error, and whether it meets."""
+    measured = [record for record in drawn if "failed" not in record]
+    if not measured:
+        raise sizing.MeasureError("no sizing was drawn and measured")
+    meeting = [record for record in measured if record["extracted"] <= limit]
+    if meeting:
+        return meeting[0], True
+    return min(measured, key=lambda record: record["extracted"]), False
 
 
-def zero_crossing(values, scores, grid):
-    """Width where the signed mismatch changes sign, interpolated; the least |mismatch| if it never does."""
-    for index in range(len(values) - 1):
-        if scores[index] == 0:
-            return values[index]
-        if scores[index] * scores[index + 1] < 0:
-            fraction = scores[index] / (scores[index] - scores[index + 1])
-            return snap(values[index] + fraction * (values[index + 1] - values[index]), grid)
-    return values[int(numpy.argmin(numpy.abs(numpy.array(scores))))]
+# Output
 
-
-def search_one(cell, version, plan, config, folder):
-    os.makedirs(folder, exist_ok=True)
-    search = Search(cell, version, plan, config, folder)
-    widths = search.run()
-    with open(os.path.join(folder, "widths.txt"), "w") as handle:
-        handle.write(repr((widths, search.trace)) + "\n")
-    return cell, version, widths, search.trace
+def widths_file(results):
+    lines = ["# Generated by benches/search.py from study/search.toml: widths in um of both sizings, searched on the schematics and confirmed drawn", ""]
+    for result in sorted(results, key=lambda entry: (entry["unit"], entry["version"])):
+        chosen = result["chosen"]
+        lines.append(f"[{result['unit']}.{result['version']}]")
+        lines.append(f"meets = {'true' if result['meets'] else 'false'}")
+        lines.append(f"sites = {chosen['sites']}")
+        lines.append(f"extracted = {chosen['extracted']:.2f}")
+        lines.append(f"candidates = {result['candidates']}")
+        for device, width in sorted(chosen["widths"].items()):
+            lines.append(f"{device} = {width:.3f}")
+        lines.append("# drawn: number, sites, most fingers, aim, predicted, schematic, extracted")
+        for number, record in enumerate(result["drawn"], 1):
+            if "failed" in record:
+                lines.append(f"# {number} failed: {record['failed']}")
+                continue
+            lines.append(f"# {number} {record['sites']} {record['fingers']} {record['aim']:.2f} {record['predicted']:.2f} {record['schematic']:.2f} {record['extracted']:.2f}")
+        lines.append("")
+    return "\n".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Search the widths of both sizings of each cell on its schematic.")
+    parser = argparse.ArgumentParser(description="Search the widths of both sizings of each study unit.")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "search"), help="work folder")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--write", default=OUTPUT, help="widths file to write")
-    parser.add_argument("cells", nargs="*", help="cells to search (default: every cell of study/search.toml)")
+    parser.add_argument("units", nargs="*", help="units to search (default: every unit of study/search.toml)")
     args = parser.parse_args()
 
-    with open(SEARCH, "rb") as handle:
-        plans = tomllib.load(handle)
-    plans.pop("bench")
-    config = dict(sizing.settings(), **sizing.schematic_corner())
-    cells = args.cells or [name for name in plans]
-    jobs = []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        for cell in cells:
-            for version in ("ratio", "centred"):
-                plan = dict(plans[cell]["search"], groups=plans[cell][version])
-                jobs.append(pool.submit(search_one, cell, version, plan, config, os.path.join(args.out, cell, version)))
-        found = [job.result() for job in jobs]
+    try:
+        with open(SEARCH, "rb") as handle:
+            plans = tomllib.load(handle)
+        common = plans.pop("search")
+        config = dict(sizing.settings(), **sizing.schematic_corner())
+        plans.pop("bench")
+        fingers = Fingers()
+    except (OSError, tomllib.TOMLDecodeError, KeyError, sizing.MeasureError) as error:
+        print(f"search: cannot start ({error})", file=sys.stderr)
+        return 1
+    units = args.units or list(plans)
 
-    lines = ["# Generated by benches/search.py from study/search.toml: widths in um of both sizings, found on the schematics", ""]
-    for cell, version, widths, trace in sorted(found):
-        lines.append(f"[{cell}.{version}]")
-        for device, width in sorted(widths.items()):
-            lines.append(f"{device} = {width:.3f}")
-        lines.append(f"# sweeps: round, devices, from, to, chosen, score")
-        for round_number, names, low, high, chosen, score in trace:
-            lines.append(f"# {round_number} {names} {low:.3f} {high:.3f} {chosen:.3f} {score:.5f}")
-        lines.append("")
+    # the drawn inv_1 drives and loads the drawn candidates
+    folder = os.path.abspath(os.path.join(args.out, "driver"))
+    os.makedirs(folder, exist_ok=True)
+    try:
+        driver, _ = draw(os.path.join(ROOT, "cells", "inv_1.spice"), "inv_1", folder, candidate_template(folder, "inv_1", []))
+    except sizing.MeasureError as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        searches = [Search(unit, dict(common, **plans[unit]), version, config, os.path.join(args.out, unit, version), pool, fingers, driver)
+                    for unit in units for version in ("ratio", "centred")]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(searches)) as threads:
+            jobs = [(search, threads.submit(search.run)) for search in searches]
+            results, failed = [], 0
+            for search, job in jobs:
+                try:
+                    results.append(job.result())
+                except sizing.MeasureError as error:
+                    print(f"search: {search.unit} {search.version}: {error}", file=sys.stderr)
+                    failed += 1
+
+    text = widths_file(results)
     with open(args.write, "w") as handle:
-        handle.write("\n".join(lines))
-    print("\n".join(lines))
-    return 0
+        handle.write(text)
+    with open(os.path.join(args.out, "search.json"), "w") as handle:
+        json.dump(results, handle, indent=1)
+    print(text)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import sys
 
 import klayout.db as db
 
+import search
 import sizing
 
 ROOT = sizing.ROOT
@@ -37,6 +38,90 @@ def single_contacts(gds):
     return sum(1 for row in rows if row[1] in ("ndiff", "pdiff") and row[7] == "1")
 
 
+def sites(name):
+    with open(os.path.join(ROOT, "build", "gen", f"{name}.json")) as handle:
+        return json.load(handle)["sites"]
+
+
+def summarise(figures, vdd):
+    """Figures of one version from its transitions, in mV, %, ps and fJ."""
+    moves = list(figures.values())
+    mismatch, plh, phl = sizing.delay_mismatch(moves)
+    return {
+        "threshold_error_mv": sizing.threshold_error(moves, vdd) * 1000, "delay_mismatch_pct": mismatch,
+        "tplh_ps": plh * 1e12, "tphl_ps": phl * 1e12,
+        "energy_fj": sum(move["energy"] for move in moves) / len(moves) * 1e15,
+    }
+
+
+NAMES = [
+    ("threshold_error_mv", "threshold error (mV)", "{:.1f}"), ("delay_mismatch_pct", "delay mismatch (%)", "{:.1f}"),
+    ("tplh_ps", "mean t_pLH (ps)", "{:.1f}"), ("tphl_ps", "mean t_pHL (ps)", "{:.1f}"),
+    ("sum", "t_pLH + t_pHL (ps)", "{:.1f}"), ("energy_fj", "energy per transition (fJ)", "{:.2f}"),
+]
+
+
+def figure_rows(columns, runs):
+    """Rows of the figures of each (version, run) column, with the extracted delay over the schematic one."""
+    rows = []
+    for name, label, form in NAMES:
+        row = [label]
+        for version, key in columns:
+            figures = runs[key][version]
+            value = figures["tplh_ps"] + figures["tphl_ps"] if name == "sum" else figures[name]
+            row.append(form.format(value))
+        rows.append(row)
+    row = ["extracted over schematic t_pLH + t_pHL"]
+    for version, key in columns:
+        if key == "extracted":
+            drawn, schematic = runs["extracted"][version], runs["schematic"][version]
+            row.append(f"{(drawn['tplh_ps'] + drawn['tphl_ps']) / (schematic['tplh_ps'] + schematic['tphl_ps']):.2f}")
+        else:
+            row.append("")
+    return rows + [row]
+
+
+def searched(path, shipped):
+    """Sections of the search run: the drawn refinements of every unit and the forms that do not ship."""
+    with open(path) as handle:
+        results = json.load(handle)
+    folder = os.path.dirname(os.path.abspath(path))
+    vdd = sizing.schematic_corner()["vdd"]
+    lines = heading("Search records", "-")
+    rows = []
+    for result in results:
+        for number, record in enumerate(result["drawn"], 1):
+            rows.append([
+                f"{result['unit']} {result['version']}", str(number), str(record["fingers"]), str(record["sites"]),
+                f"{record['aim']:.2f}", f"{record['predicted']:.2f}", f"{record['schematic']:.2f}", f"{record['extracted']:.2f}",
+                str(record["candidates"]),
+            ])
+    lines += table(["unit and version", "drawn", "most fingers", "sites", "aim", "predicted", "schematic", "extracted",
+                    "schematic runs so far"], rows)
+
+    for unit in sorted({result["unit"] for result in results} - set(shipped)):
+        lines += heading(f"{unit} (not shipped)", "-")
+        found = {result["version"]: result for result in results if result["unit"] == unit}
+        chosen = {version: result["chosen"] for version, result in found.items()}
+        order = ["ratio", "centred"]
+        devices = sorted(chosen["ratio"]["widths"])
+        lines += table(["device", "ratio (um)", "centred (um)"], [[device] + [f"{chosen[version]['widths'][device]:.2f}" for version in order] for device in devices])
+        runs = {key: {version: summarise(chosen[version]["figures"][key], vdd) for version in order} for key in ("schematic", "extracted")}
+        columns = [(version, key) for version in order for key in ("schematic", "extracted")]
+        layout = {}
+        for version in order:
+            number = found[version]["drawn"].index(chosen[version]) + 1
+            name = f"drawn_{unit}_{version}_{number}"
+            gds = os.path.join(folder, unit, version, name, "gds", f"{name}.gds")
+            layout[version] = (str(chosen[version]["sites"]), str(single_contacts(gds)))
+        rows = [
+            ["sites"] + [layout[version][0] if key == "extracted" else "" for version, key in columns],
+            ["diffusion nodes on one licon"] + [layout[version][1] if key == "extracted" else "" for version, key in columns],
+        ]
+        lines += table(["figure"] + [f"{version}, {key}" for version, key in columns], rows + figure_rows(columns, runs))
+    return lines
+
+
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -53,7 +138,8 @@ def main():
     parser = argparse.ArgumentParser(description="Write the figure tables of doc/sizing.rst.")
     parser.add_argument("--schematic", required=True, help="sizing.json of the bench on the schematics")
     parser.add_argument("--extracted", required=True, help="sizing.json of the bench in the sign-off run")
-    parser.add_argument("--runs", required=True, help="words that name the two runs")
+    parser.add_argument("--search", required=True, help="search.json of the width search")
+    parser.add_argument("--runs", required=True, help="words that name the runs")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "sizing_figures.rst"))
     args = parser.parse_args()
 
@@ -77,24 +163,13 @@ def main():
         layout = {}
         for version in order:
             gds = os.path.join(ROOT, "build", "gds", f"{versions[version]}.gds")
-            layout[version] = (f"{area(gds):.2f}", str(single_contacts(gds)))
-        names = [
-            ("threshold_error_mv", "threshold error (mV)", "{:.1f}"), ("delay_mismatch_pct", "delay mismatch (%)", "{:.1f}"),
-            ("tplh_ps", "mean t_pLH (ps)", "{:.1f}"), ("tphl_ps", "mean t_pHL (ps)", "{:.1f}"),
-            ("sum", "t_pLH + t_pHL (ps)", "{:.1f}"), ("energy_fj", "energy per transition (fJ)", "{:.2f}"),
-        ]
+            layout[version] = (str(sites(versions[version])), f"{area(gds):.2f}", str(single_contacts(gds)))
         columns = [(version, key) for version in order for key in ("schematic", "extracted")]
         rows = [
-            ["area (um2)"] + [layout[version][0] if key == "extracted" else "" for version, key in columns],
-            ["diffusion nodes on one licon"] + [layout[version][1] if key == "extracted" else "" for version, key in columns],
+            [label] + [layout[version][index] if key == "extracted" else "" for version, key in columns]
+            for index, label in enumerate(["sites", "area (um2)", "diffusion nodes on one licon"])
         ]
-        for name, label, form in names:
-            row = [label]
-            for version, key in columns:
-                figures = runs[key][cell][version]
-                value = figures["tplh_ps"] + figures["tphl_ps"] if name == "sum" else figures[name]
-                row.append(form.format(value))
-            rows.append(row)
+        rows += figure_rows(columns, {key: runs[key][cell] for key in runs})
         header = ["figure"] + [f"{version}{' (ships)' if version == ships else ''}, {key}" for version, key in columns]
         lines += table(header, rows)
 
@@ -111,6 +186,7 @@ def main():
             lines.append("")
             lines += table(["transition", "threshold, schematic", "threshold", "V_IL", "V_IH", "NM_L", "NM_H", "delay"], rows)
 
+    lines += searched(args.search, shipped)
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines))
     return 0

@@ -131,7 +131,7 @@ with a Tcl domain error in that report, once after global routing and once after
 tree synthesis.
 
 The figures below are from ``make block`` on the tree of this document's commit, with
-th22_1 in 11 sites.
+th12_1 in 8 sites and th22_1 in 10 after the sizing search (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,13 @@ th22_1 in 11 sites.
    * - figure
      - value
    * - die
-     - 59.6 um by 59.6 um, core 2915 um2 in 16 rows
+     - 58.2 um by 58.2 um, core 2685 um2 in 15 rows
    * - cells of the netlist
-     - 71, 1236 um2, 42 % of the core
+     - 71, 1216 um2, 45 % of the core
    * - instances after the flow
-     - 634, with 27 tap_1, 488 fill_2 and 48 fill_1
+     - 574, with 25 tap_1, 441 fill_2 and 37 fill_1
    * - detailed route
-     - 1192 um of wire, 0 violations
+     - 1083 um of wire, 0 violations
    * - signoff ``routed``
      - every row cell used as now drawn, DRC clean in Magic and in the kit's KLayout
        deck, LVS 727 devices matched

@@ -343,9 +343,8 @@ Fifth round: dense central threshold gates
 ------------------------------------------
 
 The plan for denser central gates (the 14-device th23w2_1, the narrowest-cell sizing rule
-and the held-contact rule) went to a reviewer with no part in it. Its finding on the
-generator is kept here. The findings on the sizing and on the 14-device form come with
-those parts.
+and the held-contact rule) went to a reviewer with no part in it. D1 landed with the
+held-contact setting, and D2 to D5 with the sizing search and the 14-device form.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +370,51 @@ those parts.
        ``each_cell_of_a_run_takes_its_own_setting`` in ``gen/``, and
        ``test_within_work_limits`` and ``test_limit_one_step_either_side`` in
        ``tests/test_cases.py``.
+   * - D2
+     - A version picked at the edge of its row on the schematic fails after extraction.
+       A centred th12_1 at 18 mV on the schematic reads about 24 mV drawn, because
+       extraction added 6.2 and 11.3 mV to its two versions.
+     - high
+     - ``benches/search.py`` aims inside a guard band, at first the shift of each row's
+       figure measured at commit f59bede, and draws and extracts its best sizing. A
+       drawn miss turns the measured shift of every transition into a correction of the
+       schematic figures, and the next aim keeps out of the prediction's own error. At
+       most three drawn refinements are made, and a version that still misses keeps its
+       row pending with the figure.
+     - The ``sizing`` bench on extracted netlists in every run, the search records in
+       ``doc/sizing.rst``, and ``test_shift_moves_the_schematic_onto_the_drawn`` and
+       ``test_folds_only_after_a_drawn_miss`` in ``tests/test_sizing.py``.
+   * - D3
+     - NMOS between 0.655 and 0.835 um fits neither one finger (0.65 um) nor two of
+       0.42 um, so a search that widens th22_1's output NMOS to 0.70 um gets a cell that
+       the generator refuses.
+     - medium
+     - The search takes its finger limits from ``tech/slate.toml`` as the fold stage does
+       and moves every width to the nearest drawable one, of one finger first and of two
+       at most.
+     - ``test_every_width_the_search_may_choose_folds``,
+       ``test_widths_between_one_and_two_fingers`` and
+       ``test_the_generator_folds_the_same`` (slategen draws 0.84 um of NMOS and 2.21 um
+       of PMOS and refuses 0.70 um of NMOS).
+   * - D4
+     - The th23w2 swap patch removes lines of the 16-device netlist. Once th23w2_1 is
+       resized or takes the 14-device form, the patch no longer applies, the fault's
+       build fails, and ``faults`` counts no catch.
+     - high
+     - A change to a patched cell's schematic rewrites its patch in the same change.
+       th23w2_1 kept its 16-device netlist in the sizing change, so the patch still
+       applies, and both faults were proved again with ``signoff run --only faults``
+       after th22_1 was redrawn.
+     - ``signoff run --only faults`` on every change to a patched cell.
+   * - D5
+     - With every device open from 0.42 um up and no sizing of the 16-device th23w2_1
+       within 20 mV, the centred search keeps folding and widening without end.
+     - medium
+     - No device goes past two fingers, every search is a fixed count of sweeps and of
+       drawn refinements, and where none meets the row the least-error drawn sizing is
+       kept and its row stays in ``signoff/pending``.
+     - ``test_choice_when_none_meets_the_row``, ``test_folds_only_after_a_drawn_miss``
+       and ``test_rows_left_unmet_are_pending`` in ``tests/test_sizing.py``.
 
 
 Sixth round: the held-contact setting and the via spots

@@ -69,8 +69,8 @@ is a series node of two fingers that share its contact column, which gets no con
 (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
 
 A held contact often routes all the same, wherever the outer net can cross on li1 at
-some open site. th22_1 is drawn in 11 sites with held contacts, where the rule would
-take 14. Refusing every held contact in placement is therefore stricter than routing
+some open site. th22_1 at its widths of commit 12cc67e (``tests/cases/th22_frozen.spice``)
+is drawn in 11 sites with held contacts, where the rule would take 14. Refusing every held contact in placement is therefore stricter than routing
 needs, and it costs sites. It also keeps placements
 that would never route away from the router. Which of the two matters more depends on
 the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
@@ -223,8 +223,8 @@ the track or leave a pin on met1. Pin A of the 14-site th22_1 had no clean cross
 (read from its LEF), and that cell routed in the block all the same. The rule costs
 th33_1 the eleventh site: with held contacts allowed, none of its placements at 11
 sites routes with a spot for every port, and both settings draw it in 12. With the
-rule, th22_1 keeps its 11 sites and the block routes with no violation
-(``doc/block.rst``).
+rule, th22_frozen keeps its 11 sites, and the block routes with no violation with
+th22_1 in 10 (``doc/block.rst``).
 
 Once the routing has settled, no net can be shortened while the others stay, which is
 weaker than the least total length. A routing that has not settled after the last pass

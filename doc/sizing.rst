@@ -11,12 +11,13 @@ Sizing study
                                            +---[inv_1]
 
 Every logic cell is sized two ways, as Capstone: The CMOS inverter does for its inverter
-in Parts 4 and 5. The drive-ratio sizing widens the pull-ups until the mean t_pLH equals
-the mean t_pHL. The threshold-centred sizing widens them until the worst switching
-threshold is nearest VDD/2. Both are drawn by the generator and measured after
-extraction at the typical corner. One of them is the library cell, and the other is a
-study cell (``study/study_CELL_VERSION.spice``) that never leaves the study. NMOS stay at
-0.42 um, the narrowest finger, so only the PMOS move.
+in Parts 4 and 5. The drive-ratio sizing makes the mean t_pLH equal the mean t_pHL, and
+the threshold-centred sizing puts the worst switching threshold nearest VDD/2. Both are
+drawn by the generator and measured after extraction at the typical corner. One of them
+is the library cell, and the other is a study cell (``study/study_CELL_VERSION.spice``)
+that never leaves the study. Each version is the narrowest cell that meets its own row:
+every device may move, NMOS and output stage included, and a device is folded only when
+no single-finger sizing meets the row.
 
 Measurements
 ------------
@@ -60,23 +61,106 @@ threshold from the ramp agrees with a DC sweep within 2 mV (``tests/test_sizing.
 Search
 ------
 
-Widths were first found on the schematics by ``benches/search.py``, which sweeps each
-device group of ``study/search.toml`` over 9 widths, twice, narrowing around the best.
-The drive-ratio search takes the width where the signed mismatch changes sign, and the
-centred search the width with the least threshold error. No PMOS is set between 1.105
-and 1.18 um, where it would fold into two fingers too narrow for two contacts each. The
-result is ``study/widths.toml``, from two runs with a 100 ns ramp.
+``benches/search.py`` finds the widths of both versions of every unit of
+``study/search.toml``. A unit is a cell, or another form of one (th23w2_1's 16-device
+form in ``study/forms/``). Every device is a variable, the NMOS and the output stage
+included, and the search keeps to widths that the generator can draw. It reads the
+finger limits from ``tech/slate.toml`` as the fold stage does.
 
-The layouts moved the figures. Folded fingers and wiring made th22_1's delays about 70 %
-longer than on the schematic, and its drive-ratio version, 0.2 % on the schematic, was
-5.8 % after extraction. So ``benches/refine.py`` drew and extracted th22_1 with 1.05,
-1.10, 1.18 and 1.26 um of reset PMOS and measured each. The mismatch was 12.9, 10.2,
-1.8 and 2.2 %, changing sign between the last two, so both versions of th22_1 take
-1.22 um. The centred version kept its 1.10 um hold-0 PMOS (threshold errors 11.6, 11.6
-and 14.5 mV at 1.18, 1.26 and 1.34 um of reset).
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - one finger (um)
+     - two fingers (um)
+   * - NMOS
+     - 0.42 to 0.65
+     - 0.84 to 1.30
+   * - PMOS
+     - 0.42 to 1.105
+     - 1.11 to 2.21
+
+NMOS between 0.655 and 0.835 um fits neither one finger nor two of 0.42 um, so the
+search moves such a width to the nearer end. No device goes past two fingers. The
+devices that drive the output keep at least the widths of inv_1 (0.42 and 1.07 um), so
+that every cell of drive 1 settles at the largest load of the Liberty tables. An
+earlier search without that floor balanced th23w2_1's delays with a 0.575 um output
+PMOS, and the characteriser refused it at the slow corner (Z 34 mV short of its rail at
+120 fF).
+
+The search on the schematic takes one device at a time and runs its present width and
+four more spread over its span, each candidate in an ngspice run of its own, and keeps
+the best. Two rounds go over every device, the second over a narrower span around the
+first round's choice. The centred version ranks candidates by threshold error. The
+drive-ratio version ranks them by delay mismatch until one is inside the aim, and then
+by t_pLH + t_pHL, so that the faster of two balanced sizings wins. Inside the aim a
+device on one finger always beats a folded one.
+
+The schematic is not the layout, so the search aims inside a guard band and then draws
+the result:
+
+1. The aim is the row's limit less a guard band. At first the guard is the shift of the
+   same figure between the schematic and the extracted cell at commit f59bede.
+2. Every search starts from the same point, whatever the schematic holds: NMOS at
+   0.42 um and PMOS at 1.105 um, the output stage no narrower than inv_1. Every device
+   stays on one finger. The best sizing is drawn by ``slategen``, extracted by
+   ``benches/extract.tcl`` and measured, thresholds and delays.
+3. If it meets the row, that is the version. If not, the drawn cell gives a shift for
+   every transition (a threshold offset and a delay factor), which is applied to the
+   schematic figures of the next search. After a second miss, the error of that
+   corrected prediction becomes the guard.
+4. Devices may fold only after a drawn single-finger sizing has missed and no corrected
+   single-finger sizing meets the row.
+5. At most three sizings are drawn. Where none meets the row, the one with the least
+   error is kept and its row stays in ``signoff/pending`` with the figure.
+
+Each search is bounded by count: three drawings, two stages, two rounds and five
+candidates per device. Schematic runs are cached by their netlist, so a search run
+again on the same folder repeats only the drawings.
+
+The two forms of th23w2_1
+-------------------------
+
+th23w2_1 has a 16-device form, in which the reset stack and the hold-0 branch each have
+their own A device, and a 14-device form (``study/forms/``), in which one A device at
+VPWR serves both. Both forms went through the same search. Neither meets a row at the
+widths that the generator draws under th23w2_1's held-contact setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - form and version
+     - drawn on one finger
+     - folded
+   * - 16-device, drive ratio
+     - 15 sites, 22.6 %
+     - no layout from 12 to 18 sites
+   * - 16-device, centred
+     - 14 sites, 79.9 mV
+     - no layout from 12 to 18 sites
+   * - 14-device, drive ratio
+     - 13 sites, 27.9 %
+     - no layout from 12 to 18 sites
+   * - 14-device, centred
+     - 13 sites, 33.7 mV
+     - no layout from 12 to 18 sites
+
+On one finger, inv_1's output stage makes Z rise fast, while ZN rises slowly through
+three or four PMOS in series, so t_pHL stays 20 to 30 % longer than t_pLH. The folded
+sizings that balance them widen the shared pull-up to two fingers of 1.1 um each, and
+with held contacts refused the placement search finds no layout up to 6 sites over the
+bound. With held contacts allowed, one slategen run outside the search drew the folded
+14-device centred sizing in 17 sites, spending 88.7 of the 120 work units in 362 s, and
+it measured 30.6 mV after extraction (16.1 mV on the schematic). So no sizing found for
+either form meets the 20 mV row, and th23w2_1 keeps the 16-device form at its widths of
+commit 12cc67e (20 sites), which meets the drive-ratio row (2.2 % after extraction).
+The centred row stays in ``signoff/pending``.
 
 Choice
 ------
+
+The library ships the version with fewer sites, and at equal sites the one with the
+smaller t_pLH + t_pHL.
 
 .. list-table::
    :header-rows: 1
@@ -85,45 +169,70 @@ Choice
      - ships
      - reason
    * - inv_1
-     - drive ratio
-     - the centred inverter needs 1.18 um of PMOS, which folds into two fingers and a
-       fourth site (a third more area), for a threshold 4 mV nearer the middle. The
-       drive-ratio inverter is 5 mV off, inside the 10 mV of the centred row, and the
-       inverter rows of the specification bound its delay ratio
+     - drive ratio, 0.42 and 1.07 um
+     - both versions draw in 3 sites, the bound. The search's drive-ratio pick
+       (0.445 and 1.105 um, 1.0 %) is 1.5 % faster than the centred one. inv_1 drives,
+       loads and sets the output floor of every search, so it keeps its present widths,
+       which meet the row at 0.9 % in 3 sites. Only the centred study cell is redrawn
+       (1.105 um, 3 sites instead of 4)
    * - th12_1
-     - centred
-     - same site count and the same t_pLH + t_pHL within a few percent, 10 mV nearer
-       the middle on its worst input, and less PMOS on A and B
-   * - th22_1
-     - centred
-     - the two versions differ only in the hold-0 PMOS (1.10 against 1.05 um), with the
-       same area and delay sum, and the centred one has the smaller threshold error
-   * - th23w2_1
      - drive ratio
-     - neither version meets the 20 mV of the centred row (see below), and the centred
-       one is further off, 19 % slower in t_pLH + t_pHL and draws 15 % more energy, at
-       the same 20 sites
+     - 8 sites against 9. Neither version meets its row on one finger (11.5 % and
+       24.0 mV in 7 sites), so both fold PMOS
+   * - th22_1
+     - drive ratio
+     - both versions meet their rows on one finger in 10 sites, and the drive-ratio one
+       is 6 % faster
+   * - th23w2_1
+     - drive ratio, 16 devices, as at commit 12cc67e
+     - no searched sizing of either form meets a row (see above)
 
-th23w2_1 has no centred sizing within 20 mV. With B = C = 0, A rises against the reset
-stack and the hold-0 branch, and falls against its own set device (0.42 um, straight
-from ZN to VGND) and the hold-1 branch. Lifting the falling threshold takes a wide
-reset stack, and the same stack then pushes the rising threshold up while A with C = 1
-(reset off) stays low. The schematic search settled at 41 mV with a tapered stack of
-4.0, 2.16 and 1.05 um. Drawn and extracted with 2.01, 3.0 and 5.0 um for the first
-reset PMOS, the centred version was 50.2, 47.7 and 56.7 mV off, so it keeps 3.0 um.
-After extraction the drive-ratio version, 40.9 mV off, is nearer than any centred
-candidate measured. The row stays in ``signoff/pending``.
+Targets
+-------
+
+The change aimed at fewer sites and a smaller (t_pLH + t_pHL) times area than at commit
+12cc67e, whose figures are those of the sign-off run at commit f59bede (the cells did
+not change between the two). The new figures are the search's drawn and extracted ones
+(``study/widths.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites, 12cc67e
+     - sites now
+     - (t_pLH + t_pHL) x area, 12cc67e (ps um2)
+     - now (ps um2)
+   * - th12_1
+     - 8
+     - 8
+     - 3604
+     - 3568
+   * - th22_1
+     - 14
+     - 10
+     - 11181
+     - 6744
+   * - th23w2_1
+     - 20
+     - 20
+     - 16410
+     - 16410, unchanged
+
+th23w2_1's two targets (14 sites or fewer, and a smaller product) are missed and stand
+in ``signoff/pending`` with their figures.
 
 Figures
 -------
 
-The tables below come from two runs of the sizing bench at commit f59bede: on the
-schematics (``benches/sizing.py --schematic``) and in the whole sign-off run, on the
+The tables below come from three runs on the change that introduced the search
+(``doc/budget.rst`` names its commit): the sizing bench on the schematics
+(``benches/sizing.py --schematic``), the sizing bench in the whole sign-off run, on the
 netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
-for the study cells. Only the columns marked schematic are of the first. Area is the
-cell boundary, and single contacts are the diffusion nodes on one licon
-(``checks/contacts.py``). th22_1 and study_th22_1_ratio were drawn in 14 sites then.
-Since commit 6466314 both are drawn in 11 sites (``doc/generator.rst``), and the tables
-still give the figures of the 14-site layouts.
+for the study cells, and the search itself (``benches/search.py``, whose record is
+``study/widths.toml``). Area is the cell boundary, and single contacts are the diffusion
+nodes on one licon (``checks/contacts.py``). The search records list every drawn
+sizing with the aim, the figure predicted from the schematic, the schematic's own figure
+and the extracted one, in mV for centred versions and % for drive-ratio ones.
 
 .. include:: sizing_figures.rst

@@ -243,16 +243,14 @@ larger excesses come from the runs with the held-contact rule refused and allowe
      -
      - drawn with the width that ``[fill]`` of ``tech/slate.toml`` gives
    * - th12_1
-     - 8
-     - 7
-     - At 7 sites a placement needs both the held-contact rule and the bound on nets
-       passing a half-column lifted, and the second is a routing limit. 1.48 um of PMOS in
-       each of the NOR's two series devices takes two fingers each (``doc/sizing.rst``)
+     - 6
+     - 5
+     - ZN lies on both diffusions and needs a strap, and at 5 sites no placement leaves
+       one, even with the held-contact rule and the bound on passing nets lifted
    * - th22_1
-     - 11
      - 10
-     - At 10 sites some half-column is passed by more nets than the tracks hold. Held
-       contacts are allowed, and with the rule it takes 14 sites
+     - 10
+     - Held contacts are allowed
    * - th23w2_1
      - 20
      - 15

@@ -1,18 +1,21 @@
 """Tests for the sizing bench (benches/sizing.py) on the schematics."""
 
+import json
 import os
 import re
 import subprocess
 import sys
+import tomllib
 import unittest
 
 import numpy
 
-from tests.common import ROOT, TextFiles
+from tests.common import ROOT, SLATEGEN, TextFiles, run
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import search  # noqa: E402
 import sizing  # noqa: E402
+from char.gates import GATES  # noqa: E402
 
 CELLS = os.path.join(ROOT, "cells")
 MODELS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -63,25 +66,180 @@ class FiguresTest(unittest.TestCase):
             sizing.levels(vin, numpy.full(len(vin), 1.8))
 
 
-class SearchTest(unittest.TestCase):
-    def test_zero_crossing_in_both_orders(self):
-        # -0.1 at 1.0 um and +0.3 at 2.0 um cross a quarter of the way
-        self.assertEqual(search.zero_crossing([1.0, 2.0], [-0.1, 0.3], 0.01), 1.25)
-        self.assertEqual(search.zero_crossing([1.0, 2.0], [0.3, -0.1], 0.01), 1.75)
-        # no sign change: the least magnitude
-        self.assertEqual(search.zero_crossing([1.0, 1.5, 2.0], [0.3, 0.1, 0.2], 0.01), 1.5)
+class SearchTest(TextFiles, unittest.TestCase):
+    fingers = search.Fingers()
 
-    def test_avoided_span(self):
-        self.assertEqual(search.allowed(1.10, [1.105, 1.18]), 1.10)
-        self.assertEqual(search.allowed(1.11, [1.105, 1.18]), 1.105)
-        self.assertEqual(search.allowed(1.15, [1.105, 1.18]), 1.18)
-        self.assertEqual(search.allowed(1.18, [1.105, 1.18]), 1.18)
+    def test_finger_limits_of_the_template(self):
+        self.assertEqual(self.fingers.limit, {"n": 0.65, "p": 1.105})
+        self.assertEqual(self.fingers.spans("n", 2), [(0.42, 0.65), (0.84, 1.3)])
+        self.assertEqual(self.fingers.spans("p", 2), [(0.42, 2.21)])
+        with self.assertRaises(sizing.MeasureError):
+            search.Fingers(self.write("slate.toml", "[grid]\nstep = 0.005\n"))
+
+    def test_every_width_the_search_may_choose_folds(self):
+        for kind in ("n", "p"):
+            for most in (1, 2):
+                top = self.fingers.spans(kind, most)[-1][1]
+                chosen = set()
+                for points in range(2, 12):
+                    for low in numpy.arange(0.42, top, 0.035):
+                        chosen.update(self.fingers.sweep(kind, most, (low, top), points))
+                        chosen.update(self.fingers.sweep(kind, most, (0.42, low), points))
+                for width in chosen:
+                    self.assertIn(self.fingers.count(width, kind), range(1, most + 1), f"{kind} {width}")
+
+    def test_widths_between_one_and_two_fingers(self):
+        # 0.655 to 0.835 um of NMOS is neither one finger nor two of 0.42 um
+        self.assertEqual([self.fingers.count(width, "n") for width in (0.65, 0.655, 0.835, 0.84)], [1, None, None, 2])
+        self.assertEqual(self.fingers.snap(0.70, "n", 2), 0.65)
+        self.assertEqual(self.fingers.snap(0.80, "n", 2), 0.84)
+        self.assertEqual(self.fingers.snap(0.80, "n", 1), 0.65)
+        self.assertEqual(self.fingers.count(0.4225, "n"), None)
+
+    def test_the_generator_folds_the_same(self):
+        inverter = ".subckt {name} A VGND VNB VPB VPWR Y\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={n} l=0.15\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={p} l=0.15\n.ends\n"
+        template = search.candidate_template(self.folder.name, "inv_1", ["fold_edges", "fold_gap"])
+        edges = self.write("fold_edges.spice", inverter.format(name="fold_edges", n=0.84, p=2.21))
+        gap = self.write("fold_gap.spice", inverter.format(name="fold_gap", n=0.70, p=1.105))
+        run([SLATEGEN, "--python", sys.executable, "--tech", template, "--out", self.folder.name, edges])
+        with self.assertRaisesRegex(AssertionError, "XN is 0.700 um wide"):
+            run([SLATEGEN, "--python", sys.executable, "--tech", template, "--out", self.folder.name, gap])
+        self.assertEqual((self.fingers.count(0.84, "n"), self.fingers.count(2.21, "p"), self.fingers.count(0.70, "n")), (2, 2, None))
+
+    def test_rank_in_both_orders(self):
+        # inside the aim the faster wins, outside it the nearer
+        fast, slow = (2.0, 300.0), (1.0, 400.0)
+        self.assertLess(search.rank(fast, 3.0), search.rank(slow, 3.0))
+        self.assertLess(search.rank(fast, 3.0), search.rank((3.5, 250.0), 3.0))
+        near, far = (3.2, 500.0), (4.0, 200.0)
+        self.assertLess(search.rank(near, 3.0), search.rank(far, 3.0))
+        self.assertLess(search.rank((12.0, None), 15.0), search.rank((14.0, None), 15.0))
+        # a fold costs sites, so one finger wins inside the aim
+        self.assertLess(search.rank(slow, 3.0, 1), search.rank(fast, 3.0, 2))
+        self.assertLess(search.rank(near, 3.0, 2), search.rank(far, 3.0, 1))
+
+    def test_shift_moves_the_schematic_onto_the_drawn(self):
+        schematic = {"ar_b1": {"threshold": 0.88, "delay": 100e-12}, "af_b0": {"threshold": 0.91, "delay": 150e-12}}
+        drawn = {"ar_b1": {"threshold": 0.895, "delay": 160e-12}, "af_b0": {"threshold": 0.90, "delay": 210e-12}}
+        moved = search.predicted(schematic, search.shift_of(drawn, schematic))
+        for label in drawn:
+            self.assertAlmostEqual(moved[label]["threshold"], drawn[label]["threshold"])
+            self.assertAlmostEqual(moved[label]["delay"], drawn[label]["delay"])
+
+    def test_choice_when_none_meets_the_row(self):
+        high, low = {"extracted": 31.0}, {"extracted": 24.5}
+        self.assertEqual(search.choose([high, low], 20), (low, False))
+        self.assertEqual(search.choose([low, high], 20), (low, False))
+        met, later = {"extracted": 19.9}, {"extracted": 12.0}
+        self.assertEqual(search.choose([high, met, later], 20), (met, True))
+        self.assertEqual(search.choose([{"extracted": 20.1}], 20)[1], False)
+        failed = {"failed": "slategen failed"}
+        self.assertEqual(search.choose([failed, high, low], 20), (low, False))
+        for records in ([], [failed]):
+            with self.assertRaises(sizing.MeasureError):
+                search.choose(records, 20)
+
+    def test_folds_only_after_a_drawn_miss(self):
+        unmet = StubSearch(extracted=[25.0, 23.0, 21.0], predicted=30.0)
+        result = unmet.run()
+        self.assertEqual([record["fingers"] for record in unmet.drawn], [1, 2, 2])
+        self.assertFalse(result["meets"])
+        self.assertAlmostEqual(result["chosen"]["extracted"], 21.0)
+        met = StubSearch(extracted=[25.0, 19.0, 5.0], predicted=30.0)
+        result = met.run()
+        self.assertEqual((len(met.drawn), result["meets"]), (2, True))
+        self.assertAlmostEqual(result["chosen"]["extracted"], 19.0)
+        # a sizing the generator cannot draw ends the version with what was measured
+        undrawn = StubSearch(extracted=[25.0, None, 5.0], predicted=30.0)
+        result = undrawn.run()
+        self.assertEqual((len(undrawn.drawn), result["meets"], "failed" in undrawn.drawn[1]), (2, False, True))
+        self.assertAlmostEqual(result["chosen"]["extracted"], 25.0)
+
+    def test_a_finished_run_is_read_back_only_for_its_own_netlist(self):
+        netlist = self.write("cand.spice", "* no subcircuit, so a real run fails\n")
+        folder = os.path.join(self.folder.name, "run")
+        os.makedirs(folder)
+        kept = {"ar": {"threshold": 0.9}}
+        with open(os.path.join(folder, "figures.json"), "w") as handle:
+            json.dump({"netlist": "* no subcircuit, so a real run fails\n", "version": "centred", "figures": kept}, handle)
+        self.assertEqual(search.measure_one("th22_1", netlist, "cand", "centred", {}, folder), kept)
+        with self.assertRaises(sizing.MeasureError):
+            search.measure_one("th22_1", netlist, "cand", "ratio", {}, folder)
+        self.write("cand.spice", "* another netlist\n")
+        with self.assertRaises(sizing.MeasureError):
+            search.measure_one("th22_1", netlist, "cand", "centred", {}, folder)
+
+    def test_trim_keeps_only_the_folds_that_the_aim_needs(self):
+        # XPA back on one finger costs 6 mV and leaves the aim, XPB costs 1 mV and stays inside
+        for order in (["XPA", "XPB"], ["XPB", "XPA"]):
+            stub = TrimStub(order)
+            widths, best = stub.trim({"XPA": 2.0, "XPB": 2.0}, (12.0, None), {}, 15.0)
+            self.assertEqual(widths, {"XPA": 2.0, "XPB": 1.105}, order)
+            self.assertAlmostEqual(best[0], 13.0)
+
+    def test_output_stage_keeps_the_drive_of_inv_1(self):
+        inverter = {"n": 0.42, "p": 1.07}
+        text = ("XNZ Z ZN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
+                "XPZ VPWR ZN Z VPB sky130_fd_pr__pfet_01v8 w=0.6 l=0.15\n"
+                "XNHZ NH Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
+        self.assertEqual(search.drive_floor(text, "Z", inverter), {"XNZ": 0.42, "XPZ": 1.07})
+        self.assertEqual(search.drive_floor(text, "Y", inverter), {})
+        self.assertEqual(search.inverter_widths(), inverter)
+
+    def test_row_limits_are_the_locked_ones(self):
+        self.assertEqual(search.row_limit("th23w2_1", "centred"), 20)
+        self.assertEqual(search.row_limit("inv_1", "centred"), 10)
+        self.assertEqual(search.row_limit("th22_1", "ratio"), 5)
+        with self.assertRaises(sizing.MeasureError):
+            search.row_limit("nokit_1", "ratio")
 
     def test_widths_written(self):
         text = ".subckt th12_1 A B VGND VNB VPB VPWR Z\nXPA ZN A PB VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15\n.ends\n"
         out = search.with_widths(text, "th12_1", "cand_th12_1_0", {"XPA": 1.48})
         self.assertIn(".subckt cand_th12_1_0 A B", out)
         self.assertIn("w=1.48 l=0.15", out)
+        self.assertEqual(search.kinds(out), {"XPA": "p"})
+
+
+class TrimStub(search.Search):
+    """A search whose schematic error grows by a set step for each device on one finger."""
+
+    def __init__(self, order):
+        self.fingers = search.Fingers()
+        self.kinds = {"XPA": "p", "XPB": "p"}
+        self.order = order
+        self.version, self.config, self.trace = "centred", {"vdd": 1.8}, []
+
+    def schematic(self, widths):
+        error = 12.0 + 6.0 * (widths["XPA"] <= 1.105) + 1.0 * (widths["XPB"] <= 1.105)
+        return {"ar": {"threshold": 0.9 + error / 1000}}
+
+
+class StubSearch(search.Search):
+    """A search whose sweeps and drawings are given, for the order of its stages."""
+
+    def __init__(self, extracted, predicted):
+        self.plan = {"refinements": len(extracted), "fingers": 2}
+        self.version, self.limit, self.guard = "centred", 20, 5.0
+        self.config = {"vdd": 1.8}
+        self.unit, self.drawn, self.trace, self.count = "stub", [], [], 0
+        self.extracted = list(extracted)
+        self.value = predicted
+
+    def start(self, most):
+        return {"XP": 1.0}
+
+    def descend(self, widths, most, shift, aim):
+        return dict(widths, XP=most * 1.0), (self.value, None)
+
+    def trim(self, widths, best, shift, aim):
+        return widths, best
+
+    def refine(self, number, widths):
+        if self.extracted[number - 1] is None:
+            raise sizing.MeasureError("slategen failed")
+        error = self.extracted[number - 1] / 1000
+        return {"ar": {"threshold": 0.9 + error}}, {"ar": {"threshold": 0.9}}, 10
 
 
 class ShippedWidthsTest(unittest.TestCase):
@@ -91,25 +249,56 @@ class ShippedWidthsTest(unittest.TestCase):
         with open(os.path.join(ROOT, "doc", "sizing_figures.rst")) as handle:
             text = handle.read()
         found = {}
-        parts = re.split(r"(?m)^(\w+)\n-+\n", text)
-        for cell, body in zip(parts[1::2], parts[2::2]):
+        parts = re.split(r"(?m)^(\w+)(?: \(not shipped\))?\n-+\n", text)
+        for unit, body in zip(parts[1::2], parts[2::2]):
             table = body.split("\n\n.. list-table::", 1)[0]
             rows = re.findall(r"(?m)^   \* - (\w+)\n     - ([\d.]+)\n     - ([\d.]+)$", table)
-            found[cell] = {device: {"ratio": float(ratio), "centred": float(centred)} for device, ratio, centred in rows}
+            found[unit] = {device: {"ratio": float(ratio), "centred": float(centred)} for device, ratio, centred in rows}
         return found
+
+    def compare(self, path, documented, version):
+        with open(path) as handle:
+            drawn = search.devices(handle.read())
+        self.assertEqual(sorted(drawn), sorted(documented), path)
+        for device, width in drawn.items():
+            self.assertAlmostEqual(width, documented[device][version], places=3, msg=f"{path} {device}")
 
     def test_schematics_match_the_study(self):
         documented = self.doc_widths()
         shipped = sizing.choices()
-        self.assertEqual(sorted(documented), sorted(shipped))
+        self.assertEqual(sorted(unit for unit in documented if unit in GATES), sorted(shipped))
         for cell, ships in shipped.items():
+            for version, name in sizing.version_cells(cell, ships).items():
+                folder = "cells" if name == cell else "study"
+                self.compare(os.path.join(ROOT, folder, f"{name}.spice"), documented[cell], version)
+
+    def test_forms_match_the_study(self):
+        documented = self.doc_widths()
+        forms = sorted(os.listdir(os.path.join(ROOT, "study", "forms")))
+        self.assertTrue(forms)
+        for name in forms:
+            unit, version = re.fullmatch(r"study_(\w+)_(ratio|centred)\.spice", name).groups()
+            self.compare(os.path.join(ROOT, "study", "forms", name), documented[unit], version)
+
+    def test_rows_left_unmet_are_pending(self):
+        # a searched sizing that ships or stays in the study and misses its row keeps a pending row
+        with open(os.path.join(ROOT, "study", "widths.toml"), "rb") as handle:
+            found = tomllib.load(handle)
+        with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+            pending = {line.split("\t")[0] for line in handle if line.strip() and not line.startswith("#")}
+        checked = 0
+        for cell, ships in sizing.choices().items():
             for version, name in sizing.version_cells(cell, ships).items():
                 folder = "cells" if name == cell else "study"
                 with open(os.path.join(ROOT, folder, f"{name}.spice")) as handle:
                     drawn = search.devices(handle.read())
-                self.assertEqual(sorted(drawn), sorted(documented[cell]), name)
-                for device, width in drawn.items():
-                    self.assertAlmostEqual(width, documented[cell][device][version], places=3, msg=f"{name} {device}")
+                entry = found[cell][version]
+                if any(abs(width - entry[device]) > 1e-6 for device, width in drawn.items()):
+                    continue
+                checked += 1
+                if not entry["meets"]:
+                    self.assertIn(f"slate:spec:study_{cell}_{search.FIGURE[version]}", pending)
+        self.assertGreater(checked, 0)
 
 
 class BenchTest(TextFiles, unittest.TestCase):

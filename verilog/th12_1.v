@@ -13,7 +13,7 @@ module th12_1 (
 );
   assign Z = A | B;
   specify
-    (A => Z) = (0.143, 0.167);
-    (B => Z) = (0.161, 0.182);
+    (A => Z) = (0.152, 0.164);
+    (B => Z) = (0.168, 0.174);
   endspecify
 endmodule

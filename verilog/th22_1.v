@@ -26,7 +26,7 @@ module th22_1 (
 );
   th22_1_state state (Z, A, B);
   specify
-    (A => Z) = (0.250, 0.262);
-    (B => Z) = (0.237, 0.268);
+    (A => Z) = (0.227, 0.235);
+    (B => Z) = (0.214, 0.240);
   endspecify
 endmodule

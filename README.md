@@ -41,8 +41,8 @@ each with its reason, and no release is cut while that list holds a row.
 | `checks/` | the margin and contact-count checks |
 | `block/` | the ncl_add4 adder: its netlist generator, netlist, testbench, flow configuration and platform writer (`doc/block.rst`) |
 | `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
-| `benches/` | the sizing bench, its width search and layout refinement, and the extraction of study cells |
-| `study/` | the sizing study: the study cells' schematics, the search plan and its result, and which sizing each cell ships |
+| `benches/` | the sizing bench, its width search with drawn refinements, and the extraction of study cells |
+| `study/` | the sizing study: the study cells' schematics, th23w2_1's 16-device form (`study/forms/`), the search plan and its result, and which sizing each cell ships |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
