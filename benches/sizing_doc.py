@@ -88,16 +88,21 @@ def searched(path, shipped):
     folder = os.path.dirname(os.path.abspath(path))
     vdd = sizing.schematic_corner()["vdd"]
     lines = heading("Search records", "-")
-    rows = []
+    rows, failures = [], []
     for result in results:
         for number, record in enumerate(result["drawn"], 1):
-            rows.append([
-                f"{result['unit']} {result['version']}", str(number), str(record["fingers"]), str(record["sites"]),
-                f"{record['aim']:.2f}", f"{record['predicted']:.2f}", f"{record['schematic']:.2f}", f"{record['extracted']:.2f}",
-                str(record["candidates"]),
-            ])
+            name = f"{result['unit']} {result['version']}"
+            if "failed" in record:
+                failures.append(f"* {name}, drawing {number}: {record['failed'].split(': ', 2)[-1]}")
+                measured = ["not drawn", f"{record['aim']:.2f}", f"{record['predicted']:.2f}", "", ""]
+            else:
+                measured = [str(record["sites"]), f"{record['aim']:.2f}", f"{record['predicted']:.2f}",
+                            f"{record['schematic']:.2f}", f"{record['extracted']:.2f}"]
+            rows.append([name, str(number), str(record["fingers"])] + measured + [str(record["candidates"])])
     lines += table(["unit and version", "drawn", "most fingers", "sites", "aim", "predicted", "schematic", "extracted",
                     "schematic runs so far"], rows)
+    if failures:
+        lines += ["The generator refused these sizings:", ""] + failures + [""]
 
     for unit in sorted({result["unit"] for result in results} - set(shipped)):
         lines += heading(f"{unit} (not shipped)", "-")
@@ -105,7 +110,7 @@ def searched(path, shipped):
         chosen = {version: result["chosen"] for version, result in found.items()}
         order = ["ratio", "centred"]
         devices = sorted(chosen["ratio"]["widths"])
-        lines += table(["device", "ratio (um)", "centred (um)"], [[device] + [f"{chosen[version]['widths'][device]:.2f}" for version in order] for device in devices])
+        lines += table(["device", "ratio (um)", "centred (um)"], [[device] + [f"{chosen[version]['widths'][device]:g}" for version in order] for device in devices])
         runs = {key: {version: summarise(chosen[version]["figures"][key], vdd) for version in order} for key in ("schematic", "extracted")}
         columns = [(version, key) for version in order for key in ("schematic", "extracted")]
         layout = {}
@@ -157,7 +162,7 @@ def main():
         lines += heading(cell, "-")
 
         found = {version: widths(paths[version]) for version in order}
-        rows = [[device] + [f"{found[version][device]:.2f}" for version in order] for device in found["ratio"]]
+        rows = [[device] + [f"{found[version][device]:g}" for version in order] for device in found["ratio"]]
         lines += table(["device", "ratio (um)", "centred (um)"], rows)
 
         layout = {}

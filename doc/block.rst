@@ -148,7 +148,7 @@ th12_1 in 8 sites and th22_1 in 10 after the sizing search (``doc/sizing.rst``).
      - 1083 um of wire, 0 violations
    * - signoff ``routed``
      - every row cell used as now drawn, DRC clean in Magic and in the kit's KLayout
-       deck, LVS 727 devices matched
+       deck, LVS 753 devices matched
 
 The router places its li1-to-met1 vias from the LEF alone. Magic writes no cut layer
 into the LEF, so ``scripts/lef.tcl`` adds every mcon of a cell that is off the rails as

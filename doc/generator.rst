@@ -69,10 +69,11 @@ is a series node of two fingers that share its contact column, which gets no con
 (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
 
 A held contact often routes all the same, wherever the outer net can cross on li1 at
-some open site. th22_1 at its widths of commit 12cc67e (``tests/cases/th22_frozen.spice``)
-is drawn in 11 sites with held contacts, where the rule would take 14. Refusing every held contact in placement is therefore stricter than routing
-needs, and it costs sites. It also keeps placements
-that would never route away from the router. Which of the two matters more depends on
+some open site. th22_1 at its widths of commit 12cc67e
+(``tests/cases/th22_frozen.spice``) is drawn in 11 sites with held contacts, where the
+rule would take 14. Refusing every held contact in placement is therefore stricter than
+routing needs, and it costs sites. It also keeps placements that would never route away
+from the router. Which of the two matters more depends on
 the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
 name: ``refused`` keeps it in the placement model and ``allowed`` leaves held contacts
 to routing. A cell with no setting fails with its name, and so does a value that is
@@ -281,7 +282,7 @@ Measured
 
 ``make bench`` draws every library cell, generator case and study cell afresh, each in
 its own ``slategen`` run on one core, so each pays one Python start. The table is its
-run at commit 8cd5f86 on core 5, while other runs shared the machine, so the times are
+run at commit 34b7128 on core 7, while other runs shared the machine, so the times are
 a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
 ``cons`` are the size of the first routing model, ``work`` is the sum of CP-SAT's
 deterministic time and ``largest`` is the solve that came nearest its own limit, as a
@@ -309,7 +310,17 @@ share of that limit.
      - 546
      - 0.002
      - 0.0
-     - 2.0
+     - 1.3
+   * - tap_1
+     - 1
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.000
+     -
+     - 0.0
    * - conb_1
      - 4
      - 4
@@ -319,27 +330,27 @@ share of that limit.
      - 5,641
      - 0.104
      - 0.1
-     - 2.9
+     - 1.4
    * - th12_1
      - 8
-     - 7
-     - 2
-     - 18
-     - 3,343
-     - 16,016
-     - 2.326
-     - 1.3
-     - 12.4
-   * - th22_1
-     - 11
+     - 8
+     - 1
      - 10
-     - 6
-     - 36
-     - 7,973
-     - 40,953
-     - 10.956
-     - 2.1
-     - 40.8
+     - 2,709
+     - 12,536
+     - 1.378
+     - 0.9
+     - 5.8
+   * - th22_1
+     - 10
+     - 10
+     - 2
+     - 23
+     - 7,200
+     - 36,162
+     - 4.302
+     - 2.0
+     - 14.0
    * - th23w2_1
      - 20
      - 15
@@ -349,8 +360,28 @@ share of that limit.
      - 62,381
      - 35.130
      - 78.3
-     - 50.6
-   * - th23_1 (case)
+     - 65.9
+   * - fill_1
+     - 1
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.000
+     -
+     - 0.0
+   * - fill_2
+     - 2
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.000
+     -
+     - 0.0
+   * - th23_1
      - 17
      - 14
      - 4
@@ -359,8 +390,8 @@ share of that limit.
      - 50,461
      - 19.799
      - 46.2
-     - 25.1
-   * - th33_1 (case)
+     - 56.9
+   * - th33_1
      - 12
      - 10
      - 3
@@ -369,8 +400,8 @@ share of that limit.
      - 33,335
      - 1.878
      - 2.4
-     - 6.7
-   * - th22_frozen (case)
+     - 10.2
+   * - th22_frozen
      - 11
      - 10
      - 6
@@ -379,37 +410,37 @@ share of that limit.
      - 40,953
      - 10.956
      - 2.1
-     - 43.8
+     - 38.1
    * - study_inv_1_centred
-     - 4
-     - 4
+     - 3
+     - 3
      - 1
-     - 6
-     - 1,115
-     - 4,396
-     - 0.035
+     - 4
+     - 244
+     - 546
+     - 0.002
      - 0.0
-     - 1.0
-   * - study_th12_1_ratio
+     - 0.7
+   * - study_th12_1_centred
+     - 9
      - 8
-     - 7
      - 2
      - 18
-     - 3,343
-     - 16,016
-     - 2.326
-     - 1.3
-     - 7.2
-   * - study_th22_1_ratio
-     - 11
+     - 3,525
+     - 16,812
+     - 1.548
+     - 1.1
+     - 6.1
+   * - study_th22_1_centred
      - 10
-     - 6
-     - 36
-     - 7,973
-     - 40,953
-     - 10.956
-     - 2.1
-     - 32.1
+     - 10
+     - 1
+     - 15
+     - 6,090
+     - 30,990
+     - 1.915
+     - 2.0
+     - 6.4
    * - study_th23w2_1_centred
      - 20
      - 17
@@ -419,7 +450,7 @@ share of that limit.
      - 114,251
      - 75.071
      - 53.3
-     - 271.3
+     - 417.8
 
 tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23w2_1's largest
 solve is its proof that 19 sites hold no placement, 15.7 of its 20 units. A build whose

@@ -62,7 +62,7 @@ Search
 ------
 
 ``benches/search.py`` finds the widths of both versions of every unit of
-``study/search.toml``. A unit is a cell, or another form of one (th23w2_1's 16-device
+``study/search.toml``. A unit is a cell, or another form of one (th23w2_1's 14-device
 form in ``study/forms/``). Every device is a variable, the NMOS and the output stage
 included, and the search keeps to widths that the generator can draw. It reads the
 finger limits from ``tech/slate.toml`` as the fold stage does.
@@ -134,27 +134,28 @@ widths that the generator draws under th23w2_1's held-contact setting:
      - folded
    * - 16-device, drive ratio
      - 15 sites, 22.6 %
-     - no layout from 12 to 18 sites
+     - placement at 19 sites undecided at its work limit
    * - 16-device, centred
      - 14 sites, 79.9 mV
-     - no layout from 12 to 18 sites
+     - placement at 19 sites undecided at its work limit
    * - 14-device, drive ratio
      - 13 sites, 27.9 %
-     - no layout from 12 to 18 sites
+     - placement at 20 sites undecided at its work limit
    * - 14-device, centred
      - 13 sites, 33.7 mV
      - no layout from 12 to 18 sites
 
 On one finger, inv_1's output stage makes Z rise fast, while ZN rises slowly through
 three or four PMOS in series, so t_pHL stays 20 to 30 % longer than t_pLH. The folded
-sizings that balance them widen the shared pull-up to two fingers of 1.1 um each, and
-with held contacts refused the placement search finds no layout up to 6 sites over the
-bound. With held contacts allowed, one slategen run outside the search drew the folded
-14-device centred sizing in 17 sites, spending 88.7 of the 120 work units in 362 s, and
-it measured 30.6 mV after extraction (16.1 mV on the schematic). So no sizing found for
-either form meets the 20 mV row, and th23w2_1 keeps the 16-device form at its widths of
-commit 12cc67e (20 sites), which meets the drive-ratio row (2.2 % after extraction).
-The centred row stays in ``signoff/pending``.
+sizings that the search then finds put three to six devices on two fingers, and with
+held contacts refused the placement search either proves that no layout exists up to
+18 sites or leaves a placement at 19 or 20 sites undecided at its work limit. With held
+contacts allowed, one slategen run outside the search drew the folded 14-device centred
+sizing in 17 sites, spending 88.7 of the 120 work units in 362 s, and it measured
+30.6 mV after extraction (16.1 mV on the schematic). So no sizing found for either form
+meets the 20 mV row, and th23w2_1 keeps the 16-device form at its widths of commit
+12cc67e (20 sites), which meets the drive-ratio row (3.7 % after extraction in the
+sign-off run at commit 34b7128). The centred row stays in ``signoff/pending``.
 
 Choice
 ------
@@ -192,8 +193,8 @@ Targets
 
 The change aimed at fewer sites and a smaller (t_pLH + t_pHL) times area than at commit
 12cc67e, whose figures are those of the sign-off run at commit f59bede (the cells did
-not change between the two). The new figures are the search's drawn and extracted ones
-(``study/widths.toml``).
+not change between the two). The new figures are from the sign-off run at commit
+34b7128.
 
 .. list-table::
    :header-rows: 1
@@ -207,26 +208,26 @@ not change between the two). The new figures are the search's drawn and extracte
      - 8
      - 8
      - 3604
-     - 3568
+     - 3571
    * - th22_1
      - 14
      - 10
      - 11181
-     - 6744
+     - 6747
    * - th23w2_1
      - 20
      - 20
      - 16410
-     - 16410, unchanged
+     - 16798
 
 th23w2_1's two targets (14 sites or fewer, and a smaller product) are missed and stand
-in ``signoff/pending`` with their figures.
+in ``signoff/pending`` with their figures. Its product grew although its widths did not,
+because the via spots of routing moved its layout after commit 12cc67e.
 
 Figures
 -------
 
-The tables below come from three runs on the change that introduced the search
-(``doc/budget.rst`` names its commit): the sizing bench on the schematics
+The tables below come from three runs at commit 34b7128: the sizing bench on the schematics
 (``benches/sizing.py --schematic``), the sizing bench in the whole sign-off run, on the
 netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
 for the study cells, and the search itself (``benches/search.py``, whose record is

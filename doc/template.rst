@@ -204,7 +204,7 @@ row after folding, two positions for each diffusion trail past the first (a brea
 two empty positions), and the two empty end positions. A row needs one trail for each
 pair of nets of odd degree in each connected part, and at least one. The generator
 computes the bound from the schematic, starts its search there and prints it with its
-result. Drawn widths come from ``make bench`` at commit 8cd5f86 (``doc/generator.rst``),
+result. Drawn widths come from ``make bench`` at commit 34b7128 (``doc/generator.rst``),
 and the others are estimates until their cells are drawn. Where a cell is one site over
 its bound, the generator test ``a_site_over_the_bound_goes_to_the_passing_nets`` solves
 its placement at the bound with each placement rule lifted in turn. The causes of the
@@ -243,14 +243,13 @@ larger excesses come from the runs with the held-contact rule refused and allowe
      -
      - drawn with the width that ``[fill]`` of ``tech/slate.toml`` gives
    * - th12_1
-     - 6
-     - 5
-     - ZN lies on both diffusions and needs a strap, and at 5 sites no placement leaves
-       one, even with the held-contact rule and the bound on passing nets lifted
+     - 8
+     - 8
+     - XPB's 1.615 um takes two fingers (``doc/sizing.rst``)
    * - th22_1
      - 10
      - 10
-     - Held contacts are allowed
+     - held contacts allowed
    * - th23w2_1
      - 20
      - 15
@@ -266,11 +265,12 @@ larger excesses come from the runs with the held-contact rule refused and allowe
    * - th33_1
      - 12
      - 10
-     - generator case (``tests/cases/th33_1.spice``). At 10 sites as th22_1. At 11 sites
+     - generator case (``tests/cases/th33_1.spice``). At 10 sites as th22_frozen. At 11 sites
        placements exist with held contacts allowed, but none of the four routes with a
        via spot for every port. Both settings draw it at 12 sites, so it keeps the rule
    * - th22_frozen
      - 11
      - 10
      - generator case (``tests/cases/th22_frozen.spice``), th22_1 at its widths of commit
-       12cc67e. As th22_1
+       12cc67e. At 10 sites some half-column is passed by more nets than the tracks hold.
+       Held contacts are allowed, and with the rule it takes 14 sites

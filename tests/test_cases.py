@@ -130,7 +130,7 @@ class Settings(unittest.TestCase):
         with open(os.path.join(ROOT, "tech", "slate.toml"), "rb") as handle:
             settings = set(tomllib.load(handle)["held_contacts"])
         placed = set()
-        for folder in ("cells", "study", os.path.join("tests", "cases")):
+        for folder in ("cells", "study", os.path.join("study", "forms"), os.path.join("tests", "cases")):
             for name in os.listdir(os.path.join(ROOT, folder)):
                 if not name.endswith(".spice"):
                     continue
@@ -139,7 +139,7 @@ class Settings(unittest.TestCase):
                 subcircuit = re.search(r"(?im)^\.subckt\s+(\S+)", text)
                 if subcircuit and re.search(r"(?im)^x\S*\s.*sky130_fd_pr__[np]fet_01v8", text):
                     placed.add(subcircuit.group(1))
-        self.assertTrue({"th22_1", "th23_1", "th22_frozen", "study_th22_1_ratio"} <= placed)
+        self.assertTrue({"th22_1", "th23_1", "th22_frozen", "study_th22_1_centred"} <= placed)
         self.assertEqual(settings - placed, set(), "settings for cells that no schematic draws")
         self.assertEqual(placed - settings, set(), "schematics with devices and no setting")
 

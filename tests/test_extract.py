@@ -7,11 +7,12 @@ import unittest
 
 from tests.common import ROOT, run
 
-CELL = "study_inv_1_centred"
+CELL = "study_th12_1_centred"
 NETLIST = os.path.join(ROOT, "build", "study", f"{CELL}.spice")
 SCHEMATIC = os.path.join(ROOT, "study", f"{CELL}.spice")
 DEVICE = re.compile(r"X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet_01v8)\b(.*)")
-CAPACITOR = re.compile(r"C\S+ \S+ \S+ [0-9.e+-]+[a-z]*$")
+# Magic may end a substrate capacitor of an inner net with a FLOATING comment
+CAPACITOR = re.compile(r"C\S+ \S+ \S+ [0-9.e+-]+[a-z]*( \$ \*\*FLOATING)?$")
 
 
 def lines_of(path):
@@ -70,15 +71,15 @@ class ExtractTest(unittest.TestCase):
             elif not line.startswith("*"):
                 self.fail(f"{NETLIST}: unexpected line {line!r}")
 
-        drawn = {"nfet_01v8": 0.0, "pfet_01v8": 0.0}
+        drawn = {"nfet_01v8": [], "pfet_01v8": []}
         for line in subcircuit(SCHEMATIC, CELL)[1]:
             device = DEVICE.match(line)
             if device:
-                drawn[device.group(5)] += parameters(device.group(6))["w"]
-        self.assertEqual(len(widths["nfet_01v8"]), 1)
-        self.assertAlmostEqual(widths["nfet_01v8"][0], drawn["nfet_01v8"], places=3)
-        self.assertGreater(len(widths["pfet_01v8"]), 1)
-        self.assertAlmostEqual(sum(widths["pfet_01v8"]), drawn["pfet_01v8"], places=3)
+                drawn[device.group(5)].append(parameters(device.group(6))["w"])
+        self.assertEqual(len(widths["nfet_01v8"]), len(drawn["nfet_01v8"]))
+        self.assertGreater(len(widths["pfet_01v8"]), len(drawn["pfet_01v8"]))
+        for kind in widths:
+            self.assertAlmostEqual(sum(widths[kind]), sum(drawn[kind]), places=3)
         self.assertGreater(capacitors, 0)
 
     def test_missing_cell(self):

@@ -165,18 +165,13 @@ fn a_site_over_the_bound_goes_to_the_passing_nets() {
     let tracks = template(&[]).place;
     let lifted = tech::Place { passing: 99, passing_strap: 99 };
     use solver::Status::{Infeasible, Optimal};
-    for (cell, bound, lifted_status) in [
-        ("tests/cases/th22_frozen.spice", 10, Optimal),
-        ("tests/cases/th33_1.spice", 10, Optimal),
-        // th12_1's ZN needs a strap of its own, which no lifted rule gives at 5 sites
-        ("cells/th12_1.spice", 5, Infeasible),
-    ] {
+    for (cell, bound) in [("tests/cases/th22_frozen.spice", 10), ("tests/cases/th33_1.spice", 10)] {
         let statuses = [
             place_status_held(cell, bound, &tracks, false, &run),
             place_status_held(cell, bound, &lifted, false, &run),
             place_status_held(cell, bound, &lifted, true, &run),
         ];
-        assert_eq!(statuses, [Infeasible, lifted_status, Infeasible], "{}", cell);
+        assert_eq!(statuses, [Infeasible, Optimal, Infeasible], "{}", cell);
     }
 }
 
