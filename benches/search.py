@@ -182,13 +182,17 @@ def shift_of(drawn, schematic):
 def measure_one(gate_name, netlist, name, version, config, folder, driver=None):
     """Figures of one candidate by transition label, in a run of its own, driven and loaded by inv_1."""
     files = [netlist, driver or os.path.join(ROOT, "cells", "inv_1.spice")]
-    with open(netlist) as handle:
-        own = handle.read()
+    # a finished run is read back only for the same netlists, version and bench settings
+    texts = []
+    for path in files:
+        with open(path) as handle:
+            texts.append(handle.read())
+    key = {"netlists": texts, "version": version, "config": config}
     saved = os.path.join(folder, "figures.json")
     if os.path.isfile(saved):
         with open(saved) as handle:
             kept = json.load(handle)
-        if kept["netlist"] == own and kept["version"] == version:
+        if kept["key"] == key:
             return kept["figures"]
     text = sizing.subcircuits(files, os.devnull)
     pins = {name: sizing.ports(text, name)}
@@ -205,7 +209,7 @@ def measure_one(gate_name, netlist, name, version, config, folder, driver=None):
                 if key in move:
                     entry[key] = move[key]
     with open(saved, "w") as handle:
-        json.dump({"netlist": own, "version": version, "figures": found}, handle)
+        json.dump({"key": key, "figures": found}, handle)
     return found
 
 

@@ -115,8 +115,11 @@ the result:
    error is kept and its row stays in ``signoff/pending`` with the figure.
 
 Each search is bounded by count: three drawings, two stages, two rounds and five
-candidates per device. Schematic runs are cached by their netlist, so a search run
-again on the same folder repeats only the drawings.
+candidates per device. Every measurement is kept with the netlists and bench settings
+it ran on, so a search run again on the same folder repeats only the drawings. The run
+that wrote ``study/widths.toml`` took 58 minutes on 8 cores shared with other runs, and
+it read the measurements of inv_1, th12_1 and th22_1 back from an earlier run on the
+same folder. CI therefore runs the sizing bench on the chosen versions, not the search.
 
 The two forms of th23w2_1
 -------------------------

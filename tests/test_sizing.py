@@ -157,17 +157,22 @@ class SearchTest(TextFiles, unittest.TestCase):
 
     def test_a_finished_run_is_read_back_only_for_its_own_netlist(self):
         netlist = self.write("cand.spice", "* no subcircuit, so a real run fails\n")
+        driver = self.write("driver.spice", "* the driver\n")
         folder = os.path.join(self.folder.name, "run")
         os.makedirs(folder)
         kept = {"ar": {"threshold": 0.9}}
+        key = {"netlists": ["* no subcircuit, so a real run fails\n", "* the driver\n"], "version": "centred", "config": {"vdd": 1.8}}
         with open(os.path.join(folder, "figures.json"), "w") as handle:
-            json.dump({"netlist": "* no subcircuit, so a real run fails\n", "version": "centred", "figures": kept}, handle)
-        self.assertEqual(search.measure_one("th22_1", netlist, "cand", "centred", {}, folder), kept)
+            json.dump({"key": key, "figures": kept}, handle)
+        self.assertEqual(search.measure_one("th22_1", netlist, "cand", "centred", {"vdd": 1.8}, folder, driver), kept)
+
+        # another version, setting, driver or netlist runs again, and these fail
+        for version, config in (("ratio", {"vdd": 1.8}), ("centred", {"vdd": 1.6})):
+            with self.assertRaises(sizing.MeasureError):
+                search.measure_one("th22_1", netlist, "cand", version, config, folder, driver)
+        self.write("driver.spice", "* another driver\n")
         with self.assertRaises(sizing.MeasureError):
-            search.measure_one("th22_1", netlist, "cand", "ratio", {}, folder)
-        self.write("cand.spice", "* another netlist\n")
-        with self.assertRaises(sizing.MeasureError):
-            search.measure_one("th22_1", netlist, "cand", "centred", {}, folder)
+            search.measure_one("th22_1", netlist, "cand", "centred", {"vdd": 1.8}, folder, driver)
 
     def test_trim_keeps_only_the_folds_that_the_aim_needs(self):
         # XPA back on one finger costs 6 mV and leaves the aim, XPB costs 1 mV and stays inside
