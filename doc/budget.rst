@@ -69,6 +69,13 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        both green. Of the 2-core run, the Python tests take 713 s and drawing
        study_th23w2_1_centred 364 s, because its first placement at 20 sites must be
        proved not to route with the via spots (``doc/generator.rst``)
+   * - ``.ci/run`` on a clean clone, empty HOME, after the sizing search: th12_1 in 8 sites,
+       th22_1 in 10 and the study cells of both redrawn
+     - 1278 s
+     -
+     - one run at commit fe8cafc on 8 cores, green, while nothing else ran. The Python
+       tests take 458 s, the faults check 105 s and drawing study_th23w2_1_centred
+       278 s. The 2-core time was not measured for this change
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
