@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Tables of doc/sizing.rst from two runs of the sizing bench, one on the schematics and one after extraction."""
+"""Tables of doc/sizing.rst from the sizing bench on the schematics and after extraction, and from the width search."""
 
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 
@@ -19,7 +18,7 @@ BOUNDARY = (235, 4)
 
 def widths(path):
     with open(path) as handle:
-        return {line.split()[0]: float(re.search(r"\bw=(\S+)", line).group(1)) for line in handle if re.match(r"(?i)^x\w+\s.*\bw=", line)}
+        return search.devices(handle.read())
 
 
 def area(gds):
