@@ -33,7 +33,7 @@ ROUTED := build/block/results/slate/ncl_add4/base
 FLOW_SOURCES := block/config.mk block/ncl_add4.v block/ncl_add4.sdc block/keep.tcl block/no_buffer.tcl
 CHAR_SOURCES := char/characterise.py char/gates.py char/ngspice.py tech/slate.toml signoff/slate.limits.toml
 
-.PHONY: all lib views block gen venv lef-update views-update reports bench study check test test-gen test-py signoff clean
+.PHONY: all lib views block gen venv lef-update views-update reports bench study benches check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: lib views block
@@ -116,6 +116,19 @@ build/study/study_%.spice: build/gds/study_%.gds benches/extract.tcl
 	SLATE_CELL=study_$* SLATE_MAG=build/mag SLATE_WORK=build/study/study_$* SLATE_SPICE=$@ $(MAGIC) benches/extract.tcl > build/study/study_$*/magic.log 2>&1 || (cat build/study/study_$*/magic.log; exit 1)
 	@grep -Eq '^\.subckt study_$*( |$$)' $@ || (cat build/study/study_$*/magic.log; echo "$@ holds no .subckt study_$*"; exit 1)
 
+# what the benches include besides the cells: the rows' bounds, and tap_1 abutted to inv_1
+# with its well and substrate kept apart from the rails by a resistor
+benches: build/benches/limits.spice build/benches/rails_tap_inv_1.spice
+
+build/benches/limits.spice: signoff/slate.limits.toml benches/limits.py
+	@mkdir -p build/benches
+	$(PYTHON3) benches/limits.py $< --out $@
+
+build/benches/rails_tap_inv_1.spice: build/gds/tap_1.gds build/gds/inv_1.gds benches/extract.tcl
+	@rm -f $@ && mkdir -p build/benches/rails_tap_inv_1
+	SLATE_CELL=rails_tap_inv_1 SLATE_ROW="tap_1 inv_1" SLATE_PORTS=inv_1 SLATE_MAG=build/mag SLATE_WORK=build/benches/rails_tap_inv_1 SLATE_SPICE=$@ $(MAGIC) benches/extract.tcl > build/benches/rails_tap_inv_1/magic.log 2>&1 || (cat build/benches/rails_tap_inv_1/magic.log; exit 1)
+	@grep -Eq '^\.subckt rails_tap_inv_1 ' $@ || (cat build/benches/rails_tap_inv_1/magic.log; echo "$@ holds no .subckt rails_tap_inv_1"; exit 1)
+
 # committed views, refreshed from the build
 lef-update: $(LEF)
 	cp $(CELLS:%=build/lef/%.lef) lef/
@@ -150,16 +163,16 @@ test: test-gen test-py
 test-gen: $(VENV)/.done
 	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
 
-test-py: lib build/extracted/.done build/block/.done
+test-py: lib benches build/extracted/.done build/block/.done
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt
 	$(PYTHON) checks/contacts.py --report build/reports/contacts.txt $(GDS)
 	diff reports/contacts.txt build/reports/contacts.txt
 
-signoff: lib study views block
+signoff: lib study benches views block
 	signoff run signoff/slate.toml
 
 clean:
-	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study \
+	rm -rf build/gds build/mag build/lef build/gen build/signoff build/tests build/reports build/template build/study build/benches \
 		build/extracted build/char build/lib build/verilog build/platform build/block

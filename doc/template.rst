@@ -189,7 +189,9 @@ anything in either flip. The flow places ``tap_1`` every 14 um in each row, insi
 kit's 15 um from any diffusion to a tap. The tap has only the ports VGND and VPWR,
 because it joins VPB to VPWR and VNB to VGND itself. Its LEF leaves the nwell out of the
 VPWR port, as ``scripts/lef.tcl`` does for every port that has metal, so a reader whose
-technology has no well layer keeps the rail.
+technology has no well layer keeps the rail. The rails bench abuts tap_1 to inv_1 and
+forces a current through each tie, so a tap that has lost its contacts fails
+(``doc/benches.rst``).
 
 ``fill_1`` and ``fill_2`` close gaps of one and two sites between cells. They hold the
 rails, the nwell and both implants of a logic cell and no devices, so a gap never leaves

@@ -1,0 +1,159 @@
+Benches of inv_1 and the cells with no logic
+=============================================
+
+Four ngspice decks in ``benches/`` hold inv_1, tap_1, fill_1 and fill_2 to their rows of
+the specification. ``signoff`` runs each deck at tt and ss on the netlists that it extracts
+from our layouts, supplies the models, the supply ``{vdd}`` and the cells, and judges every
+value that a deck prints as ``name = number``. The sizing bench, which also measures inv_1,
+is described in ``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - figures
+   * - ``inv_vtc.sp``
+     - inv_1 with its input swept from 0 to VDD in 1 mV steps, no load
+     - the output at an input of 0 and of VDD first, then V_M, V_IL, V_IH, V_OH, V_OL,
+       both noise margins and the steepest gain, all as shares of VDD
+   * - ``inv_delay.sp``
+     - a ramp into an inv_1 driver, the inv_1 under test, four inv_1 inputs as its load
+     - t_pLH, t_pHL, their ratio, and the 20 % to 80 % slews at the input and output
+   * - ``rails.sp``
+     - tap_1 and inv_1 abutted and extracted together, then tap_1, fill_1 and fill_2 each
+       on a supply of its own
+     - the drop across each tie with 1 uA through it, then the current from VPWR to VGND
+   * - ``compare.sp``
+     - inv_1 and sky130_fd_sc_hd__inv_1 fed by one inv_1 driver, each into four inv_1
+       inputs and on a supply of its own
+     - delay, energy per transition and leakage, ours over the kit cell's
+
+Transfer curve
+--------------
+
+The deck first solves two operating points, with the input at 0 and at VDD, and prints the
+output of each as ``rail_high`` and ``rail_low``. Only when both meet their rows does it
+sweep the input and print the rest. An output that misses a rail has a curve whose margins
+mean nothing, and a broken pull-up must be caught by the rail row before any other figure
+is measured. The deck reads the rows' bounds from ``build/benches/limits.spice``, which
+``benches/limits.py`` writes from ``signoff/slate.limits.toml``, so the gate and the rows
+cannot drift apart.
+
+V_M is where the output equals the input. V_IL and V_IH are the input levels where the
+slope of the curve falls through -1 and rises back through it, and V_OH and V_OL are the
+outputs there. NM_H is V_OH - V_IH and NM_L is V_IL - V_OL. The gain is the steepest
+slope's magnitude. The slope at V_M is printed too (``gain_vm``), but no row holds it.
+
+Fanout-of-four delay
+--------------------
+
+A ramp of 100 ps drives an inv_1, which drives the cell under test and three more inv_1
+inputs. The cell under test drives four inv_1 inputs. Loading the driver like the cell
+gives the cell an input edge like the one it makes itself, with the real tail of a gate's
+output rather than a straight ramp. Delays are taken at 50 % of VDD and slews from 20 % to
+80 %. t_pLH is the output rising, on the falling input edge.
+
+Ties and rail current
+---------------------
+
+A tie shows only as a voltage. tap_1 has no device, so a tap_1 whose N tap lost its
+contacts still draws no current from VPWR, and LVS has nothing in it to compare.
+``benches/extract.tcl`` therefore places tap_1 and inv_1 side by side (``make benches``),
+flattens them, labels the ports of inv_1 again (its N well as VPB and its P well as VNB),
+and extracts the row with ``ext2spice short resistor``. Magic would merge ports that the
+layout shorts, so the well and VPWR would become one node. With the option each shorted
+pair keeps a 0 ohm resistor between its ports, and the deck can reach both.
+
+The deck draws 1 uA out of VPB and, in a second operating point, pushes 1 uA into VNB, each
+with the other current at 0, and prints the drop from VPWR to the well and from the
+substrate to VGND. With the tie in place the drop is that of the resistor. Without it the
+current must flow through a junction of inv_1 (the PMOS source and drain into the well,
+or the substrate into the NMOS source), which takes about 0.7 V. Magic extracts no
+resistance of the tie, so the rows show that each tie exists, not what it is worth.
+
+The rail current comes after the ties. tap_1, fill_1 and fill_2 hold no device, so their
+extracted netlists carry capacitance alone and the DC current is zero. The only path in
+silicon, the reverse-biased junction between the N well and the substrate, has no model
+in the PDK and is not in the netlists.
+
+Beside sky130_fd_sc_hd__inv_1
+-----------------------------
+
+``signoff`` extracts sky130_fd_sc_hd__inv_1 from the PDK's layout when a deck names it.
+The kit cell has an NMOS of 0.65 um and a high-threshold PMOS of 1.00 um, against our 0.42 um
+and 1.07 um standard-threshold devices. One inv_1 driver feeds both inputs, so both cells
+see the same edge, and each drives four inv_1 inputs. Each cell has its own supply source.
+The energy per transition is the energy that the source delivers from 0 to 3.2 ns, over a
+rising and a falling input edge, divided by two, so it counts the charge of the load but
+not that of the cell's input, which the driver supplies. Leakage is the source current with
+the input at 0 and at 1, averaged. The delay row binds at 1.5 times the kit cell, and the
+stretch row prints the goal of 1.0.
+
+Faults
+------
+
+Three planted faults belong to these decks, each a patch in ``tests/faults/`` that
+``signoff run --only faults`` applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+   * - PMOS source tied to ground
+     - ``pmos_source.patch`` moves the source of XP in ``cells/inv_1.spice`` from VPWR to
+       VGND. Our generator refuses that schematic (VPWR reaches no device, and VGND cannot
+       reach the P diffusion in the template), so the patch also drops the first refusal
+       and takes the P contact down to the VGND rail on met1, as a generator that let the
+       error through would. The build is ``cargo build`` and ``make gds-inv_1``.
+     - ``spec:inv_rail_high``
+   * - tap_1 without its well tie
+     - ``tap_well_tie.patch`` leaves the licon contacts out of tap_1's N tap. The build
+       redraws tap_1 and extracts the row again (``make build/benches/rails_tap_inv_1.spice``).
+     - ``spec:rails_tap_well_tie``
+   * - tap_1 without its substrate tie
+     - ``tap_substrate_tie.patch`` leaves them out of the P tap, with the same build
+     - ``spec:rails_tap_substrate_tie``
+
+Second sources
+--------------
+
+``benches/crosscheck.py`` compares one figure of each kind at tt with a second source, and
+``tests/test_benches.py`` runs it in every ``make check``. It takes the decks' figures from
+``signoff sim``, the same runs that the sign-off makes, and its bounds are in the
+``[crosscheck]`` table of ``tech/slate.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second source
+     - bound
+   * - V_M
+     - the ramp threshold of inv_1 from the sizing bench's own deck, on each input edge
+     - 3 mV
+   * - t_pLH and t_pHL
+     - the typical Liberty's ``cell_rise`` and ``cell_fall`` at the deck's input slew and
+       a load of four times the Liberty's capacitance of A, and the two in the same
+       order as in the Liberty
+     - 10 %, same order
+   * - output slews
+     - ``rise_transition`` and ``fall_transition`` at the same point, in the same order
+     - 25 %, same order
+   * - tie drops with the tie
+     - 1 uA times the resistor that the row's netlist holds between the ports
+     - 1 mV
+   * - tie drops without the tie, at tt and ss
+     - a hand estimate of the junction from the BSIM4 parameters of the device's model bin
+       (``jss``, ``jsws``, ``njs``, ``xtis``, ``tnom``, with the gate edge taken off the
+       perimeter as ``permod = 1`` asks) and the extracted areas and perimeters, against
+       an ngspice run of inv_1 alone with its well or its substrate fed only by the 1 uA
+     - 1 %
+   * - inv_1 leakage with A at 0 and at 1
+     - the typical Liberty's ``leakage_power`` of that state over VDD
+     - 2 %
+   * - rail current of tap_1, fill_1 and fill_2
+     - zero, for a netlist that holds no device, which the script checks
+     - 1e-6 nA
