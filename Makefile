@@ -163,7 +163,7 @@ test: test-gen test-py
 test-gen: $(VENV)/.done
 	SLATE_PYTHON=$(abspath $(PYTHON)) $(CARGO) test --release --locked --quiet --manifest-path gen/Cargo.toml
 
-test-py: lib benches build/extracted/.done build/block/.done
+test-py: lib study benches build/extracted/.done build/block/.done
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 	$(PYTHON) checks/margins.py --report build/reports/margins.txt $(GDS)
 	diff reports/margins.txt build/reports/margins.txt

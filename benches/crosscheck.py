@@ -30,14 +30,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
-def settings(path=TECH):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)["crosscheck"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise MeasureError(f"cannot read [crosscheck] of {path} ({error})")
-
-
 def corner(name, path=LIMITS):
     """Process, supply and temperature of a corner of the locked limits."""
     try:
@@ -96,7 +88,7 @@ def bench(name, names, where, config=CONFIG):
         with open(log) as handle:
             return printed(handle.read(), names)
     except OSError as error:
-        raise MeasureError(f"no log of bench {name} ({error})")
+        raise MeasureError(f"no log of bench {name} ({error}); signoff sim said: {output.strip()[-300:]}")
 
 
 # Liberty
@@ -362,7 +354,7 @@ def leakage(config, where):
 
 
 def compare_all(folder):
-    config = settings()
+    config = sizing.settings(TECH, "crosscheck")
     where = corner(config["corner"])
     return threshold(config, where, folder) + fanout(config, where) + ties(config, where, folder) + leakage(config, where)
 

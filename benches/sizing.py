@@ -24,12 +24,12 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 # Deck
 
-def settings(path=TECH):
+def settings(path=TECH, section="sizing"):
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)["sizing"]
+            return tomllib.load(handle)[section]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise MeasureError(f"cannot read [sizing] of {path} ({error})")
+        raise MeasureError(f"cannot read [{section}] of {path} ({error})")
 
 
 def pwl(points):

@@ -119,6 +119,13 @@ class PrintedTest(unittest.TestCase):
     def test_repeated_value(self):
         self.assertEqual(crosscheck.printed("vm = 0.5\nvm = 0.5\n", ["vm"]), {"vm": 0.5})
 
+    def test_unknown_corner_and_section_fail(self):
+        self.assertEqual(crosscheck.corner("ss")["temp"], 100)
+        with self.assertRaises(MeasureError):
+            crosscheck.corner("nokit")
+        with self.assertRaises(MeasureError):
+            crosscheck.sizing.settings(crosscheck.TECH, "nokit")
+
     def test_unknown_bench_fails(self):
         with self.assertRaises(MeasureError):
             crosscheck.bench("nokit_bench", ["vm"], "tt")
