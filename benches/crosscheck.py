@@ -43,6 +43,11 @@ def corner(name, path=LIMITS):
     raise MeasureError(f"{path} has no corner {name}")
 
 
+def models(where):
+    """The model section and temperature of a corner, as the sizing bench includes them."""
+    return sizing.model_header({"corner": where["process"], "temp": where["temp"]})
+
+
 # What a deck printed
 
 def printed(text, names):
@@ -202,7 +207,7 @@ def devices(text, kind):
 
 def lost_tie(netlist, where, folder, current_ua):
     """Drops (mV) of inv_1 alone with its well, then its substrate, fed only by current_ua."""
-    header = f".lib {os.path.join(MODELS, 'sky130.lib.spice')} {where['process']}\n.temp {where['temp']}\n"
+    header = models(where)
     vdd = where["vdd"]
     body = [
         f"vpwr vpwr 0 {vdd}",
@@ -248,12 +253,11 @@ def threshold(config, where, folder):
     netlist = os.path.join(ROOT, "build", "extracted", "inv_1.spice")
     with open(netlist) as handle:
         pins = ports(handle.read(), "inv_1")
-    header = f'.lib {os.path.join(MODELS, "sky130.lib.spice")} {where["process"]}\n.temp {where["temp"]}\n'
-    statement_file = os.path.join(folder, "header.spice")
+    header = os.path.join(folder, "header.spice")
     os.makedirs(folder, exist_ok=True)
-    with open(statement_file, "w") as handle:
-        handle.write(header)
-    moves = sizing.measure(GATES["inv_1"], {"ratio": "inv_1"}, {"inv_1": pins}, pins, f'.include "{statement_file}"\n',
+    with open(header, "w") as handle:
+        handle.write(models(where))
+    moves = sizing.measure(GATES["inv_1"], {"ratio": "inv_1"}, {"inv_1": pins}, pins, f'.include "{header}"\n',
                            [netlist], os.path.join(folder, "sizing"), where["vdd"], sizing.settings(), delays=False,
                            name="thresholds")["ratio"]
     rows = []
