@@ -117,6 +117,157 @@ Three planted faults belong to these decks, each a patch in ``tests/faults/`` th
      - ``tap_substrate_tie.patch`` leaves them out of the P tap, with the same build
      - ``spec:rails_tap_substrate_tie``
 
+Results
+-------
+
+The figures below come from the sign-off run of ``make signoff`` on the tree of commit
+7a3f5f1 (SIGNOFF OPEN, with every bench row of this document met) and from its faults
+check, in which all five faults were caught. The sign-off runs of ``.ci/run`` at commit
+ff39b88 printed the same figures. Shares are of VDD, which is 1.80 V at tt and 1.60 V at
+ss.
+
+.. list-table:: inv_vtc
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss
+   * - ``rail_high``
+     - at least 0.99
+     - 1.000
+     - 1.000
+   * - ``rail_low``
+     - at most 0.01
+     - 3.7e-7
+     - 4.3e-6
+   * - V_M
+     - 0.42 to 0.55
+     - 0.4976
+     - 0.5360
+   * - V_IL, V_IH
+     -
+     - 0.4249, 0.5662
+     - 0.4730, 0.6021
+   * - V_OH, V_OL
+     -
+     - 0.9698, 0.0428
+     - 0.9678, 0.0385
+   * - NM_H
+     - at least 0.35
+     - 0.4036
+     - 0.3657
+   * - NM_L
+     - at least 0.35
+     - 0.3821
+     - 0.4344
+   * - steepest gain
+     - at least 6
+     - 11.62
+     - 13.57
+   * - gain at V_M
+     -
+     - 11.46
+     - 13.44
+
+At ss the slow PMOS pulls V_M up to 0.536 of VDD, close to its upper bound, and NM_H
+down to 0.366.
+
+.. list-table:: inv_delay
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss
+   * - t_pLH / t_pHL
+     - 0.8 to 1.25
+     - 0.976
+     - 0.878
+   * - t_pLH, t_pHL (ps)
+     -
+     - 92.8, 95.1
+     - 134.2, 152.7
+   * - input slew rising, falling (ps)
+     -
+     - 86.4, 70.5
+     - 103.3, 120.4
+   * - output slew rising, falling (ps)
+     -
+     - 99.1, 86.3
+     - 128.2, 141.6
+
+.. list-table:: rails
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss
+   * - well drop, tie in place (mV)
+     - at most 100
+     - 0
+     - 0
+   * - substrate drop, tie in place (mV)
+     - at most 100
+     - 1e-15
+     - 1e-15
+   * - well drop, ``tap_well_tie`` fault (mV)
+     - must fail
+     - 713.3
+     - 553.1
+   * - substrate drop, ``tap_substrate_tie`` fault (mV)
+     - must fail
+     - 709.7
+     - 571.5
+   * - current of tap_1, fill_1, fill_2 (nA)
+     - at most 1 each
+     - 0, 0, 0
+     - 0, 0, 0
+
+With the PMOS-source fault, ``rail_high`` reads 0.117 at tt and 0.063 at ss, and the
+deck prints nothing after the rails.
+
+.. list-table:: compare, inv_1 against sky130_fd_sc_hd__inv_1
+   :header-rows: 1
+
+   * - figure
+     - tt, ours
+     - tt, kit
+     - ss, ours
+     - ss, kit
+   * - t_pLH (ps)
+     - 75.2
+     - 105.4
+     - 104.3
+     - 155.2
+   * - t_pHL (ps)
+     - 76.7
+     - 55.5
+     - 124.3
+     - 83.5
+   * - mean delay, ours over the kit's (row at most 1.5, goal 1.0)
+     - 0.943
+     -
+     - 0.957
+     -
+   * - energy per transition (fJ)
+     - 17.93
+     - 18.12
+     - 14.18
+     - 14.32
+   * - leakage with A at 0, at 1 (pA)
+     - 1.83, 288.4
+     - 1.91, 3.30
+     - 2.77, 1768
+     - 5.70, 3.97
+
+inv_1 is a little faster than the kit's inverter on the mean of its two delays, and much
+better balanced, because the kit cell's high-threshold PMOS of 1.00 um rises slowly. It
+pays in leakage: with A at 1 our standard-threshold PMOS leaks 87 times as much at tt, and
+the mean leakage is 56 times the kit cell's at tt and 183 times at ss. No row binds the
+leakage.
+
 Second sources
 --------------
 
@@ -157,3 +308,43 @@ Second sources
    * - rail current of tap_1, fill_1 and fill_2
      - zero, for a netlist that holds no device, which the script checks
      - 1e-6 nA
+
+The drop with the tie in place can only be set against 1 uA times a 0 ohm short, so a
+deck that read the wrong operating point and printed 0 would still pass that comparison.
+The deck itself meets a lost tie in every sign-off run through the two tie faults.
+
+``benches/crosscheck.py`` on the build of commit 7a3f5f1 gave the following, every
+comparison within its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - second source
+   * - V_M against the ramp threshold, A rising and falling (mV)
+     - 895.7
+     - 895.7, 895.0
+   * - t_pLH, t_pHL at 9.21 fF (ps)
+     - 92.8, 95.1
+     - 86.4, 92.5
+   * - output slew rising, falling (ps)
+     - 99.1, 86.3
+     - 82.9, 75.0
+   * - well, substrate drop without the tie, tt (mV)
+     - 713.3, 709.7
+     - 712.6, 709.5
+   * - well, substrate drop without the tie, ss (mV)
+     - 553.1, 571.5
+     - 552.0, 571.3
+   * - inv_1 leakage with A at 0, at 1 (pA)
+     - 1.831, 288.38
+     - 1.831, 288.38
+
+The deck's delays and output slews are longer than the Liberty's. A run outside the
+project on the same extracted inv_1 shows why: a straight ramp of the same slew into
+9.21 fF gives 86.4 ps and 81.1 ps, as the Liberty does, four inv_1 inputs in place of the
+capacitor give 83.4 ps and 90.4 ps, and the driver's edge in place of the ramp gives the
+deck's 92.8 ps and 99.1 ps. The slew bound is wide for that reason, and the order rows
+carry the check of the edges.
+

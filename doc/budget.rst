@@ -76,6 +76,15 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
      - one run at commit fe8cafc on 8 cores, green, while nothing else ran. The Python
        tests take 458 s, the faults check 105 s and drawing study_th23w2_1_centred
        278 s. The 2-core time was not measured for this change
+   * - ``.ci/run`` on a clean clone, empty HOME, with the inverter, rails and compare
+       benches, their second sources and five faults
+     - 1557 s on 6 cores
+     - 1783 s
+     - one run each at commit ff39b88, both green, started together so that the 6-core
+       run (``taskset -c 2-7``) and the 2-core run (``taskset -c 0,1``) shared the
+       machine. Of the 2-core run, the Python tests take 639 s, drawing
+       study_th23w2_1_centred 331 s, the spec check 136 s and the faults check 151 s.
+       The 8-core time was not measured alone for this change
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the

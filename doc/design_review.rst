@@ -9,7 +9,8 @@ of the second review, which were found by reading the plan and the specification
 S1 to S5 come from the review of the sizing study, G1 to G7 from the review of the
 generator at scale, K1 to K5 from the review of the characterisation and D1 from the
 review of the dense central gates. A1 onwards come from the review of the per-cell
-held-contact rule and the via spots.
+held-contact rule and the via spots, and E1 onwards from the review of the inverter and
+rails benches.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,9 @@ held-contact rule and the via spots.
        of the whole run in ``.ci/run`` at 5c585ff catches it again. ``signoff run
        --only faults`` on the change of commit 2081119 catches th23w2_swap by
        logic:th23w2_1/tt/liberty/Z (A=1 with B and C at 0 leaves Z at 0 V, and the
-       model says 1). Later faults are proved the same way when they land.
+       model says 1). Later faults are proved the same way when they land: pmos_source,
+       tap_well_tie and tap_substrate_tie on the change of commit 7a3f5f1 (5 of 5
+       caught, ``doc/benches.rst``).
    * - R2
      - Pads of neighbouring gates at 0.48 pitch sit 0.21 apart, exactly poly.2, and li1
        on neighbouring half-site columns sits 0.07 apart, which a 0.48 grid never sees.
@@ -58,7 +61,10 @@ held-contact rule and the via spots.
      - high
      - Our own Magic extraction of the study inverters and of maj3_1, renamed outside
        the kit's names, with binding compare rows.
-     - Not built yet (pending rows ``release1:study:sizing`` and
+     - The study cells are extracted by ``benches/extract.tcl`` and measured by the
+       ``sizing`` bench. The ``compare`` bench holds inv_1 beside
+       sky130_fd_sc_hd__inv_1, which ``signoff`` extracts from the PDK's layout itself,
+       with the binding row ``compare_inv_delay``. maj3_1 is not built yet (pending
        ``release1:bench:compare``).
    * - R5
      - Eight retries spent on relabellings and mirror images of one placement, no bound
@@ -159,7 +165,9 @@ held-contact rule and the via spots.
        drop before it writes the leakage figure. Until the block exists, signoff's
        ``routed`` check (which compares every transistor's body) is the only other place
        a lost tie would show.
-     - Not built yet (pending ``release1:case:tap_ties``).
+     - The rails bench's tie rows in every run, measured before the rail current, and
+       the faults tap_well_tie and tap_substrate_tie, which read 713 and 710 mV at tt
+       (``doc/benches.rst``).
    * - C2
      - Only the inverter is sized both ways, and a hysteresis gate has two switching
        thresholds (an input rising with the other at 1, falling with the other at 0), so
@@ -179,8 +187,9 @@ held-contact rule and the via spots.
      - high
      - Extraction keeps shorted ports apart by a resistor, the current goes out of the
        well and into the substrate, and the limit is 100 mV.
-     - Not built yet: the rails bench's tie rows are pending (``release1:bench:rails``,
-       ``slate:spec:rails_tap_well_tie`` and ``rails_tap_substrate_tie``).
+     - ``benches/extract.tcl`` with ``ext2spice short resistor`` on tap_1 abutted to
+       inv_1, ``RowTest`` in ``tests/test_benches.py`` (a resistor for each shorted pair,
+       none without the tap), and the rails bench's tie rows in every run.
    * - S2
      - "The others hold" left the side state open. th23w2_1's A completes the set with
        B = C = 0 or with C = 1, 40 mV apart, so one choice passes a 20 mV row while the
@@ -489,3 +498,86 @@ not part of that review.
        now name a schematic of the project, and every schematic with devices must have
        an entry.
      - ``test_settings_name_the_schematics`` in ``tests/test_cases.py``.
+
+Seventh round: the inverter and rails benches
+---------------------------------------------
+
+The decks ``inv_vtc.sp``, ``inv_delay.sp``, ``rails.sp`` and ``compare.sp``, the row
+extraction in ``benches/extract.tcl``, the second sources in ``benches/crosscheck.py``
+and the three fault patches went to a reviewer with no part in them before they were
+committed. The reviewer read them with the runs that ``signoff sim`` had left and ran
+ngspice on the extracted netlists. E7 was found by the first ``signoff run --only faults``
+of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The hand estimate of a lost tie's junction multiplied ``jsws`` by the whole
+       extracted perimeter, but the kit's cards have ``permod = 1``, under which BSIM4
+       takes the gate edge off first. Sweeping ``ps`` moved the simulated drop by
+       -16.2 mV where the estimate moved -10.8 mV, and the estimate sat 2.5 % under the
+       simulated 713 mV.
+     - medium
+     - The width comes off the perimeter under ``permod = 1``, and a ``jswgs`` term is
+       added where a card has one. The estimate now lies within 0.2 % at tt and ss.
+     - ``JunctionTest`` (``permod`` 1 and 0, a gate-edge term), ``SecondSourceTest``
+   * - E2
+     - A bound of 5 % on the junction lets a factor of 2 in current pass, because n Vt ln 2
+       is about 24 mV, 3.3 % of the drop. Runs at 0.5 uA and 2 uA both held.
+     - medium
+     - The bound is 1 %, about a factor of 1.2 in current, and the junction is compared
+       at tt and at ss, so the temperature scaling is tested 70 K from ``tnom``.
+     - ``SecondSourceTest``
+   * - E3
+     - The energy window of ``compare.sp`` ended at 3.2 ns, 0.1 ns into the next rising
+       input edge of a 3 ns period, and added 1.18 fJ to inv_1 and 0.85 fJ to the kit
+       cell at tt.
+     - medium
+     - The input's period is 4 ns, so the window from 0 to 3.2 ns holds one rising and
+       one falling edge with the circuit settled at both ends. inv_1's energy per
+       transition reads 17.93 fJ in place of 18.52 fJ.
+     - the compare bench in every run
+   * - E4
+     - At tt, t_pLH and t_pHL of inv_1 lie 2.4 % apart and the Liberty's rise and fall
+       delays 7 % apart, both inside the 10 % bound, so a swapped delay edge failed by
+       0.09 ps only.
+     - low
+     - A row holds the order of the two delays against the Liberty's, as one already
+       did for the output slews.
+     - ``SecondSourceTest``, ``BoundTest.test_order_both_ways``
+   * - E5
+     - The second source of the tie drop with the tie in place is 1 uA times the
+       extracted 0 ohm short, which is 0, so a deck that read the wrong operating point
+       and printed 0 would still pass it.
+     - low
+     - None in the second source. The deck itself is run on a lost tie in every
+       sign-off by the two tie faults, which must read far over 100 mV, and its lost-tie
+       figures (713.3 and 709.7 mV at tt) equal the second simulation's.
+     - the faults check
+   * - E6
+     - The unit test of the junction estimate pinned the whole-perimeter error of E1 and
+       checked the temperature only by its direction.
+     - low
+     - The test now expects the perimeter less the width, with ``permod = 0`` and
+       gate-edge cases, and the ss point of the second sources checks the scaling
+       against ngspice.
+     - ``JunctionTest``, ``SecondSourceTest``
+   * - E7
+     - The PMOS-source fault's build failed, which counts as no catch, because our
+       generator refuses the patched schematic twice: VPWR reaches no device, and VGND
+       cannot reach the P diffusion, which the template ties to VPWR only.
+     - high
+     - Both refusals stay in the product. The fault's patch also drops the first one and
+       draws the P contact down to the VGND rail on met1 in place of the second, as a
+       generator that let the error through would, and its build runs ``cargo build``
+       before ``make gds-inv_1``. The layout then extracts with the PMOS source on VGND.
+     - ``signoff run --only faults``: caught by ``inv_rail_high`` at 0.117 of VDD (tt)
+       and 0.063 (ss), with nothing printed after the rails
+
