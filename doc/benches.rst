@@ -74,8 +74,9 @@ resistance of the tie, so the rows show that each tie exists, not what it is wor
 
 The rail current comes after the ties. tap_1, fill_1 and fill_2 hold no device, so their
 extracted netlists carry capacitance alone and the DC current is zero. The only path in
-silicon, the reverse-biased junction between the N well and the substrate, has no model
-in the PDK and is not in the netlists.
+silicon, the reverse-biased junction between the N well and the substrate, is not in the
+netlists: Magic extracts no device for it, and the PDK's ngspice models have no diode of
+that kind.
 
 Beside sky130_fd_sc_hd__inv_1
 -----------------------------
