@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from char import liberty  # noqa: E402
 from char.gates import GATES  # noqa: E402
-from char.ngspice import MeasureError, ports, run_deck  # noqa: E402
+from char.ngspice import MeasureError, ports, printed, run_deck  # noqa: E402
 import sizing  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "slate.toml")
@@ -49,29 +49,6 @@ def models(where):
 
 
 # What a deck printed
-
-def printed(text, names):
-    """The values printed as 'name = number' under each of names."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"{name} is printed as {word!r}, not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is printed as {word!r}")
-        if name in found and found[name] != value:
-            raise MeasureError(f"{name} is printed twice, as {found[name]:g} and {value:g}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"no line 'NAME = number' for {', '.join(missing)}")
-    return found
-
 
 def bench(name, names, where, config=CONFIG):
     """Figures of one bench at one corner, from the run that `signoff sim` makes of it."""

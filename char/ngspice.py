@@ -1,5 +1,6 @@
 """ngspice runs in their own folder, one thread each."""
 
+import math
 import os
 import re
 import subprocess
@@ -67,3 +68,26 @@ def read_columns(path, count):
     if len(rows) < 2:
         raise MeasureError(f"{os.path.basename(path)} holds no waveform")
     return numpy.array(rows).T
+
+
+def printed(text, names):
+    """The values printed as 'name = number' under each of names."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{name} is printed as {word!r}, not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is printed as {word!r}")
+        if name in found and found[name] != value:
+            raise MeasureError(f"{name} is printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no line 'NAME = number' for {', '.join(missing)}")
+    return found

@@ -1,0 +1,134 @@
+Hold margin of the hysteresis cells
+===================================
+
+A hysteresis cell must keep its output while its inputs are partly nulled: held at DATA
+while inputs return to NULL short of the reset, and held at NULL while inputs arrive short
+of the set. In our static form the hold devices drive ZN in every such state, so the output
+should move only by what an input edge couples into it. The hold bench,
+``benches/hold.py``, measures that excursion for th22_1 and th23w2_1 as they ship. It is a
+command bench of ``signoff/slate.toml`` that runs one ngspice deck per cell on the netlists
+that ``signoff`` extracts. th23_1 and th33_1 join it when they are drawn.
+
+Runs
+----
+
+A run starts with every input at the level that set the output (all at 1 for a run held at
+1, all at 0 for one held at 0) and then moves inputs away from it, one at a time or two
+together, in every order that leaves the output held. Every run is listed, so each state on
+the way is also the end of a run of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - held at 1 (inputs back to 0)
+     - held at 0 (inputs to 1)
+   * - th22_1
+     - A; B
+     - A; B
+   * - th23w2_1
+     - A; B; C; each of the six orders of two (A then B, and so on); A and B, A and C,
+       B and C together
+     - B; C (A alone, or B and C together, would set it)
+
+Each input of each run is driven by its own inv_1, whose input is a 50 ps ramp, so every
+edge is a gate's edge. The cell settles for 2 ns at its starting state, then each move
+comes 2 ns after the one before, and the last state is held for 2 ns. The transient gives
+the lowest output of a run held at 1, or the highest of one held at 0, from the first move
+to the end.
+
+A short transient cannot fail a cell that has lost a hold device. The node ZN then floats,
+and its charge keeps the output in place for microseconds. So after the transient the deck
+solves an operating point with every input at the end state of its run, starting from the
+held levels (``.nodeset`` of Z and ZN). Where the cell drives ZN, the operating point stays
+at the held state. Where nothing drives it, the node settles where leakage puts it, which is
+where a long enough hold would end. The figure of a run is the worse of the transient and
+the operating point, and the figure of a cell is the worst run, as a share of VDD.
+
+The locked rows ask for 30 mismatch samples, so ``signoff`` runs the bench 30 times at tt
+with fixed seeds and judges every sample. It does not run these rows at ss. The ss figures
+below come from ``signoff sim signoff/slate.toml hold --corner ss``.
+
+The operating point against a long hold
+---------------------------------------
+
+``tests/test_hold.py`` compares the operating point with a transient of 100 us at ss, the
+corner with the most leakage, for run A of th22_1 held at 1, on the schematic as it is and
+on the schematic without XNHZ. Without XNHZ the output falls through 0.8 V 6.5 us into the
+hold (a run of the extracted faulty layout outside the project), so 100 us is long enough
+for leakage to decide, and the 2 ns transient of the bench is far too short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - th22_1, run A held at 1, ss
+     - operating point
+     - after 100 us
+   * - as drawn
+     - 1.0000
+     - 1.0016
+   * - without XNHZ
+     - 0.0000
+     - 0.0009
+
+The bound is 0.02 of VDD, and the test also asks that the held cell's operating point lies
+above half of VDD and the faulty one's below, so a swapped sense fails.
+
+Results
+-------
+
+The figures are shares of VDD. The sample columns give the worst of 30 samples, and the
+nominal columns the runs without mismatch. All come from ``signoff sim signoff/slate.toml
+hold`` on the tree of commit 6d4ac84 (``--corner tt`` or ``--corner ss``, and
+``--samples 0`` for the nominal ones).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt, 30 samples
+     - tt, nominal
+     - ss, nominal
+     - ss, 30 samples
+   * - th22_1 held at 1, lowest
+     - at least 0.95
+     - 0.9905
+     - 0.9923
+     - 0.9928
+     - 0.9907
+   * - th22_1 held at 0, highest
+     - at most 0.05
+     - 0.0089
+     - 0.0081
+     - 0.0104
+     - 0.0115
+   * - th23w2_1 held at 1, lowest
+     - at least 0.95
+     - 0.9871
+     - 0.9888
+     - 0.9905
+     - 0.9886
+   * - th23w2_1 held at 0, highest
+     - at most 0.05
+     - 0.0073
+     - 0.0063
+     - 0.0079
+     - 0.0095
+
+In every run the operating point keeps the held level (1.0000, or 4e-7 at 0), so each
+figure is a transient excursion, the charge that an input edge couples into Z through the
+cell. The worst runs at tt without mismatch are A returning to 0 (th22_1 held at 1) and A
+arriving (held at 0), and for th23w2_1 A and C returning together (held at 1) and C
+arriving (held at 0). Moving two inputs together is the worst case of th23w2_1 held at 1.
+
+Planted case
+------------
+
+``tests/faults/hold_th22.patch`` removes XNHZ, the Z-gated NMOS of th22_1's hold-1 branch,
+from ``cells/th22_1.spice``. Its build is ``make gds-th22_1``, so the layout and LVS follow
+the schematic, and it must fail ``spec:hold_th22_high``. With Z at 1 and A back at 0, ZN is
+left with more off PMOS than off NMOS on it, so leakage lifts it and the output falls.
+
+``signoff run --only faults`` catches it: ``hold_th22_high`` reads 1.7e-7 of VDD at tt,
+and all 30 samples lie outside the row.

@@ -1,0 +1,184 @@
+"""The hold bench: its runs, its worst case, and the operating point against a long hold."""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+from tests.common import OUTPUT, ROOT, run
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import crosscheck  # noqa: E402
+import hold  # noqa: E402
+import sizing  # noqa: E402
+from char.gates import GATES  # noqa: E402
+from char.ngspice import MeasureError, printed, run_deck  # noqa: E402
+
+
+def moves(cell, held):
+    return [hold.describe(path) for path in hold.sequences(GATES[cell], held)]
+
+
+class SequenceTest(unittest.TestCase):
+    def test_th22(self):
+        self.assertEqual(moves("th22_1", 1), ["A", "B"])
+        self.assertEqual(moves("th22_1", 0), ["A", "B"])
+
+    def test_th23w2(self):
+        # every order of two inputs back to NULL, and each pair together, but never all three
+        self.assertEqual(sorted(moves("th23w2_1", 1)), sorted([
+            "A", "B", "C", "A, then B", "A, then C", "B, then A", "B, then C", "C, then A", "C, then B",
+            "A and B", "A and C", "B and C"]))
+        # A alone, or B and C together, would set it
+        self.assertEqual(moves("th23w2_1", 0), ["B", "C"])
+
+    def test_no_run_decides_the_output(self):
+        for cell in hold.CELLS:
+            gate = GATES[cell]
+            for held in (1, 0):
+                for path in hold.sequences(gate, held):
+                    values = {name: held for name in gate.inputs}
+                    for names in path:
+                        values.update({name: 1 - held for name in names})
+                        self.assertEqual(gate.next(values, held), held, (cell, held, path))
+
+    def test_pair_moves_together(self):
+        config = {"settle_ns": 2.0, "edge_ns": 0.05, "hold_ns": 2.0}
+        points, final = hold.levels(GATES["th23w2_1"], 1, [("A",), ("B", "C")], config)
+        self.assertEqual(points["A"], [(0.0, 1), (2.0, 1), (2.05, 0)])
+        self.assertEqual(points["B"], [(0.0, 1), (4.0, 1), (4.05, 0)])
+        self.assertEqual(points["B"], points["C"])
+        self.assertEqual(final, {"A": 0, "B": 0, "C": 0})
+
+
+class WorstTest(unittest.TestCase):
+    def runs(self, high, low):
+        return [{"held": 1, "transient": a, "operating_point": b} for a, b in high] + \
+               [{"held": 0, "transient": a, "operating_point": b} for a, b in low]
+
+    def test_lowest_high_in_both_orders(self):
+        for high in ([(0.99, 1.0), (0.97, 1.0)], [(0.97, 1.0), (0.99, 1.0)]):
+            self.assertEqual(hold.worst(self.runs(high, [(0.0, 0.0)]), 1), 0.97)
+        for high in ([(0.99, 0.2), (0.97, 1.0)], [(0.97, 1.0), (0.99, 0.2)]):
+            self.assertEqual(hold.worst(self.runs(high, [(0.0, 0.0)]), 1), 0.2)
+
+    def test_highest_low_in_both_orders(self):
+        for low in ([(0.01, 0.0), (0.03, 0.0)], [(0.03, 0.0), (0.01, 0.0)]):
+            self.assertEqual(hold.worst(self.runs([(1.0, 1.0)], low), 0), 0.03)
+        for low in ([(0.01, 0.8), (0.03, 0.0)], [(0.03, 0.0), (0.01, 0.8)]):
+            self.assertEqual(hold.worst(self.runs([(1.0, 1.0)], low), 0), 0.8)
+
+    def test_no_run_of_a_level(self):
+        with self.assertRaises(MeasureError):
+            hold.worst(self.runs([(1.0, 1.0)], []), 0)
+
+
+class DeckTest(unittest.TestCase):
+    pins = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    driver = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    config = {"settle_ns": 2.0, "edge_ns": 0.05, "hold_ns": 2.0, "step_ns": 0.001, "max_step_ns": 0.02}
+
+    def test_instances_and_start(self):
+        lines, tags = hold.deck("th22_1", self.pins, self.driver, 1.8, self.config)
+        self.assertEqual([(held, hold.describe(path)) for _, held, path in tags], [(1, "A"), (1, "B"), (0, "A"), (0, "B")])
+        text = "\n".join(lines)
+        self.assertEqual(text.count(" th22_1"), 4)
+        # each run is held where it starts
+        self.assertIn(".nodeset v(z_h0)=1.8 v(x_h0.zn)=0", text)
+        self.assertIn(".nodeset v(z_l2)=0 v(x_l2.zn)=1.8", text)
+        self.assertIn("meas tran tran_h0 min v(z_h0)", text)
+        self.assertIn("meas tran tran_l2 max v(z_l2)", text)
+
+    def test_operating_point_at_the_end_state(self):
+        lines, _ = hold.deck("th22_1", self.pins, self.driver, 1.8, self.config)
+        # run h0 ends with A back at 0: its driver's own input holds 1.8 V, B's holds 0
+        self.assertTrue(any(line.startswith("v_h0_A drv_h0_A 0 dc 1.8 ") for line in lines))
+        self.assertTrue(any(line.startswith("v_h0_B drv_h0_B 0 dc 0 ") for line in lines))
+
+    def test_refused(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        netlist = os.path.join(folder.name, "cells.spice")
+        header = os.path.join(folder.name, "header.spice")
+        with open(netlist, "w") as handle:
+            handle.write(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+        with open(header, "w") as handle:
+            handle.write("* no models\n")
+        with self.assertRaises(MeasureError):
+            hold.measure("th22_1", header, [netlist], folder.name, 1.8, self.config)
+        with self.assertRaises(MeasureError):
+            hold.measure("th22_1", header, [os.path.join(folder.name, "absent.spice")], folder.name, 1.8, self.config)
+
+    def test_command_refuses_without_its_run(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, "benches/hold.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("cannot start", done.stderr)
+        done = subprocess.run([sys.executable, "benches/hold.py", "--cells", "nokit_1"], cwd=ROOT,
+                              env=dict(environment, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=".", SIGNOFF_VDD="1.8"),
+                              capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("nokit_1", done.stderr)
+
+
+class LongHoldTest(unittest.TestCase):
+    """The operating point of a held state against a long hold at the slow corner (doc/hold.rst)."""
+
+    @classmethod
+    def setUpClass(cls):
+        run(["make", "build/extracted/.done"])
+        cls.config = sizing.settings(section="hold")
+        cls.corner = crosscheck.corner("ss")
+        cls.folder = os.path.join(OUTPUT, "hold")
+        os.makedirs(cls.folder, exist_ok=True)
+        cls.header = os.path.join(cls.folder, "header.spice")
+        with open(cls.header, "w") as handle:
+            handle.write(crosscheck.models(cls.corner))
+        with open(os.path.join(ROOT, "build", "extracted", "inv_1.spice")) as handle:
+            cls.driver = handle.read()
+        with open(os.path.join(ROOT, "cells", "th22_1.spice")) as handle:
+            cls.schematic = handle.read()
+
+    def compare(self, name, schematic):
+        """Output of run 'A' held at 1: the bench's operating point, then the end of a long hold."""
+        netlist = os.path.join(self.folder, f"{name}.spice")
+        with open(netlist, "w") as handle:
+            handle.write(self.driver + schematic)
+        vdd = self.corner["vdd"]
+        runs = hold.measure("th22_1", self.header, [netlist], os.path.join(self.folder, name), vdd, self.config)
+        point = next(entry["operating_point"] for entry in runs if entry["held"] == 1 and entry["moves"] == "A")
+
+        settle = self.config["settle_ns"]
+        body = [
+            f"vdd vpwr 0 {vdd}",
+            f"va da 0 pwl(0 0 {settle}n 0 {settle + self.config['edge_ns']}n {vdd})",
+            "vb db 0 0",
+            "xda da 0 0 vpwr vpwr a inv_1",
+            "xdb db 0 0 vpwr vpwr b inv_1",
+            "xhold a b 0 0 vpwr vpwr z th22_1",
+            ".control",
+            f"tran 0.01n {self.config['long_hold_us']}u 0 {self.config['long_hold_step_us']}u",
+            f"meas tran final find v(z) at={self.config['long_hold_us']}u",
+            ".endc",
+        ]
+        log = run_deck(os.path.join(self.folder, name), "long_hold", f'.include "{self.header}"\n', [netlist], body,
+                       title="long hold")
+        return point, printed(log, ["final"])["final"] / vdd
+
+    def test_held(self):
+        point, final = self.compare("held", self.schematic)
+        self.assertGreater(point, 0.5)
+        self.assertLessEqual(abs(point - final), self.config["long_hold_share"])
+
+    def test_lost_hold_device(self):
+        lost = "".join(line for line in self.schematic.splitlines(True) if not line.startswith("XNHZ "))
+        self.assertNotEqual(lost, self.schematic)
+        point, final = self.compare("lost", lost)
+        self.assertLess(point, 0.5)
+        self.assertLessEqual(abs(point - final), self.config["long_hold_share"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -41,13 +41,13 @@ each with its reason, and no release is cut while that list holds a row.
 | `checks/` | the margin and contact-count checks |
 | `block/` | the ncl_add4 adder: its netlist generator, netlist, testbench, flow configuration and platform writer (`doc/block.rst`) |
 | `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
-| `benches/` | the sizing bench and its width search with drawn refinements (`doc/sizing.rst`), the inverter, rails and compare decks with their second sources (`doc/benches.rst`), and the Magic extraction of study cells and of tap_1 abutted to inv_1 |
+| `benches/` | the sizing bench and its width search with drawn refinements (`doc/sizing.rst`), the inverter, rails and compare decks with their second sources (`doc/benches.rst`), the hold bench of the hysteresis cells (`doc/hold.rst`), and the Magic extraction of study cells and of tap_1 abutted to inv_1 |
 | `study/` | the sizing study: the study cells' schematics, th23w2_1's 16-device form (`study/forms/`), the search plan and its result, and which sizing each cell ships |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | template, generator, sizing study, characterisation, benches, block, design review and time budget |
+| `doc/` | template, generator, sizing study, characterisation, benches, hold margin, block, design review and time budget |
 
 ## Tools and packages
 
