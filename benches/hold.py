@@ -102,6 +102,11 @@ def measure(cell, header, netlists, folder, vdd, config):
         raise MeasureError(f"cannot read the netlists ({error})")
     body, tags = deck(cell, ports(text, cell), ports(text, "inv_1"), vdd, config)
     log = run_deck(folder, f"hold_{cell}", f'.include "{header}"\n', netlists, body, title="hold bench")
+    # Stepping drops the nodesets, and a nodeset on a missing node is only a warning, so
+    # either would leave an operating point that need not be the held state.
+    for sign in ("gmin stepping", "source stepping", "Nodeset on non-existent node"):
+        if sign.lower() in log.lower():
+            raise MeasureError(f"the operating point of {cell} did not start from the held state ({sign})")
     values = printed(log, [f"{kind}_{tag}" for tag, _, _ in tags for kind in ("tran", "op")])
     runs = []
     for tag, held, path in tags:
@@ -134,8 +139,8 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         unknown = [cell for cell in args.cells if cell not in CELLS]
-        if unknown:
-            raise MeasureError(f"no hold figures for {', '.join(unknown)}")
+        if unknown or not args.cells:
+            raise MeasureError(f"no hold figures for {', '.join(unknown) or 'an empty list of cells'}")
     except (MeasureError, KeyError, ValueError) as error:
         print(f"hold: cannot start ({error})", file=sys.stderr)
         return 1

@@ -116,11 +116,13 @@ class DeckTest(unittest.TestCase):
         done = subprocess.run([sys.executable, "benches/hold.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
         self.assertIn("cannot start", done.stderr)
-        done = subprocess.run([sys.executable, "benches/hold.py", "--cells", "nokit_1"], cwd=ROOT,
-                              env=dict(environment, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=".", SIGNOFF_VDD="1.8"),
-                              capture_output=True, text=True)
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("nokit_1", done.stderr)
+        given = dict(environment, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=".", SIGNOFF_VDD="1.8")
+        for cells, says in ((["nokit_1"], "nokit_1"), ([], "empty list")):
+            done = subprocess.run([sys.executable, "benches/hold.py", "--cells", *cells], cwd=ROOT, env=given,
+                                  capture_output=True, text=True)
+            self.assertEqual(done.returncode, 1)
+            self.assertIn(says, done.stderr)
+            self.assertNotIn("Traceback", done.stderr)
 
 
 class LongHoldTest(unittest.TestCase):
@@ -141,8 +143,9 @@ class LongHoldTest(unittest.TestCase):
         with open(os.path.join(ROOT, "cells", "th22_1.spice")) as handle:
             cls.schematic = handle.read()
 
-    def compare(self, name, schematic):
-        """Output of run 'A' held at 1: the bench's operating point, then the end of a long hold."""
+    def compare(self, name, schematic, falls=False):
+        """Output of run 'A' held at 1: the bench's operating point, then the end of a long hold,
+        and where it falls, the time from the move to half of VDD."""
         netlist = os.path.join(self.folder, f"{name}.spice")
         with open(netlist, "w") as handle:
             handle.write(self.driver + schematic)
@@ -161,23 +164,44 @@ class LongHoldTest(unittest.TestCase):
             ".control",
             f"tran 0.01n {self.config['long_hold_us']}u 0 {self.config['long_hold_step_us']}u",
             f"meas tran final find v(z) at={self.config['long_hold_us']}u",
-            ".endc",
         ]
+        names = ["final"]
+        if falls:
+            body.append(f"meas tran crossing when v(z)={vdd / 2} fall=1")
+            names.append("crossing")
+        body.append(".endc")
         log = run_deck(os.path.join(self.folder, name), "long_hold", f'.include "{self.header}"\n', [netlist], body,
                        title="long hold")
-        return point, printed(log, ["final"])["final"] / vdd
+        values = printed(log, names)
+        return point, values["final"] / vdd, values.get("crossing")
 
     def test_held(self):
-        point, final = self.compare("held", self.schematic)
+        point, final, _ = self.compare("held", self.schematic)
         self.assertGreater(point, 0.5)
         self.assertLessEqual(abs(point - final), self.config["long_hold_share"])
 
     def test_lost_hold_device(self):
         lost = "".join(line for line in self.schematic.splitlines(True) if not line.startswith("XNHZ "))
         self.assertNotEqual(lost, self.schematic)
-        point, final = self.compare("lost", lost)
+        point, final, crossing = self.compare("lost", lost, falls=True)
         self.assertLess(point, 0.5)
         self.assertLessEqual(abs(point - final), self.config["long_hold_share"])
+        # leakage decides well inside the hold, and long after the bench's own transient
+        self.assertLess(crossing, self.config["long_hold_us"] * 1e-6 / 4)
+        self.assertGreater(crossing, self.config["hold_ns"] * 1e-9 * 100)
+
+    def test_stepping_is_refused(self):
+        # Without its first Newton solve the operating point falls back to gmin stepping,
+        # which drops the nodesets.
+        header = os.path.join(self.folder, "stepping.spice")
+        with open(header, "w") as handle:
+            handle.write(crosscheck.models(crosscheck.corner("tt")) + ".option noopiter\n")
+        netlist = os.path.join(self.folder, "stepping_cells.spice")
+        with open(netlist, "w") as handle:
+            handle.write(self.driver + self.schematic)
+        with self.assertRaises(MeasureError) as caught:
+            hold.measure("th22_1", header, [netlist], os.path.join(self.folder, "stepping"), 1.8, self.config)
+        self.assertIn("held state", str(caught.exception))
 
 
 if __name__ == "__main__":
