@@ -85,6 +85,16 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        machine. Of the 2-core run, the Python tests take 639 s, drawing
        study_th23w2_1_centred 331 s, the spec check 136 s and the faults check 151 s.
        The 8-core time was not measured alone for this change
+   * - ``.ci/run`` on a clean clone, empty HOME, with the hold bench (30 samples of two
+       cells) and six faults
+     - 1619 s
+     -
+     - one run at commit 7fd6715 on 8 cores, green, while ``signoff sim`` runs of the
+       hold bench and the ngspice runs of a review shared the machine. The Python tests
+       take 628 s, the spec check 113 s and the faults check 201 s. Commit 3dd13ee then
+       cut the hold transient's steps from 20 ps to 5 ps, after which ``signoff sim`` of
+       the hold bench at tt (30 samples of both cells) takes 61 s on 8 cores and 409 s of
+       CPU, against 33 s before. The 2-core time was not measured for this change
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the

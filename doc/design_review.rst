@@ -9,8 +9,8 @@ of the second review, which were found by reading the plan and the specification
 S1 to S5 come from the review of the sizing study, G1 to G7 from the review of the
 generator at scale, K1 to K5 from the review of the characterisation and D1 from the
 review of the dense central gates. A1 onwards come from the review of the per-cell
-held-contact rule and the via spots, and E1 onwards from the review of the inverter and
-rails benches.
+held-contact rule and the via spots, E1 onwards from the review of the inverter and
+rails benches, and H1 onwards from the review of the hold bench.
 
 .. list-table::
    :header-rows: 1
@@ -580,4 +580,62 @@ of the change.
        before ``make gds-inv_1``. The layout then extracts with the PMOS source on VGND.
      - ``signoff run --only faults``: caught by ``inv_rail_high`` at 0.117 of VDD (tt)
        and 0.063 (ss), with nothing printed after the rails
+
+Eighth round: the hold bench
+----------------------------
+
+The hold bench, its tests, the planted lost hold device and ``doc/hold.rst`` (commit
+7fd6715) went to a reviewer with no part in them, who read them with the runs that
+``signoff sim`` and the faults check had left, and ran ngspice on the extracted netlists,
+healthy and faulty, at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - The operating point keeps the nodesets only while the first Newton solve
+       converges. With gmin stepping forced (``.option noopiter``), the healthy th22_1
+       read 1.0 of VDD in both runs held at 0 at tt, and three samples of the faulty
+       th22_1 at ss stepped unasked. A nodeset on a missing node is only a warning.
+     - medium
+     - The bench refuses a log in which the solver stepped or ignored a nodeset, so such
+       a run fails in place of giving a figure. No healthy deck stepped in about 200 runs.
+     - ``LongHoldTest.test_stepping_is_refused``
+   * - H2
+     - ``doc/hold.rst`` said that the last state is held for 2 ns, where every end state
+       is held for at least 4 ns.
+     - low
+     - The text now gives the deck's own timing.
+     - ``doc/hold.rst``
+   * - H3
+     - The time at which the faulty output falls was quoted from a run outside the project
+       (6.5 us), and other runs gave 7.2 us on the layout and 4.3 us on the schematic.
+     - low
+     - The long-hold test now measures the crossing of half of VDD on the schematic
+       (4.3 us at ss) and bounds it, and the document quotes that.
+     - ``LongHoldTest.test_lost_hold_device``
+   * - H4
+     - ``doc/hold.rst`` gave the held-at-0 operating point as 4e-7 of VDD, which holds at
+       tt only (4.3e-6 at ss).
+     - low
+     - The text says below 1e-5 of VDD.
+     - ``doc/hold.rst``
+   * - H5
+     - Two figures of the results table did not match a rerun in the fourth digit, and
+       with steps of 20 ps the transient read a peak 3.6 % low.
+     - low
+     - Steps of at most 5 ps, which move the figures by under 0.5 % against 1 ps, and a
+       table regenerated at commit 3dd13ee with fewer digits.
+     - ``doc/hold.rst``
+   * - H6
+     - ``benches/hold.py --cells`` with no names crashed with a traceback.
+     - low
+     - An empty list is refused with a message.
+     - ``DeckTest.test_command_refuses_without_its_run``
 

@@ -33,17 +33,21 @@ the way is also the end of a run of its own.
 
 Each input of each run is driven by its own inv_1, whose input is a 50 ps ramp, so every
 edge is a gate's edge. The cell settles for 2 ns at its starting state, then each move
-comes 2 ns after the one before, and the last state is held for 2 ns. The transient gives
-the lowest output of a run held at 1, or the highest of one held at 0, from the first move
-to the end.
+comes 2 ns after the one before, and the deck runs 4 ns past the last move of its longest
+run, so every end state is held for at least 4 ns. The transient, with steps of at most
+5 ps, gives the lowest output of a run held at 1, or the highest of one held at 0, from the
+first move to the end.
 
 A short transient cannot fail a cell that has lost a hold device. The node ZN then floats,
 and its charge keeps the output in place for microseconds. So after the transient the deck
 solves an operating point with every input at the end state of its run, starting from the
 held levels (``.nodeset`` of Z and ZN). Where the cell drives ZN, the operating point stays
 at the held state. Where nothing drives it, the node settles where leakage puts it, which is
-where a long enough hold would end. The figure of a run is the worse of the transient and
-the operating point, and the figure of a cell is the worst run, as a share of VDD.
+where a long enough hold would end. The nodesets hold only while ngspice's first Newton
+solve converges, because gmin or source stepping starts afresh, so the bench refuses a log
+in which the solver stepped or ignored a nodeset on a missing node. The figure of a run is
+the worse of the transient and the operating point, and the figure of a cell is the worst
+run, as a share of VDD.
 
 The locked rows ask for 30 mismatch samples, so ``signoff`` runs the bench 30 times at tt
 with fixed seeds and judges every sample. It does not run these rows at ss. The ss figures
@@ -54,9 +58,10 @@ The operating point against a long hold
 
 ``tests/test_hold.py`` compares the operating point with a transient of 100 us at ss, the
 corner with the most leakage, for run A of th22_1 held at 1, on the schematic as it is and
-on the schematic without XNHZ. Without XNHZ the output falls through 0.8 V 6.5 us into the
-hold (a run of the extracted faulty layout outside the project), so 100 us is long enough
-for leakage to decide, and the 2 ns transient of the bench is far too short.
+on the schematic without XNHZ. Without XNHZ the output falls through half of VDD 4.3 us
+into the hold, so 100 us is long enough for leakage to decide, and the few nanoseconds of
+the bench's transient are far too short. The test asks that this crossing lie inside the
+first quarter of the hold and more than a hundred times the bench's 2 ns hold.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +84,10 @@ Results
 
 The figures are shares of VDD. The sample columns give the worst of 30 samples, and the
 nominal columns the runs without mismatch. All come from ``signoff sim signoff/slate.toml
-hold`` on the tree of commit 6d4ac84 (``--corner tt`` or ``--corner ss``, and
-``--samples 0`` for the nominal ones).
+hold`` on the tree of commit 3dd13ee (``--corner tt`` or ``--corner ss``, and
+``--samples 0`` for the nominal ones). A run of the bench's deck with steps of 1 ps in
+place of 5 ps moved th22_1's figures at tt by under 0.5 % (0.00841 against 0.00844 held
+at 0).
 
 .. list-table::
    :header-rows: 1
@@ -93,34 +100,35 @@ hold`` on the tree of commit 6d4ac84 (``--corner tt`` or ``--corner ss``, and
      - ss, 30 samples
    * - th22_1 held at 1, lowest
      - at least 0.95
-     - 0.9905
-     - 0.9923
-     - 0.9928
-     - 0.9907
+     - 0.991
+     - 0.992
+     - 0.993
+     - 0.991
    * - th22_1 held at 0, highest
      - at most 0.05
-     - 0.0089
-     - 0.0081
-     - 0.0104
-     - 0.0115
+     - 0.0093
+     - 0.0084
+     - 0.0105
+     - 0.0117
    * - th23w2_1 held at 1, lowest
      - at least 0.95
-     - 0.9871
-     - 0.9888
-     - 0.9905
-     - 0.9886
+     - 0.987
+     - 0.989
+     - 0.991
+     - 0.989
    * - th23w2_1 held at 0, highest
      - at most 0.05
      - 0.0073
-     - 0.0063
-     - 0.0079
+     - 0.0064
+     - 0.0080
      - 0.0095
 
-In every run the operating point keeps the held level (1.0000, or 4e-7 at 0), so each
-figure is a transient excursion, the charge that an input edge couples into Z through the
-cell. The worst runs at tt without mismatch are A returning to 0 (th22_1 held at 1) and A
-arriving (held at 0), and for th23w2_1 A and C returning together (held at 1) and C
-arriving (held at 0). Moving two inputs together is the worst case of th23w2_1 held at 1.
+In every run the operating point keeps the held level (1.0000 of VDD, or below 1e-5 at 0),
+so each figure is a transient excursion, the charge that an input edge couples into Z
+through the cell. The worst runs at tt without mismatch are A returning to 0 (th22_1 held
+at 1) and A arriving (held at 0), and for th23w2_1 A and C returning together (held at 1)
+and C arriving (held at 0). Moving two inputs together is the worst case of th23w2_1 held
+at 1.
 
 Planted case
 ------------
