@@ -69,10 +69,10 @@ first quarter of the hold and more than a hundred times the bench's 2 ns hold.
    * - th22_1, run A held at 1, ss
      - operating point
      - after 100 us
-   * - as drawn
+   * - schematic
      - 1.0000
      - 1.0016
-   * - without XNHZ
+   * - schematic without XNHZ
      - 0.0000
      - 0.0009
 
