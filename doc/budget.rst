@@ -95,6 +95,13 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        cut the hold transient's steps from 20 ps to 5 ps, after which ``signoff sim`` of
        the hold bench at tt (30 samples of both cells) takes 61 s on 8 cores and 409 s of
        CPU, against 33 s before. The 2-core time was not measured for this change
+   * - ``.ci/run`` on a clean clone, empty HOME, with the hold bench at 5 ps steps
+     - 1694 s on 6 cores
+     - 2146 s
+     - one run each at commit 11fa504, both green, started together on the 8-core
+       machine (``taskset -c 2-7`` and ``taskset -c 0,1``). Of the 2-core run, the
+       Python tests take 570 s, the spec check 328 s and the faults check 512 s, which
+       runs the hold bench's 30 samples on a clean and a faulty copy
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
