@@ -33,7 +33,7 @@ ROUTED := build/block/results/slate/ncl_add4/base
 FLOW_SOURCES := block/config.mk block/ncl_add4.v block/ncl_add4.sdc block/keep.tcl block/no_buffer.tcl
 CHAR_SOURCES := char/characterise.py char/gates.py char/ngspice.py tech/slate.toml signoff/slate.limits.toml
 
-.PHONY: all lib views block gen venv lef-update views-update reports bench study benches check test test-gen test-py signoff clean
+.PHONY: all lib views block gen venv lef-update views-update reports bench placements placements-search placements-update study benches check test test-gen test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: lib views block
@@ -56,7 +56,9 @@ gen: $(SLATEGEN)
 $(SLATEGEN): $(GEN_SOURCES)
 	$(CARGO) build --release --locked --quiet --manifest-path gen/Cargo.toml
 
-build/gds/%.gds: cells/%.spice tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
+# a cell with a recorded placement (cells/NAME.place) is drawn from it; slategen finds it beside the schematic
+.SECONDEXPANSION:
+build/gds/%.gds: cells/%.spice $$(wildcard cells/$$*.place) tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
 	$(SLATEGEN) --python $(PYTHON) --out build $<
 
 # redraw one cell, whatever is on disk (a fault's build uses this)
@@ -107,7 +109,7 @@ study: $(STUDY:%=build/study/%.spice)
 # keep the GDS and .mag that a netlist was extracted from (GNU make 4.4)
 .NOTINTERMEDIATE: build/gds/study_%.gds
 
-build/gds/study_%.gds: study/study_%.spice tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
+build/gds/study_%.gds: study/study_%.spice $$(wildcard study/study_$$*.place) tech/slate.toml solver/solve.py $(SLATEGEN) $(VENV)/.done
 	$(SLATEGEN) --python $(PYTHON) --out build $<
 
 # Magic can exit 0 without writing the netlist, so the rule looks for the subcircuit itself.
@@ -153,8 +155,25 @@ endif
 bench: $(SLATEGEN) $(VENV)/.done
 	rm -rf $(BENCH_OUT) && mkdir -p $(BENCH_OUT)
 	sed -e '$(HELD_EDIT)' tech/slate.toml > $(BENCH_OUT)/slate.toml
-	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --tech $(BENCH_OUT)/slate.toml --out $(BENCH_OUT) $$schematic; done
+	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --tech $(BENCH_OUT)/slate.toml --search --out $(BENCH_OUT) $$schematic; done
 	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),$(BENCH_OUT)/gen/$(basename $(notdir $(s))).json)
+
+# recorded placements: the search of every cell that keeps one, run again on one core each.
+# `make placements` fails where a search no longer finds its recorded placement, and
+# `make placements-update` writes them anew after a digested input has changed (a cell is
+# added with RECORDED="cells/NAME.spice ...").
+RECORDED ?= $(patsubst %.place,%.spice,$(wildcard cells/*.place study/*.place))
+
+placements-search: $(SLATEGEN) $(VENV)/.done
+	rm -rf build/placements && mkdir -p build/placements
+	for schematic in $(RECORDED); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --record --out build/placements $$schematic || exit 1; done
+
+placements: placements-search
+	for schematic in $(RECORDED); do name=$$(basename $${schematic%.spice}); \
+		diff $${schematic%.spice}.place build/placements/place/$$name.place || { echo "$$schematic: its search found another placement"; exit 1; }; done
+
+placements-update: placements-search
+	for schematic in $(RECORDED); do cp build/placements/place/$$(basename $${schematic%.spice}).place $${schematic%.spice}.place; done
 
 check: test signoff
 

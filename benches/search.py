@@ -5,6 +5,7 @@ import argparse
 import hashlib
 import concurrent.futures
 import json
+import multiprocessing
 import os
 import re
 import subprocess
@@ -234,13 +235,17 @@ def draw(schematic, name, folder, template):
     return netlist, sites
 
 
-def candidate_template(folder, cell, names):
-    """A copy of the template in which every candidate takes the held-contact setting of its cell."""
-    path = sizing.TECH
+def held_setting(cell, path=sizing.TECH):
     with open(path, "rb") as handle:
         setting = tomllib.load(handle)["held_contacts"].get(cell)
-    if setting is None:
+    if setting not in ("refused", "allowed"):
         raise sizing.MeasureError(f"{cell}: tech/slate.toml has no [held_contacts] setting for it")
+    return setting
+
+
+def candidate_template(folder, setting, names):
+    """A copy of the template in which every candidate takes the given held-contact setting."""
+    path = sizing.TECH
     with open(path) as handle:
         text = handle.read()
     if "[held_contacts]\n" not in text:
@@ -250,6 +255,21 @@ def candidate_template(folder, cell, names):
     with open(copy, "w") as handle:
         handle.write(text.replace("[held_contacts]\n", "[held_contacts]\n" + lines, 1))
     return copy
+
+
+def draw_either(schematic, name, folder, cell):
+    """Draw with the cell's held-contact setting, and with the other one where that draws nothing."""
+    first = held_setting(cell)
+    failures = []
+    for setting in (first, "allowed" if first == "refused" else "refused"):
+        out = os.path.join(folder, setting)
+        os.makedirs(out, exist_ok=True)
+        try:
+            netlist, sites = draw(schematic, name, out, candidate_template(out, setting, [name]))
+            return netlist, sites, setting, out
+        except sizing.MeasureError as error:
+            failures.append(f"held contacts {setting}: {error}")
+    raise sizing.MeasureError("; ".join(failures))
 
 
 def row_limit(cell, version, path=LIMITS):
@@ -315,7 +335,8 @@ class Search:
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path, "w") as handle:
             handle.write(with_widths(self.text, self.base, name, widths))
-        job = self.pool.submit(measure_one, self.gate, path, name, self.version, self.config, os.path.join(self.folder, "runs", name))
+        folded = sizing.fold_netlists([path], os.path.join(self.folder, "schematic"))[name]
+        job = self.pool.submit(measure_one, self.gate, folded, name, self.version, self.config, os.path.join(self.folder, "runs", name))
         figures = job.result()
         with self.lock:
             self.seen[key] = figures
@@ -368,11 +389,11 @@ class Search:
         path = os.path.join(folder, f"{name}.spice")
         with open(path, "w") as handle:
             handle.write(with_widths(self.text, self.base, name, widths))
-        template = candidate_template(folder, self.plan["held_contacts"], [name])
-        netlist, sites = draw(path, name, folder, template)
+        netlist, sites, held, out = draw_either(path, name, folder, self.plan["held_contacts"])
+        folded = os.path.join(out, "fold", f"{name}.spice")
         drawn = self.pool.submit(measure_one, self.gate, netlist, name, "both", self.config, os.path.join(folder, "extracted"), self.driver)
-        schematic = self.pool.submit(measure_one, self.gate, path, name, "both", self.config, os.path.join(folder, "schematic"))
-        return drawn.result(), schematic.result(), sites
+        schematic = self.pool.submit(measure_one, self.gate, folded, name, "both", self.config, os.path.join(folder, "schematic"))
+        return drawn.result(), schematic.result(), sites, held
 
     def run(self):
         most = 1
@@ -387,7 +408,7 @@ class Search:
                 most = self.plan["fingers"]
                 widths, best = self.trim(*self.descend(widths, most, shift, aim), shift, aim)
             try:
-                drawn, schematic, sites = self.refine(number + 1, widths)
+                drawn, schematic, sites, held = self.refine(number + 1, widths)
             except sizing.MeasureError as error:
                 # the next search would return the same sizing, so this version ends here
                 self.drawn.append({"widths": dict(widths), "failed": str(error), "predicted": best[0], "aim": aim,
@@ -395,7 +416,7 @@ class Search:
                 break
             value = figure(drawn, self.version, self.config["vdd"])[0]
             record = {
-                "widths": dict(widths), "sites": sites, "predicted": best[0], "aim": aim,
+                "widths": dict(widths), "sites": sites, "held": held, "predicted": best[0], "aim": aim,
                 "schematic": figure(schematic, self.version, self.config["vdd"])[0], "extracted": value,
                 "candidates": self.count, "fingers": most, "figures": {"extracted": drawn, "schematic": schematic},
             }
@@ -427,25 +448,40 @@ def choose(drawn, limit):
 
 # Output
 
-def widths_file(results):
-    lines = ["# Generated by benches/search.py from study/search.toml: widths in um of both sizings, searched on the schematics and confirmed drawn", ""]
-    for result in sorted(results, key=lambda entry: (entry["unit"], entry["version"])):
+def kept_units(path, searched):
+    """The entries of an earlier widths file for the units that this run did not search, by header."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        return {}
+    blocks = re.split(r"(?m)^(?=\[)", text)[1:]
+    return {block.split("]", 1)[0][1:]: block.rstrip("\n") for block in blocks if block.split(".", 1)[0][1:] not in searched}
+
+
+def widths_file(results, kept=None):
+    """Both sizings of every unit in header order, each with its drawn refinements."""
+    blocks = dict(kept or {})
+    for result in results:
         chosen = result["chosen"]
-        lines.append(f"[{result['unit']}.{result['version']}]")
+        lines = [f"[{result['unit']}.{result['version']}]"]
         lines.append(f"meets = {'true' if result['meets'] else 'false'}")
         lines.append(f"sites = {chosen['sites']}")
+        lines.append(f"held = \"{chosen['held']}\"")
         lines.append(f"extracted = {chosen['extracted']:.2f}")
         lines.append(f"candidates = {result['candidates']}")
         for device, width in sorted(chosen["widths"].items()):
             lines.append(f"{device} = {width:.3f}")
-        lines.append("# drawn: number, sites, most fingers, aim, predicted, schematic, extracted")
+        lines.append("# drawn: number, sites, held contacts, most fingers, aim, predicted, schematic, extracted")
         for number, record in enumerate(result["drawn"], 1):
             if "failed" in record:
                 lines.append(f"# {number} failed: {record['failed']}")
                 continue
-            lines.append(f"# {number} {record['sites']} {record['fingers']} {record['aim']:.2f} {record['predicted']:.2f} {record['schematic']:.2f} {record['extracted']:.2f}")
-        lines.append("")
-    return "\n".join(lines)
+            lines.append(f"# {number} {record['sites']} {record['held']} {record['fingers']} {record['aim']:.2f} {record['predicted']:.2f} "
+                         f"{record['schematic']:.2f} {record['extracted']:.2f}")
+        blocks[f"{result['unit']}.{result['version']}"] = "\n".join(lines)
+    header = "# Generated by benches/search.py from study/search.toml: widths in um of both sizings, searched on the fold stage's netlists and confirmed drawn"
+    return "\n\n".join([header] + [blocks[key] for key in sorted(blocks)]) + "\n"
 
 
 def main():
@@ -472,12 +508,14 @@ def main():
     folder = os.path.abspath(os.path.join(args.out, "driver"))
     os.makedirs(folder, exist_ok=True)
     try:
-        driver, _ = draw(os.path.join(ROOT, "cells", "inv_1.spice"), "inv_1", folder, candidate_template(folder, "inv_1", []))
+        driver, _ = draw(os.path.join(ROOT, "cells", "inv_1.spice"), "inv_1", folder, candidate_template(folder, held_setting("inv_1"), []))
     except sizing.MeasureError as error:
         print(f"search: {error}", file=sys.stderr)
         return 1
 
-    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+    # Workers come from a fork server. A worker forked from this process while a search
+    # thread waits on slategen would keep that pipe open, and the thread would wait forever.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs, mp_context=multiprocessing.get_context("forkserver")) as pool:
         searches = [Search(unit, dict(common, **plans[unit]), version, config, os.path.join(args.out, unit, version), pool, fingers, driver)
                     for unit in units for version in ("ratio", "centred")]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(searches)) as threads:
@@ -490,7 +528,7 @@ def main():
                     print(f"search: {search.unit} {search.version}: {error}", file=sys.stderr)
                     failed += 1
 
-    text = widths_file(results)
+    text = widths_file(results, kept_units(args.write, set(units)))
     with open(args.write, "w") as handle:
         handle.write(text)
     with open(os.path.join(args.out, "search.json"), "w") as handle:

@@ -6,6 +6,7 @@ import concurrent.futures
 import json
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -19,6 +20,7 @@ from char.ngspice import MeasureError, ports, run_deck  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "slate.toml")
 STUDY = os.path.join(ROOT, "study", "sizing.toml")
+SLATEGEN = os.path.join(ROOT, "gen", "target", "release", "slategen")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -310,22 +312,52 @@ def model_header(bench):
     return f".lib {models} {bench['corner']}\n.temp {bench['temp']}\n"
 
 
+def fold_netlists(schematics, folder):
+    """The fold stage's netlist of each schematic, as slategen draws its fingers, by subcircuit name."""
+    folder = os.path.abspath(folder)
+    try:
+        done = subprocess.run([SLATEGEN, "--tech", TECH, "--fold", "--out", folder, *schematics],
+                              capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise MeasureError(f"cannot run {SLATEGEN} ({error})")
+    if done.returncode != 0:
+        raise MeasureError(f"slategen --fold failed: {(done.stderr or done.stdout).strip()}")
+    found = {}
+    for schematic in schematics:
+        name = subckt_of(schematic)
+        path = os.path.join(folder, "fold", f"{name}.spice")
+        if not os.path.isfile(path):
+            raise MeasureError(f"slategen --fold wrote no netlist of {schematic}")
+        found[name] = path
+    return found
+
+
 def schematic_run(folder, cells):
-    """Header and netlist of a run on the schematics."""
+    """Header and netlist of a run on the fold stage's netlists of the schematics."""
     bench = schematic_corner()
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    study = sorted(os.path.join(ROOT, "study", name) for name in os.listdir(os.path.join(ROOT, "study")) if name.endswith(".spice"))
+    study = sorted(os.path.join("study", name) for name in os.listdir(os.path.join(ROOT, "study")) if name.endswith(".spice"))
+    library = [os.path.join("cells", f"{cell}.spice") for cell in dict.fromkeys(["inv_1"] + cells)]
+    folded = fold_netlists(library + study, folder)
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(model_header(bench))
-        handle.writelines(f'.include "{path}"\n' for path in study)
+        handle.writelines(f'.include "{folded[subckt_of(path)]}"\n' for path in study)
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in dict.fromkeys(["inv_1"] + cells):
-            with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as source:
+        for path in library:
+            with open(folded[subckt_of(path)]) as source:
                 handle.write(source.read())
     return header, netlist, folder, bench["vdd"]
+
+
+def subckt_of(schematic):
+    with open(os.path.join(ROOT, schematic)) as handle:
+        match = re.search(r"(?im)^\.subckt\s+(\S+)", handle.read())
+    if not match:
+        raise MeasureError(f"{schematic} holds no .subckt")
+    return match.group(1)
 
 
 def main():

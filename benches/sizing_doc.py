@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tables of doc/sizing.rst from the sizing bench on the schematics and after extraction, and from the width search."""
+"""Tables of doc/sizing.rst from the sizing bench on the fold stage's netlists and after extraction, and from the width search."""
 
 import argparse
 import json
@@ -53,6 +53,8 @@ def summarise(figures, vdd):
     }
 
 
+LABELS = {"schematic": "fold netlist", "extracted": "extracted"}
+
 NAMES = [
     ("threshold_error_mv", "threshold error (mV)", "{:.1f}"), ("delay_mismatch_pct", "delay mismatch (%)", "{:.1f}"),
     ("tplh_ps", "mean t_pLH (ps)", "{:.1f}"), ("tphl_ps", "mean t_pHL (ps)", "{:.1f}"),
@@ -70,7 +72,7 @@ def figure_rows(columns, runs):
             value = figures["tplh_ps"] + figures["tphl_ps"] if name == "sum" else figures[name]
             row.append(form.format(value))
         rows.append(row)
-    row = ["extracted over schematic t_pLH + t_pHL"]
+    row = ["extracted over fold netlist t_pLH + t_pHL"]
     for version, key in columns:
         if key == "extracted":
             drawn, schematic = runs["extracted"][version], runs["schematic"][version]
@@ -97,9 +99,9 @@ def searched(path, shipped):
             else:
                 measured = [str(record["sites"]), f"{record['aim']:.2f}", f"{record['predicted']:.2f}",
                             f"{record['schematic']:.2f}", f"{record['extracted']:.2f}"]
-            rows.append([name, str(number), str(record["fingers"])] + measured + [str(record["candidates"])])
-    lines += table(["unit and version", "drawn", "most fingers", "sites", "aim", "predicted", "schematic", "extracted",
-                    "schematic runs so far"], rows)
+            rows.append([name, str(number), record.get("held", ""), str(record["fingers"])] + measured + [str(record["candidates"])])
+    lines += table(["unit and version", "drawn", "held contacts", "most fingers", "sites", "aim", "predicted", "fold netlist", "extracted",
+                    "candidates so far"], rows)
     if failures:
         lines += ["The generator refused these sizings:", ""] + failures + [""]
 
@@ -116,13 +118,13 @@ def searched(path, shipped):
         for version in order:
             number = found[version]["drawn"].index(chosen[version]) + 1
             name = f"drawn_{unit}_{version}_{number}"
-            gds = os.path.join(folder, unit, version, name, "gds", f"{name}.gds")
+            gds = os.path.join(folder, unit, version, name, chosen[version]["held"], "gds", f"{name}.gds")
             layout[version] = (str(chosen[version]["sites"]), str(single_contacts(gds)))
         rows = [
             ["sites"] + [layout[version][0] if key == "extracted" else "" for version, key in columns],
             ["diffusion nodes on one licon"] + [layout[version][1] if key == "extracted" else "" for version, key in columns],
         ]
-        lines += table(["figure"] + [f"{version}, {key}" for version, key in columns], rows + figure_rows(columns, runs))
+        lines += table(["figure"] + [f"{version}, {LABELS[key]}" for version, key in columns], rows + figure_rows(columns, runs))
     return lines
 
 
@@ -160,8 +162,10 @@ def main():
         order = ["ratio", "centred"]
         lines += heading(cell, "-")
 
+        # the two versions may be of different forms, each with devices of its own
         found = {version: widths(paths[version]) for version in order}
-        rows = [[device] + [f"{found[version][device]:g}" for version in order] for device in found["ratio"]]
+        devices = list(dict.fromkeys(list(found["ratio"]) + list(found["centred"])))
+        rows = [[device] + [f"{found[version][device]:g}" if device in found[version] else "" for version in order] for device in devices]
         lines += table(["device", "ratio (um)", "centred (um)"], rows)
 
         layout = {}
@@ -174,7 +178,7 @@ def main():
             for index, label in enumerate(["sites", "area (um2)", "diffusion nodes on one licon"])
         ]
         rows += figure_rows(columns, {key: runs[key][cell] for key in runs})
-        header = ["figure"] + [f"{version}{' (ships)' if version == ships else ''}, {key}" for version, key in columns]
+        header = ["figure"] + [f"{version}{' (ships)' if version == ships else ''}, {LABELS[key]}" for version, key in columns]
         lines += table(header, rows)
 
         for version in order:
@@ -183,12 +187,13 @@ def main():
             for row in runs["extracted"][cell][version]["transitions"]:
                 rows.append([
                     row["transition"], f"{schematic[row['label']]['threshold_mv']:.1f}", f"{row['threshold_mv']:.1f}",
+                    f"{row['threshold_mv'] - schematic[row['label']]['threshold_mv']:+.1f}",
                     f"{row['vil_mv']:.0f}", f"{row['vih_mv']:.0f}", f"{row['nm_low_mv']:.0f}", f"{row['nm_high_mv']:.0f}",
                     f"{row['delay_ps']:.1f} ({'t_pLH' if row['output_rises'] else 't_pHL'})",
                 ])
-            lines.append(f"{cell}, {version} sizing, per transition (mV and ps; only the first threshold column is of the schematic):")
+            lines.append(f"{cell}, {version} sizing, per transition (mV and ps; only the first threshold column is of the fold stage's netlist):")
             lines.append("")
-            lines += table(["transition", "threshold, schematic", "threshold", "V_IL", "V_IH", "NM_L", "NM_H", "delay"], rows)
+            lines += table(["transition", "threshold, fold netlist", "threshold", "shift", "V_IL", "V_IH", "NM_L", "NM_H", "delay"], rows)
 
     lines += searched(args.search, shipped)
     with open(args.out, "w") as handle:

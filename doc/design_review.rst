@@ -10,7 +10,8 @@ S1 to S5 come from the review of the sizing study, G1 to G7 from the review of t
 generator at scale, K1 to K5 from the review of the characterisation and D1 from the
 review of the dense central gates. A1 onwards come from the review of the per-cell
 held-contact rule and the via spots, E1 onwards from the review of the inverter and
-rails benches, and H1 onwards from the review of the hold bench.
+rails benches, H1 onwards from the review of the hold bench, and F1 to F7 from the
+review of the finger-true study and the recorded placements.
 
 .. list-table::
    :header-rows: 1
@@ -638,4 +639,73 @@ healthy and faulty, at tt and ss.
      - low
      - An empty list is refused with a message.
      - ``DeckTest.test_command_refuses_without_its_run``
+
+Ninth round: finger-true study and recorded placements
+------------------------------------------------------
+
+The plan's change for a study that simulates the drawn fingers, recorded placements for
+slow searches, the per-cell hold benches and the rest of the first release went to two
+reviewers with no part in it, who read it against the landed code and ran hold and
+threshold decks on schematics at tt. F5 and F7 concern parts that later changes add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - With th23w2_1 on a recorded placement, the swap fault's patch changes the
+       schematic, whose digest then differs, so the fault's build fails and counts as no
+       catch.
+     - high
+     - The patch carries th23w2_1's placement file, written by ``slategen --record`` on
+       the swapped schematic.
+     - ``RecordedPlacementTest.test_faults_on_a_recorded_cell_carry_its_placement``;
+       FAULTS_RUN
+   * - F2
+     - One hold bench for every hysteresis cell makes the lost-hold fault rerun every
+       cell's 30 samples twice, past the 2-core budget once th23_1 and th33_1 join.
+     - high
+     - The locked limits give each cell its own bench, and ``signoff/slate.toml`` has
+       ``hold_th22`` and ``hold_th23w2``, so the fault reruns th22_1 alone. The merged
+       transients per longest move sequence land with th33_1's hold rows.
+     - the faults check of FAULTS_RUN; 2-core ``.ci/run`` in ``doc/budget.rst``
+   * - F3
+     - A digest of the whole template makes every placement stale on any edit of it, and
+       one without the placement code misses a model change.
+     - medium
+     - The digests cover exactly what placement reads, a changed input is named, and the
+       search's solve records reach ``build/gen/NAME.json``.
+     - ``a_changed_digested_input_fails_by_name``, ``an_undigested_section_does_not_count``
+       and ``a_missing_or_garbled_digest_fails`` (``gen/tests/generator.rs``);
+       ``RecordedPlacementTest``
+   * - F4
+     - A slow cell drawn five times a CI run (``make lib``, two rebuild drawings, the
+       views test, the swap fault) adds its search time five times.
+     - medium
+     - ``slategen`` uses a ``NAME.place`` beside the schematic in every drawing, and the
+       rebuild and views tests reuse ``make lib``'s build.
+     - ``RecordedPlacementTest.test_builds_use_their_placement_and_keep_its_search``;
+       2-core ``.ci/run`` in ``doc/budget.rst``
+   * - F5
+     - inv_2 and buf_2 could shrink to inv_1's widths, because their rows equal inv_1's.
+     - medium
+     - A drive floor, to be built with inv_2 and buf_2.
+     - not built yet (``release1:cell:inv_2``, ``release1:cell:buf_2``)
+   * - F6
+     - 1.615 um folds into 0.810 + 0.805 um, and a schematic that listed fingers as
+       devices would hide from the generator which fingers form one device.
+     - medium
+     - ``slategen`` writes its fold stage's netlist (``--fold``), and the sizing bench on
+       schematics and the search simulate it. The schematics keep one line per device.
+     - ``tests/test_fold.py``
+   * - F7
+     - A four-input cell's hold bench at 30 samples is over an hour on two cores.
+     - medium
+     - The next release waits for a measured cost that fits.
+     - not built yet
 

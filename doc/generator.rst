@@ -18,7 +18,8 @@ always give the same bytes.
        device only and is no port (a mistyped gate name, say) is refused
    * - fold
      - ``fold.rs``
-     - the fewest fingers under the finger limit, each 0.42 um or more
+     - the fewest fingers under the finger limit, each 0.42 um or more, written out as
+       ``build/fold/NAME.spice``
    * - place
      - ``place.rs``
      - column and flip of every finger (a CP model)
@@ -32,12 +33,23 @@ always give the same bytes.
      - ``gds.rs``, ``mag.rs``
      - ``build/gds/NAME.gds`` and ``build/mag/NAME.mag`` from one list of shapes
 
-Usage is ``slategen [--solver cpsat|z3] [--out build] cells/NAME.spice ...``. A fixed
-placement can be given with ``--placement FILE`` (``tests/cases/template_cell.place``
-is the one in use). It skips the placement search, but the placement model still checks
-it with every finger pinned. Every solve is recorded, with its status, model size,
-deterministic work and wall time, in ``build/gen/NAME.json``, and a cell that fails
-leaves that record too, with the reason.
+Usage is ``slategen [--solver cpsat|z3] [--out build] cells/NAME.spice ...``. Every solve
+is recorded, with its status, model size, deterministic work and wall time, in
+``build/gen/NAME.json``, and a cell that fails leaves that record too, with the reason.
+
+The fold stage's netlist, ``build/fold/NAME.spice``, has every finger as a device of its
+own. A device on one finger keeps its name, and the fingers of a folded one are named
+``NAME_F1``, ``NAME_F2`` and so on (th12_1's 1.615 um ``XPB`` becomes ``XPB_F1`` of
+0.810 um and ``XPB_F2`` of 0.805 um). This is what the sizing study simulates, because the
+kit's models depend on the finger width (``doc/sizing.rst``). The schematics keep one line
+per device, so the generator still knows which fingers form one device. ``--fold`` writes
+this netlist alone and places nothing.
+
+A placement can be given with ``--placement FILE`` (``tests/cases/template_cell.place`` is
+a hand placement). It skips the placement search, but the placement model still checks it
+with every finger pinned, and routing is solved afresh. A file ``NAME.place`` beside the
+schematic is used the same way without the option, which is how recorded placements
+(below) reach every build. ``--search`` ignores such a file.
 
 Placement
 ---------
@@ -277,13 +289,86 @@ nets. That is far too much for a cell with a dozen nets, so the cell limit stops
 as soon as its solves have spent 120 units, which bounds its work at 180 units (the last
 solve may take its whole limit). The measured work below is what the cells take.
 
+Recorded placements
+-------------------
+
+A cell whose placement search takes more than a minute on one core keeps the placement
+that its search found, in a generated file beside its schematic (``cells/NAME.place`` or
+``study/NAME.place``). Every drawing of that cell (``make lib``, ``make study``, the tests
+and a fault's build) checks the placement with the placement model and routes it afresh,
+so a CI run pays for the routing but not for the search.
+
+The file's first line gives the command that wrote it (``slategen --record
+cells/NAME.spice``). Digests of exactly what placement reads come next, then the placement
+in the format of a hand placement, and then every solve of the search as a JSON record a
+line. Wall times are left out of those records, so a rerun of the same search writes the
+same bytes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - digest (SHA-256) of
+   * - schematic
+     - the ports and devices as the reader gives them, so comments and spacing do not
+       count
+   * - geometry
+     - ``[grid]``, ``[row]``, ``[rail]``, ``[gate]``, ``[pad]``, ``[diff]``, ``[well]``,
+       ``[implant]`` and ``[npc]`` of the template
+   * - rules, place, solver
+     - ``[rules]``, ``[place]`` and ``[solver]`` of the template
+   * - held_contacts
+     - the cell's own entry of ``[held_contacts]``
+   * - sources
+     - ``place.rs`` and ``fold.rs`` as compiled into ``slategen``
+   * - script
+     - ``solver/solve.py``
+   * - ortools
+     - the version that CP-SAT names in its answers (9.15.6755), not a digest
+
+A build whose inputs differ from the file fails and names the input, for example
+"th23w2_1: the template's [rules] changed since cells/th23w2_1.place was recorded; rerun
+its search (make placements-update)". A digest that is missing, garbled, doubled or of an
+unknown input fails the build too, and so does a file that has lost its first line. The
+rest of the template (``[route]``, ``[sizing]``, the characteriser's and the benches'
+sections, other cells' held-contact entries) is not digested, because placement never
+reads it. A change there keeps the placement and only routes it again.
+
+The build copies the search's solve records into ``build/gen/NAME.json`` (under
+``recorded``), so the work-limit and near-limit tests in ``tests/test_cases.py`` still
+read the proof that a narrower width holds no placement. ``make placements`` reruns the
+search of every recorded cell on one core and fails where it finds another placement, and
+``make placements-update`` writes the files afresh after a digested input has changed. A
+fault patch that edits the schematic of a recorded cell carries its placement file as
+well, written by ``slategen --record`` on the patched schematic
+(``tests/faults/th23w2_swap.patch``).
+
+Only th23w2_1 searches for more than a minute on one core (the ``make bench`` run below),
+so it is the one recorded cell. Its search proves that 15 to 19 sites hold no placement
+before it places and routes at 20. The next slowest are th22_frozen (49.1 s) and the
+generator case th23_1 (40.9 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - search on one core
+     - drawing from ``cells/th23w2_1.place`` on one core
+   * - th23w2_1
+     - 76.1 s, work 35.130 (``make bench``)
+     - 25.4 s, work 3.460, most of it routing (``taskset -c 7 slategen``)
+
+``make placements`` was run once on the tree of commit COMMIT_A, on core 6. It searched
+th23w2_1 again in 81.2 s and found the recorded placement, byte for byte.
+
 Measured
 --------
 
 ``make bench`` draws every library cell, generator case and study cell afresh, each in
-its own ``slategen`` run on one core, so each pays one Python start. The table is its
-run at commit 34b7128 on core 7, while other runs shared the machine, so the times are
-a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
+its own ``slategen`` run on one core, so each pays one Python start. It passes
+``--search``, so a cell with a recorded placement is searched as well. The table is its
+run on core 7 on the tree of commit COMMIT_A, while the sizing bench ran on six other
+cores, so the times are a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
 ``cons`` are the size of the first routing model, ``work`` is the sum of CP-SAT's
 deterministic time and ``largest`` is the solve that came nearest its own limit, as a
 share of that limit.
@@ -330,7 +415,7 @@ share of that limit.
      - 5,641
      - 0.104
      - 0.1
-     - 1.4
+     - 1.7
    * - th12_1
      - 8
      - 8
@@ -340,7 +425,7 @@ share of that limit.
      - 12,536
      - 1.378
      - 0.9
-     - 5.8
+     - 8.1
    * - th22_1
      - 10
      - 10
@@ -350,7 +435,7 @@ share of that limit.
      - 36,162
      - 4.302
      - 2.0
-     - 14.0
+     - 18.3
    * - th23w2_1
      - 20
      - 15
@@ -360,7 +445,7 @@ share of that limit.
      - 62,381
      - 35.130
      - 78.3
-     - 65.9
+     - 76.1
    * - fill_1
      - 1
      -
@@ -390,7 +475,7 @@ share of that limit.
      - 50,461
      - 19.799
      - 46.2
-     - 56.9
+     - 40.9
    * - th33_1
      - 12
      - 10
@@ -400,7 +485,7 @@ share of that limit.
      - 33,335
      - 1.878
      - 2.4
-     - 10.2
+     - 8.8
    * - th22_frozen
      - 11
      - 10
@@ -410,7 +495,7 @@ share of that limit.
      - 40,953
      - 10.956
      - 2.1
-     - 38.1
+     - 49.1
    * - study_inv_1_centred
      - 3
      - 3
@@ -420,17 +505,17 @@ share of that limit.
      - 546
      - 0.002
      - 0.0
-     - 0.7
-   * - study_th12_1_centred
-     - 9
-     - 8
-     - 2
-     - 18
-     - 3,525
-     - 16,812
-     - 1.548
      - 1.1
-     - 6.1
+   * - study_th12_1_centred
+     - 8
+     - 8
+     - 1
+     - 10
+     - 2,709
+     - 12,536
+     - 1.378
+     - 0.9
+     - 8.6
    * - study_th22_1_centred
      - 10
      - 10
@@ -440,22 +525,23 @@ share of that limit.
      - 30,990
      - 1.915
      - 2.0
-     - 6.4
+     - 9.8
    * - study_th23w2_1_centred
-     - 20
-     - 17
+     - 13
+     - 9
      - 5
-     - 38
-     - 21,404
-     - 114,251
-     - 75.071
-     - 53.3
-     - 417.8
+     - 27
+     - 8,055
+     - 40,709
+     - 2.538
+     - 2.6
+     - 15.6
 
 tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23w2_1's largest
 solve is its proof that 19 sites hold no placement, 15.7 of its 20 units. A build whose
 largest solve passes ``near_limit`` (80 %) of its limit gets a row in ``signoff/pending``,
 because one more site of widening could then leave a solve undecided, and
 ``tests/test_cases.py`` checks that the rows and the records agree. No build passes it
-now. study_th23w2_1_centred spends 51 units on proving that its first placement at 20
-sites does not route with the via spots, and routes the second.
+now. The study's centred th23w2_1 is now the 14-device form on single fingers, which
+draws in 13 sites and 15.6 s, where the 16-device sizing of commit 12cc67e took 417.8 s
+for 20 sites.

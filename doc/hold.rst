@@ -5,9 +5,11 @@ A hysteresis cell must keep its output while its inputs are partly nulled: held 
 while inputs return to NULL short of the reset, and held at NULL while inputs arrive short
 of the set. In our static form the hold devices drive ZN in every such state, so the output
 should move only by what an input edge couples into it. The hold bench,
-``benches/hold.py``, measures that excursion for th22_1 and th23w2_1 as they ship. It is a
-command bench of ``signoff/slate.toml`` that runs one ngspice deck per cell on the netlists
-that ``signoff`` extracts. th23_1 and th33_1 join it when they are drawn.
+``benches/hold.py``, measures that excursion for th22_1 and th23w2_1 as they ship. Each
+cell has a command bench of its own in ``signoff/slate.toml`` (``hold_th22`` and
+``hold_th23w2``), which runs one ngspice deck on the netlists that ``signoff`` extracts, so
+the lost-hold fault reruns th22_1's deck alone. th23_1 and th33_1 get theirs
+(``hold_th23`` and ``hold_th33``) when they are drawn.
 
 Runs
 ----
@@ -51,7 +53,8 @@ run, as a share of VDD.
 
 The locked rows ask for 30 mismatch samples, so ``signoff`` runs the bench 30 times at tt
 with fixed seeds and judges every sample. It does not run these rows at ss. The ss figures
-below come from ``signoff sim signoff/slate.toml hold --corner ss``.
+below come from ``signoff sim signoff/slate.toml hold_th22 --corner ss`` and the same for
+``hold_th23w2``.
 
 The operating point against a long hold
 ---------------------------------------

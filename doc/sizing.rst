@@ -58,6 +58,89 @@ A 100 ns ramp read the extracted th12_1, which has no hysteresis, up to 18 mV ap
 rising and falling ramps. At 400 ns the two are 5 to 7 mV apart, and the inverter's
 threshold from the ramp agrees with a DC sweep within 2 mV (``tests/test_sizing.py``).
 
+Fingers
+-------
+
+The study simulates the fingers that the generator draws. ``slategen --fold`` writes the
+netlist of its fold stage, with every finger as a device of its own (``doc/generator.rst``),
+and the sizing bench on schematics (``benches/sizing.py --schematic``), the search and its
+drawn refinements all simulate that netlist. The schematics in ``cells/`` and ``study/``
+keep one line per device, so the generator still knows which fingers form one device.
+
+A folded device is not the device of the full width, because the kit's models depend on
+the finger width (Lab 04: Testing the W/L rule, Part 5). th12_1's 1.615 um B PMOS is drawn
+as 0.810 + 0.805 um, and th23w2_1's 2.01 um reset PMOS as two fingers each. The table gives
+their thresholds at tt on a 400 ns ramp, from the sizing bench's threshold runs on the tree
+of commit COMMIT_A: on the schematic with one device a line, on the fold stage's netlist, and on
+the netlist of ``signoff sim signoff/slate.toml sizing --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transition
+     - one device (mV)
+     - fingers (mV)
+     - extracted (mV)
+   * - th12_1, B rising with A = 0
+     - 907.5
+     - 916.0
+     - 918.2
+   * - th12_1, B falling with A = 0
+     - 902.7
+     - 911.3
+     - 908.9
+   * - th23w2_1, A rising with B = C = 0
+     - 932.8
+     - 938.4
+     - 941.0
+   * - th23w2_1, A falling with B = C = 0
+     - 859.0
+     - 864.3
+     - 861.5
+
+The fingers move th12_1's B thresholds by 8.5 mV, which is most of what extraction
+seemed to add when the study simulated one device. What is left is not static. Rising
+thresholds read higher and falling ones lower after extraction, because the output lags
+the ramp more with the wiring and junction capacitance of the layout. The table gives the
+largest shift of any threshold of each drawn sizing, extracted against its fold stage's
+netlist, from the same two runs as the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and version
+     - largest threshold shift (mV)
+     - thresholds raised (rising) and lowered (falling)
+   * - inv_1, both versions
+     - 0.2
+     - yes
+   * - th12_1, both versions (one sizing)
+     - 2.3
+     - yes
+   * - th22_1, drive ratio
+     - 4.7
+     - yes
+   * - th22_1, centred
+     - 3.8
+     - yes
+   * - th23w2_1, drive ratio (16 devices)
+     - 6.2
+     - yes
+   * - th23w2_1, centred (14 devices)
+     - 4.7
+     - yes
+
+So th22_1 and th23w2_1 miss the aim of 3 mV between a drawn sizing and its simulated
+netlist, and ``signoff/pending`` keeps it with these figures. Two runs outside the bench
+show where the rest comes from, for th12_1 and both th23w2_1 cells of commit dc3bf6b.
+With the extracted capacitors removed and the devices' junction areas kept, about a
+third of the shift is left (th23w2_1's C rising moves by 2.7 mV where the full netlist
+moves by 6.2 mV). With a ramp of 1600 ns in place of 400 ns, the shift falls to less than
+half (2.4 mV for the same transition, 0.7 mV for th12_1's B rising). The shift is a lag
+of the slow ramp, not a static error. We keep the 400 ns ramp, because the threshold
+runs of the sizing bench would take four times as long, and the guard band below takes
+the shift instead.
+
 Search
 ------
 
@@ -88,7 +171,7 @@ earlier search without that floor balanced th23w2_1's delays with a 0.575 um out
 PMOS, and the characteriser refused it at the slow corner (Z 34 mV short of its rail at
 120 fF).
 
-The search on the schematic takes one device at a time and runs its present width and
+The search on the fold stage's netlist takes one device at a time and runs its present width and
 four more spread over its span, each candidate in an ngspice run of its own, and keeps
 the best. Two rounds go over every device, the second over a narrower span around the
 first round's choice. The centred version ranks candidates by threshold error. The
@@ -96,18 +179,23 @@ drive-ratio version ranks them by delay mismatch until one is inside the aim, an
 by t_pLH + t_pHL, so that the faster of two balanced sizings wins. Inside the aim a
 device on one finger always beats a folded one.
 
-The schematic is not the layout, so the search aims inside a guard band and then draws
-the result:
+The fold stage's netlist is not the layout, so the search aims inside a guard band and
+then draws the result:
 
-1. The aim is the row's limit less a guard band. At first the guard is the shift of the
-   same figure between the schematic and the extracted cell at commit f59bede.
+1. The aim is the row's limit less a guard band. At first the guard is the shift from
+   the fold stage's netlist to the extracted cell, measured on the drawn cells of commit
+   dc3bf6b: of the delay mismatch for a drive-ratio version, and of the largest single
+   threshold shift for a centred one (``study/search.toml``). The centred study cells of
+   th12_1 and th23w2_1 were other sizings then, with shifts of 1.9 and 8.7 mV. The
+   14-device form takes th23w2_1's guards.
 2. Every search starts from the same point, whatever the schematic holds: NMOS at
    0.42 um and PMOS at 1.105 um, the output stage no narrower than inv_1. Every device
-   stays on one finger. The best sizing is drawn by ``slategen``, extracted by
-   ``benches/extract.tcl`` and measured, thresholds and delays.
+   stays on one finger. The best sizing is drawn by ``slategen`` with the cell's
+   held-contact setting, or with the other setting where that draws nothing, then
+   extracted by ``benches/extract.tcl`` and measured, thresholds and delays.
 3. If it meets the row, that is the version. If not, the drawn cell gives a shift for
    every transition (a threshold offset and a delay factor), which is applied to the
-   schematic figures of the next search. After a second miss, the error of that
+   simulated figures of the next search. After a second miss, the error of that
    corrected prediction becomes the guard.
 4. Devices may fold only after a drawn single-finger sizing has missed and no corrected
    single-finger sizing meets the row.
@@ -116,18 +204,23 @@ the result:
 
 Each search is bounded by count: three drawings, two stages, two rounds and five
 candidates per device. Every measurement is kept with the netlists and bench settings
-it ran on, so a search run again on the same folder repeats only the drawings. The run
-that wrote ``study/widths.toml`` took 58 minutes on 8 cores shared with other runs, and
-it read the measurements of inv_1, th12_1 and th22_1 back from an earlier run on the
-same folder. CI therefore runs the sizing bench on the chosen versions, not the search.
+it ran on, so a search run again on the same folder repeats only the drawings. The last
+search (``benches/search.py --jobs 8 th12_1 th23w2_1 th23w2_1_form14`` on the tree of
+commit COMMIT_A) ran about 2 h 20 min on 8 cores, in three starts on one folder, the last
+reading back what the first two had finished. It left the entries of inv_1 and th22_1 in
+``study/widths.toml`` as the search of commit 34b7128 wrote them, because neither has a
+folded device, so their fold netlists are their schematics. CI runs the sizing bench on
+the chosen versions, not the search.
 
 The two forms of th23w2_1
 -------------------------
 
 th23w2_1 has a 16-device form, in which the reset stack and the hold-0 branch each have
 their own A device, and a 14-device form (``study/forms/``), in which one A device at
-VPWR serves both. Both forms went through the same search. Neither meets a row at the
-widths that the generator draws under th23w2_1's held-contact setting:
+VPWR serves both. Both forms went through the same search, on their fold stage's
+netlists. Neither meets a row at any width that the generator draws within its cell
+limit. The folded column gives the sizing that the search predicted inside or near its
+aim, and why no layout came of it.
 
 .. list-table::
    :header-rows: 1
@@ -137,28 +230,36 @@ widths that the generator draws under th23w2_1's held-contact setting:
      - folded
    * - 16-device, drive ratio
      - 15 sites, 22.6 %
-     - placement at 19 sites undecided at its work limit
+     - four devices on two fingers, 1.8 % predicted. Placement at 19 sites undecided at
+       its work limit with held contacts refused, the cell limit spent routing at 18
+       sites with them allowed
    * - 16-device, centred
      - 14 sites, 79.9 mV
-     - placement at 19 sites undecided at its work limit
+     - five devices on two fingers, 40.5 mV predicted. Undecided at 20 sites refused,
+       the cell limit spent at 18 sites allowed
    * - 14-device, drive ratio
      - 13 sites, 27.9 %
-     - placement at 20 sites undecided at its work limit
+     - six devices on two fingers, 2.2 % predicted. Undecided at 20 sites refused, the
+       cell limit spent at 19 sites allowed
    * - 14-device, centred
      - 13 sites, 33.7 mV
-     - no layout from 12 to 18 sites
+     - six devices on two fingers, 14.6 mV predicted. Undecided at 21 sites refused, the
+       cell limit spent at 16 sites allowed
 
 On one finger, inv_1's output stage makes Z rise fast, while ZN rises slowly through
-three or four PMOS in series, so t_pHL stays 20 to 30 % longer than t_pLH. The folded
-sizings that the search then finds put three to six devices on two fingers, and with
-held contacts refused the placement search either proves that no layout exists up to
-18 sites or leaves a placement at 19 or 20 sites undecided at its work limit. With held
-contacts allowed, one slategen run outside the search drew the folded 14-device centred
-sizing in 17 sites, spending 88.7 of the 120 work units in 362 s, and it measured
-30.6 mV after extraction (16.1 mV on the schematic). So no sizing found for either form
-meets the 20 mV row, and th23w2_1 keeps the 16-device form at its widths of commit
-12cc67e (20 sites), which meets the drive-ratio row (3.7 % after extraction in the
-sign-off run at commit 34b7128). The centred row stays in ``signoff/pending``.
+three or four PMOS in series, so t_pHL stays 20 to 30 % longer than t_pLH, and the
+search folds four to six devices to close the gap. The generator then finds no layout
+within its limits with either held-contact setting, so the search ends each version with
+its single-finger drawing. Drawing such folded three-input cells near their lower bound
+is the generator's next step.
+
+th23w2_1 therefore keeps the 16-device form at its widths of commit 12cc67e (20 sites),
+which meets the drive-ratio row (3.7 % after extraction). The study's centred version is
+the 14-device form at its single-finger sizing, the drawn sizing with the least error of
+either form: 33.7 mV in 13 sites, against 47.3 mV in 20 sites for the 16-device sizing of
+commit 12cc67e that it replaces. The centred row stays in ``signoff/pending``. Note that
+the two versions have different devices, and that ``XPRB`` and ``XPRC`` name the reset
+stack in the 16-device form and the reset pair in the 14-device one.
 
 Choice
 ------
@@ -181,15 +282,17 @@ smaller t_pLH + t_pHL.
        (1.105 um, 3 sites instead of 4)
    * - th12_1
      - drive ratio
-     - 8 sites against 9. Neither version meets its row on one finger (11.5 % and
-       24.0 mV in 7 sites), so both fold PMOS
+     - neither version meets its row on one finger (11.5 % and 24.0 mV in 7 sites), and
+       both searches then fold B's PMOS into the same sizing in 8 sites, which meets both
+       rows (1.5 % and 18.4 mV). The centred study cell has the shipped widths
    * - th22_1
      - drive ratio
      - both versions meet their rows on one finger in 10 sites, and the drive-ratio one
        is 6 % faster
    * - th23w2_1
      - drive ratio, 16 devices, as at commit 12cc67e
-     - no searched sizing of either form meets a row (see above)
+     - no searched sizing of either form meets a row (see above). The centred study
+       cell is the 14-device form
 
 Targets
 -------
@@ -197,7 +300,7 @@ Targets
 The change aimed at fewer sites and a smaller (t_pLH + t_pHL) times area than at commit
 12cc67e, whose figures are those of the sign-off run at commit f59bede (the cells did
 not change between the two). The new figures are from the sign-off run at commit
-34b7128.
+34b7128, and no library cell has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +333,16 @@ because the via spots of routing moved its layout after commit 12cc67e.
 Figures
 -------
 
-The tables below come from three runs at commit 34b7128: the sizing bench on the schematics
-(``benches/sizing.py --schematic``), the sizing bench in the whole sign-off run, on the
-netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
+The tables below come from three runs on the tree of commit COMMIT_A: the sizing bench
+on the fold stage's netlists (``benches/sizing.py --schematic``, the "fold netlist"
+columns), the same bench through ``signoff sim signoff/slate.toml sizing --corner tt``, on
+the netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
 for the study cells, and the search itself (``benches/search.py``, whose record is
-``study/widths.toml``). Area is the cell boundary, and single contacts are the diffusion
-nodes on one licon (``checks/contacts.py``). The search records list every drawn
-sizing with the aim, the figure predicted from the schematic, the schematic's own figure
-and the extracted one, in mV for centred versions and % for drive-ratio ones.
+``study/widths.toml``). The search records cover th12_1 and both forms of th23w2_1, whose
+searches ran again. Area is the cell boundary, and single contacts are the diffusion
+nodes on one licon (``checks/contacts.py``). The search records list every drawn sizing
+with the held-contact setting that drew it, the aim, the figure predicted from the fold
+netlist, the fold netlist's own figure and the extracted one, in mV for centred versions
+and % for drive-ratio ones.
 
 .. include:: sizing_figures.rst

@@ -1,25 +1,24 @@
-* study_th23w2_1_centred: th23w2_1 at its threshold-centred sizing (worst threshold nearest VDD/2), drawn for the sizing study only
-* Static form: set A + B.C, hold 1 (A+B+C).Z, reset !A.!B.!C, hold 0 !A.(!B+!C).!Z
+* study_th23w2_1_centred: th23w2_1 at its threshold-centred sizing (worst threshold nearest VDD/2), drawn for the sizing study only.
+* It takes the 14-device form, whose centred sizing comes nearest the row of the two forms (doc/sizing.rst).
+* 14-device form: set A + B.C, hold 1 (B+C).Z, pull-up !A.(!B+!C).(!B.!C+!Z) with one A device at VPWR
 .subckt study_th23w2_1_centred A B C VGND VNB VPB VPWR Z
 * set
 XNSA ZN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNSB ZN B NS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNSB ZN B NS VNB sky130_fd_pr__nfet_01v8 w=0.445 l=0.15
 XNSC NS C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * hold 1
-XNHA ZN A NH VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNHB ZN B NH VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNHC ZN C NH VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNHZ NH Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* reset
-XPRA ZN A PR1 VPB sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XPRB PR1 B PR2 VPB sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
-XPRC PR2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-* hold 0
-XPHA ZN A PH1 VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XPHB PH1 B PH2 VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XPHC PH1 C PH2 VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XPHZ PH2 Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
+* shared pull-up: A, then B or C
+XPA PA A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.105 l=0.15
+XPB PB B PA VPB sky130_fd_pr__pfet_01v8 w=1.105 l=0.15
+XPC PB C PA VPB sky130_fd_pr__pfet_01v8 w=1.105 l=0.15
+* reset pair and hold 0
+XPRB ZN B PR VPB sky130_fd_pr__pfet_01v8 w=1.105 l=0.15
+XPRC PR C PB VPB sky130_fd_pr__pfet_01v8 w=1.105 l=0.15
+XPHZ ZN Z PB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output
-XNZ Z ZN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPZ Z ZN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XNZ Z ZN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPZ Z ZN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.07 l=0.15
 .ends

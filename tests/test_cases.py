@@ -39,17 +39,20 @@ def pending_near_limit():
 
 
 def limit_faults(record, settings):
-    """What a generation record breaks of the work limits, as a list of reasons."""
+    """What a generation record breaks of the work limits, as a list of reasons. A build from a
+    recorded placement is also held to the search that it keeps."""
     faults = []
     if "failed" in record:
         return [f"failed: {record['failed']}"]
-    if record["work"] > settings["cell_limit"]:
-        faults.append(f"work {record['work']:.3f} past the cell limit {settings['cell_limit']}")
-    for solve in (r for r in record["solves"] if "model" in r):
-        if solve["status"] not in DECIDED:
-            faults.append(f"{solve['model']} ended {solve['status']}")
-        if solve["work"] > solve["limit"]:
-            faults.append(f"{solve['model']} spent {solve['work']:.3f} of its {solve['limit']}")
+    runs = [("", record)] + ([("recorded search: ", record["recorded"])] if "recorded" in record else [])
+    for label, run in runs:
+        if run["work"] > settings["cell_limit"]:
+            faults.append(f"{label}work {run['work']:.3f} past the cell limit {settings['cell_limit']}")
+        for solve in (r for r in run["solves"] if "model" in r):
+            if solve["status"] not in DECIDED:
+                faults.append(f"{label}{solve['model']} ended {solve['status']}")
+            if solve["work"] > solve["limit"]:
+                faults.append(f"{label}{solve['model']} spent {solve['work']:.3f} of its {solve['limit']}")
     return faults
 
 
@@ -170,9 +173,18 @@ class LimitFaults(unittest.TestCase):
     def test_failed_build(self):
         self.assertIn("failed", limit_faults(self.record(failed="c: no routable layout"), self.SETTINGS)[0])
 
+    def test_recorded_search_past_its_limits(self):
+        search = self.record(work=120.001)
+        self.assertEqual(limit_faults(self.record(recorded={"work": 120.0, "solves": search["solves"]}), self.SETTINGS), [])
+        self.assertEqual(len(limit_faults(self.record(recorded=search), self.SETTINGS)), 1)
+        undecided = self.record(solve={"status": "UNKNOWN"})
+        self.assertIn("recorded search", limit_faults(self.record(recorded=undecided), self.SETTINGS)[0])
+
     def test_garbled_record(self):
         with self.assertRaises(KeyError):
             limit_faults({"cell": "c", "solves": []}, self.SETTINGS)
+        with self.assertRaises(KeyError):
+            limit_faults(self.record(recorded={"solves": []}), self.SETTINGS)
 
 
 if __name__ == "__main__":

@@ -92,6 +92,7 @@ class TruthTableTest(TextFiles, unittest.TestCase):
         ("th22_1", "cells/th22_1.spice", "th22_1"),
         ("th23w2_1", "cells/th23w2_1.spice", "th23w2_1"),
         ("th23w2_1", "study/forms/study_th23w2_1_form14_ratio.spice", "study_th23w2_1_form14_ratio"),
+        ("th23w2_1", "study/study_th23w2_1_centred.spice", "study_th23w2_1_centred"),
     ]
 
     def test_every_reachable_state(self):

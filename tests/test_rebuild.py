@@ -1,4 +1,4 @@
-"""Two builds of the library from the same sources must give the same bytes."""
+"""A second build of the library must give the bytes of the first, which `make lib` left in build/."""
 
 import os
 import shutil
@@ -33,11 +33,9 @@ class RebuildTest(unittest.TestCase):
         cls.addClassCleanup(shutil.rmtree, cls.folder)
 
         spice = [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in library_cells()]
-        cls.builds = []
-        for name in ("first", "second"):
-            out = os.path.join(cls.folder, name)
-            run([SLATEGEN, "--python", sys.executable, "--out", out, *spice])
-            cls.builds.append(out)
+        second = os.path.join(cls.folder, "second")
+        run([SLATEGEN, "--python", sys.executable, "--out", second, *spice])
+        cls.builds = [os.path.join(ROOT, "build"), second]
 
     def test_same_bytes(self):
         first, second = self.builds

@@ -98,7 +98,7 @@ class SearchTest(TextFiles, unittest.TestCase):
 
     def test_the_generator_folds_the_same(self):
         inverter = ".subckt {name} A VGND VNB VPB VPWR Y\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={n} l=0.15\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={p} l=0.15\n.ends\n"
-        template = search.candidate_template(self.folder.name, "inv_1", ["fold_edges", "fold_gap"])
+        template = search.candidate_template(self.folder.name, search.held_setting("inv_1"), ["fold_edges", "fold_gap"])
         edges = self.write("fold_edges.spice", inverter.format(name="fold_edges", n=0.84, p=2.21))
         gap = self.write("fold_gap.spice", inverter.format(name="fold_gap", n=0.70, p=1.105))
         run([SLATEGEN, "--python", sys.executable, "--tech", template, "--out", self.folder.name, edges])
@@ -198,6 +198,44 @@ class SearchTest(TextFiles, unittest.TestCase):
         with self.assertRaises(sizing.MeasureError):
             search.row_limit("nokit_1", "ratio")
 
+    def test_drawn_with_the_other_setting_where_its_own_draws_nothing(self):
+        tried = []
+
+        def draw(schematic, name, folder, template):
+            with open(template) as handle:
+                setting = re.search(rf'(?m)^{name} = "(\w+)"', handle.read()).group(1)
+            tried.append(setting)
+            if setting in refused:
+                raise sizing.MeasureError(f"slategen failed with held contacts {setting}")
+            return os.path.join(folder, "cell.spice"), 17
+
+        original = search.draw
+        self.addCleanup(setattr, search, "draw", original)
+        search.draw = draw
+        for cell, refused, expected in (("th23w2_1", {"refused"}, ["refused", "allowed"]), ("th22_1", {"allowed"}, ["allowed", "refused"])):
+            tried.clear()
+            _, sites, held, out = search.draw_either("cand.spice", "cand", self.folder.name, cell)
+            self.assertEqual((tried, sites, held, os.path.basename(out)), (expected, 17, expected[1], expected[1]))
+        refused = {"refused", "allowed"}
+        with self.assertRaisesRegex(sizing.MeasureError, "held contacts refused: .*; held contacts allowed: "):
+            search.draw_either("cand.spice", "cand", self.folder.name, "th23w2_1")
+        with self.assertRaises(sizing.MeasureError):
+            search.held_setting("nokit_1")
+
+    def test_widths_file_keeps_the_units_not_searched(self):
+        kept = self.write("widths.toml", "# header\n\n[inv_1.centred]\nmeets = true\n\n[th12_1.ratio]\nmeets = false\n")
+        blocks = search.kept_units(kept, {"th12_1"})
+        self.assertEqual(blocks, {"inv_1.centred": "[inv_1.centred]\nmeets = true"})
+        self.assertEqual(search.kept_units(os.path.join(self.folder.name, "absent.toml"), {"th12_1"}), {})
+        record = {"widths": {"XP": 1.2}, "sites": 9, "held": "allowed", "predicted": 3.0, "aim": 5.0, "schematic": 3.1, "extracted": 4.0,
+                  "candidates": 4, "fingers": 2}
+        result = {"unit": "th12_1", "version": "ratio", "meets": True, "chosen": record, "drawn": [record], "candidates": 4}
+        text = search.widths_file([result], blocks)
+        self.assertLess(text.index("[inv_1.centred]"), text.index("[th12_1.ratio]"))
+        parsed = tomllib.loads(text)
+        self.assertEqual((parsed["th12_1"]["ratio"]["held"], parsed["th12_1"]["ratio"]["XP"], parsed["inv_1"]["centred"]["meets"]), ("allowed", 1.2, True))
+        self.assertIn("# 1 9 allowed 2 5.00 3.00 3.10 4.00", text)
+
     def test_widths_written(self):
         text = ".subckt th12_1 A B VGND VNB VPB VPWR Z\nXPA ZN A PB VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15\n.ends\n"
         out = search.with_widths(text, "th12_1", "cand_th12_1_0", {"XPA": 1.48})
@@ -244,7 +282,7 @@ class StubSearch(search.Search):
         if self.extracted[number - 1] is None:
             raise sizing.MeasureError("slategen failed")
         error = self.extracted[number - 1] / 1000
-        return {"ar": {"threshold": 0.9 + error}}, {"ar": {"threshold": 0.9}}, 10
+        return {"ar": {"threshold": 0.9 + error}}, {"ar": {"threshold": 0.9}}, 10, "refused"
 
 
 class ShippedWidthsTest(unittest.TestCase):
@@ -257,14 +295,15 @@ class ShippedWidthsTest(unittest.TestCase):
         parts = re.split(r"(?m)^(\w+)(?: \(not shipped\))?\n-+\n", text)
         for unit, body in zip(parts[1::2], parts[2::2]):
             table = body.split("\n\n.. list-table::", 1)[0]
-            rows = re.findall(r"(?m)^   \* - (\w+)\n     - ([\d.]+)\n     - ([\d.]+)$", table)
-            found[unit] = {device: {"ratio": float(ratio), "centred": float(centred)} for device, ratio, centred in rows}
+            rows = re.findall(r"(?m)^   \* - (\w+)\n     -(?: ([\d.]+))?\n     -(?: ([\d.]+))?$", table)
+            found[unit] = {device: {version: float(width) for version, width in (("ratio", ratio), ("centred", centred)) if width}
+                           for device, ratio, centred in rows}
         return found
 
     def compare(self, path, documented, version):
         with open(path) as handle:
             drawn = search.devices(handle.read())
-        self.assertEqual(sorted(drawn), sorted(documented), path)
+        self.assertEqual(sorted(drawn), sorted(device for device, widths in documented.items() if version in widths), path)
         for device, width in drawn.items():
             self.assertAlmostEqual(width, documented[device][version], places=3, msg=f"{path} {device}")
 

@@ -56,16 +56,15 @@ class ViewsTest(unittest.TestCase):
         cls.folder = tempfile.mkdtemp(prefix="views_", dir=OUTPUT)
         cls.addClassCleanup(shutil.rmtree, cls.folder)
 
-        cls.library = os.path.join(cls.folder, "library")
-        spice = [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in library_cells()]
-        run([SLATEGEN, "--python", sys.executable, "--out", cls.library, *spice])
+        # the library as `make lib` drew it
+        cls.library = os.path.join(ROOT, "build")
 
         cls.template = os.path.join(cls.folder, "template")
         run([SLATEGEN, "--python", sys.executable, "--out", cls.template,
              "--placement", f"{TEMPLATE}.place", f"{TEMPLATE}.spice"])
 
     def check_views(self, build, cell):
-        written = os.path.join(build, f"{cell}.magic.gds")
+        written = os.path.join(self.folder, f"{cell}.magic.gds")
         magic_gds(os.path.join(build, "mag"), cell, written)
         differences = layer_xor(os.path.join(build, "gds", f"{cell}.gds"), written)
         if differences:

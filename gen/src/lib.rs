@@ -7,12 +7,14 @@ pub mod geom;
 pub mod mag;
 pub mod netlist;
 pub mod place;
+pub mod record;
 pub mod route;
 pub mod solver;
 pub mod tech;
 
 use geom::{Cell, Label, LabelLayer, Layer, Rect};
 use netlist::Netlist;
+use record::PlacementFile;
 use serde_json::json;
 use solver::{Runner, Status};
 use std::path::Path;
@@ -67,9 +69,13 @@ pub fn label_ports(cell: &mut Cell, netlist: &Netlist, tech: &tech::Tech) -> Res
     Ok(())
 }
 
-#[derive(Debug)]
+#[derive(Debug, Default)]
 pub struct Report {
     pub records: Vec<serde_json::Value>,
+    /// the placement that was drawn, which `--record` writes out
+    pub placement: Option<place::Placement>,
+    /// the search of a recorded placement that this build was pinned to
+    pub recorded: Option<serde_json::Value>,
 }
 
 impl Report {
@@ -93,51 +99,17 @@ fn result_record(width: i64, bound: i64, refuse_held: bool, cost: i64, settled: 
         "contacts": columns.iter().map(|c| json!([c.row, c.column, c.net, c.licons])).collect::<Vec<_>>()}})
 }
 
-/// A placement written by hand: `width W`, then `N|P POSITION DEVICE LEFT_NET` lines.
-pub fn read_placement(path: &Path, fingers: &[fold::Finger], netlist: &Netlist) -> Result<place::Placement, String> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read the placement ({})", path.display(), e))?;
-    let mut width = None;
-    let mut entries = Vec::new();
-    for (i, line) in text.lines().enumerate() {
-        let at = |m: String| format!("{}:{}: {}", path.display(), i + 1, m);
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.is_empty() || fields[0].starts_with('#') {
-            continue;
-        }
-        match fields.as_slice() {
-            ["width", w] => width = Some(w.parse::<i64>().map_err(|_| at(format!("bad width '{}'", w)))?),
-            [row @ ("N" | "P"), pos, device, left] => {
-                let pos: i64 = pos.parse().map_err(|_| at(format!("bad position '{}'", pos)))?;
-                let index = netlist.devices.iter().position(|d| d.name == *device).ok_or_else(|| at(format!("no device {}", device)))?;
-                let finger = fingers.iter().position(|f| f.device == index).ok_or_else(|| at(format!("{} has no finger", device)))?;
-                let f = &fingers[finger];
-                if fingers.iter().filter(|g| g.device == index).count() != 1 {
-                    return Err(at(format!("{} is folded; place only single fingers by hand", device)));
-                }
-                if (*row == "N") != (f.kind == netlist::Kind::N) {
-                    return Err(at(format!("{} is not in row {}", device, row)));
-                }
-                let flipped = if f.source == *left { false } else if f.drain == *left { true } else {
-                    return Err(at(format!("{} has no terminal on {}", device, left)));
-                };
-                entries.push((if *row == "N" { 0 } else { 1 }, pos, finger, flipped));
-            }
-            _ => return Err(at(format!("cannot read '{}'", line.trim()))),
-        }
+/// How a changed input of a recorded placement is named in a message.
+fn input_name(input: &str) -> String {
+    match input {
+        "schematic" => "schematic".into(),
+        "geometry" => "template's geometry".into(),
+        "held_contacts" => "cell's [held_contacts] entry".into(),
+        "sources" => "placement and fold sources".into(),
+        "script" => "solver script".into(),
+        "ortools" => "OR-Tools version".into(),
+        section => format!("template's [{}]", section),
     }
-    let width = width.ok_or_else(|| format!("{}: no width line", path.display()))?;
-    let mut slots: [Vec<Option<(usize, bool)>>; 2] = [vec![None; width as usize], vec![None; width as usize]];
-    for (row, pos, finger, flipped) in entries {
-        if pos < 1 || pos > width - 2 || slots[row][pos as usize].is_some() {
-            return Err(format!("{}: position {} in row {} is taken or off the cell", path.display(), pos, row));
-        }
-        slots[row][pos as usize] = Some((finger, flipped));
-    }
-    if fingers.len() != slots.iter().flatten().filter(|s| s.is_some()).count() {
-        return Err(format!("{}: every finger must be placed", path.display()));
-    }
-
-    Ok(place::Placement { width, slots })
 }
 
 pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Report, fixed: Option<&Path>) -> Result<Cell, String> {
@@ -164,17 +136,31 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
     let mut router = route::Router { tech, runner, records: Vec::new() };
 
     if let Some(file) = fixed {
-        let placement = read_placement(file, &fingers, &netlist)?;
+        let PlacementFile { placement, recorded } = record::read(file, &fingers, &netlist)?;
+        if let Some(kept) = &recorded {
+            if let Some(input) = record::changed_input(kept, &record::digests(&netlist, tech, &runner.script)?) {
+                return Err(format!("{}: the {} changed since {} was recorded; rerun its search (make placements-update)", netlist.name, input_name(input), file.display()));
+            }
+        }
         let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
         // a placement given by hand must keep the rules of the placement model as well
         let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, refuse_held, Some(&placement));
         pm.model.name = format!("{}/place/fixed", netlist.name);
         let answer = runner.solve(&pm.model, tech.solver.place_limit)?;
-        report.add(&pm.model.name, &answer.status, answer.work, answer.limit, pm.model.var_count(), pm.model.constraint_count(), json!({"width": placement.width, "seconds": answer.seconds}));
+        report.add(&pm.model.name, &answer.status, answer.work, answer.limit, pm.model.var_count(), pm.model.constraint_count(), json!({"width": placement.width, "seconds": answer.seconds, "solver": answer.solver}));
         match answer.status {
             Status::Optimal => {}
             Status::Infeasible => return Err(format!("{}: the placement in {} breaks a rule of the placement model (straps, nets passing, or contacts held between another net's)", netlist.name, file.display())),
             other => return Err(format!("{}: checking the placement in {} ended {}", netlist.name, file.display(), other)),
+        }
+        if let Some(kept) = &recorded {
+            // the OR-Tools version is known from the check's answer
+            if record::ortools_version(&answer.solver) != kept.digest("ortools") {
+                return Err(format!("{}: {} was recorded with OR-Tools {}, and the check ran on {}; rerun its search (make placements-update)",
+                    netlist.name, file.display(), kept.digest("ortools").unwrap_or(""), answer.solver));
+            }
+            report.recorded = Some(json!({"file": file.display().to_string(), "command": kept.command, "solves": kept.solves,
+                "work": kept.solves.iter().filter_map(|s| s["work"].as_f64()).sum::<f64>() + 0.0}));
         }
         let outcome = router.route(&netlist, &frame.cell, "fixed");
         for r in router.records.drain(..) {
@@ -186,6 +172,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                 cell.shapes.extend(shapes);
                 label_ports(&mut cell, &netlist, tech)?;
                 report.records.push(result_record(placement.width, start, refuse_held, cost, settled, &frame.columns));
+                report.placement = Some(placement);
                 Ok(cell)
             }
             route::Outcome::Infeasible(why) => Err(format!("{}: the placement in {} does not route ({})", netlist.name, file.display(), why)),
@@ -200,7 +187,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
             pm.model.name = name.clone();
             let model = &pm.model;
             let answer = runner.solve(model, tech.solver.place_limit)?;
-            report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width, "seconds": answer.seconds}));
+            report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width, "seconds": answer.seconds, "solver": answer.solver}));
             match answer.status {
                 Status::Optimal => {}
                 Status::Infeasible => {
@@ -227,6 +214,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                     cell.shapes.extend(shapes);
                     label_ports(&mut cell, &netlist, tech)?;
                     report.records.push(result_record(width, start, refuse_held, cost, settled, &frame.columns));
+                    report.placement = Some(placement);
                     return Ok(cell);
                 }
                 route::Outcome::Infeasible(why) => {

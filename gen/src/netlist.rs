@@ -36,6 +36,14 @@ pub const GROUND: &str = "VGND";
 const NMOS: &str = "sky130_fd_pr__nfet_01v8";
 const PMOS: &str = "sky130_fd_pr__pfet_01v8";
 
+/// The kit's model of a device kind.
+pub fn model(kind: Kind) -> &'static str {
+    match kind {
+        Kind::N => NMOS,
+        Kind::P => PMOS,
+    }
+}
+
 impl Netlist {
     pub fn is_rail(net: &str) -> bool {
         net == POWER || net == GROUND

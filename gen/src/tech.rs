@@ -248,6 +248,8 @@ pub struct Tech {
     pub held_contacts: BTreeMap<String, bool>,
     pub route: Route,
     pub solver: Solver,
+    /// the template as written, for the digests of a recorded placement
+    pub text: String,
 }
 
 impl Tech {
@@ -339,6 +341,7 @@ impl Tech {
             held_contacts,
             route: raw.route,
             solver: raw.solver,
+            text: text.to_string(),
         };
         tech.check()?;
         Ok(tech)

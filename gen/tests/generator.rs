@@ -1,6 +1,6 @@
 // Generator tests that run the solver
 
-use slategen::{draw, fold, geom, netlist, place, route, solver, tech, Report};
+use slategen::{draw, fold, geom, netlist, place, record, route, solver, tech, Report};
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -37,7 +37,7 @@ fn template(edits: &[(&str, &str)]) -> tech::Tech {
 }
 
 fn generate(cell: &str, tech: &tech::Tech, runner: &solver::Runner) -> Result<Report, (String, Report)> {
-    let mut report = Report { records: Vec::new() };
+    let mut report = Report::default();
     match slategen::generate(&root().join(cell), tech, runner, &mut report, None) {
         Ok(_) => Ok(report),
         Err(e) => Err((e, report)),
@@ -208,7 +208,7 @@ fn a_contact_between_two_of_another_net_needs_an_open_site() {
     // Z at column 3 between M at 2 and 4, and M at 4 between Z at 3 and 5, gates on both sides
     let held = work("held_contact_file").join("parallel_three.place");
     std::fs::write(&held, "width 8\nN 1 XND VGND\nN 2 XNA M\nN 3 XNB Z\nN 4 XNC M\nP 1 XPD Z\nP 2 XPA VPWR\nP 3 XPB Q1\nP 4 XPC Q2\n").unwrap();
-    let mut report = Report { records: Vec::new() };
+    let mut report = Report::default();
     let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &tech, &run, &mut report, Some(&held)).unwrap_err();
     assert!(err.contains("breaks a rule of the placement model"), "{}", err);
     // with no bound on passing nets the hand placement is still refused, and Z has its strap
@@ -217,7 +217,7 @@ fn a_contact_between_two_of_another_net_needs_an_open_site() {
     assert!(err.contains("breaks a rule of the placement model"), "{}", err);
     // with held contacts allowed for this cell alone, the placement model takes the same placement
     let allowed = template(&[("parallel_three = \"refused\"", "parallel_three = \"allowed\"")]);
-    let mut report = Report { records: Vec::new() };
+    let mut report = Report::default();
     let outcome = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &allowed, &run, &mut report, Some(&held));
     assert!(outcome.as_ref().err().is_none_or(|e| !e.contains("breaks a rule of the placement model")), "{:?}", outcome.err());
     let check = report.records.iter().find(|r| r["model"] == "parallel_three/place/fixed").unwrap();
@@ -252,7 +252,7 @@ fn a_series_node_shared_by_its_two_fingers_is_no_held_contact() {
     let tech = template(&[]);
     let run = runner("series_node", python());
     let placement = root().join("tests/cases/aoi21_shared.place");
-    let mut report = Report { records: Vec::new() };
+    let mut report = Report::default();
     slategen::generate(&root().join("tests/cases/aoi21.spice"), &tech, &run, &mut report, Some(&placement)).unwrap();
     // a hand placement is recorded like a searched one
     let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
@@ -432,7 +432,7 @@ fn fill_cells_have_their_width_and_no_devices() {
     let tech = template(&[]);
     let run = runner("fill", python());
     for (name, sites) in [("fill_1", 1), ("fill_2", 2)] {
-        let mut report = Report { records: Vec::new() };
+        let mut report = Report::default();
         let cell = slategen::generate(&root().join(format!("cells/{}.spice", name)), &tech, &run, &mut report, None).unwrap();
         assert_eq!(cell.width, sites * tech.site, "{}", name);
         let layers: Vec<_> = cell.shapes.iter().map(|s| s.layer).collect();
@@ -473,7 +473,7 @@ fn hand_placement_that_joins_two_nets_fails() {
     // XMB flipped: its Z faces XMA's X across their shared contact
     let bad = work("bad_placement_file").join("template_cell.place");
     std::fs::write(&bad, good.replace("N 2 XMB X", "N 2 XMB Z")).unwrap();
-    let mut report = Report { records: Vec::new() };
+    let mut report = Report::default();
     let err = slategen::generate(&root().join("tests/cases/template_cell.spice"), &tech, &run, &mut report, Some(&bad)).unwrap_err();
     assert!(err.contains("share a diffusion but face X and Z"), "{}", err);
 }
@@ -528,7 +528,7 @@ fn every_port_keeps_a_via_spot() {
     for case in ["tests/cases/th12_uniform.spice", "tests/cases/th22_frozen.spice"] {
         let path = root().join(case);
         let netlist = netlist::read(&path).unwrap();
-        let mut report = Report { records: Vec::new() };
+        let mut report = Report::default();
         let mut cell = slategen::generate(&path, &tech, &run, &mut report, None).unwrap();
         let spots = via_spots(&cell, &netlist, &tech);
         assert!(spots_apart(&spots, &mut Vec::new(), tech.met1_space), "{}: {:?}", case, spots);
@@ -574,4 +574,123 @@ fn the_setting_reaches_the_placement_search() {
     let allowed = template(&[one[0], one[1], ("th23_1 = \"refused\"", "th23_1 = \"allowed\"")]);
     let (message, _) = generate("tests/cases/th23_1.spice", &allowed, &run).unwrap_err();
     assert!(message.contains("last: routing of placement 0 at 14 sites is INFEASIBLE"), "{}", message);
+}
+
+/// inv_2_like searched, and its placement written as a recorded file in a folder of the test's own.
+fn recorded_inv_2(name: &str) -> (PathBuf, String, solver::Runner) {
+    let tech = template(&[]);
+    let run = runner(name, python());
+    let report = generate("tests/cases/inv_2_like.spice", &tech, &run).unwrap();
+    let netlist = netlist::read(&root().join("tests/cases/inv_2_like.spice")).unwrap();
+    let fingers = fold::fold(&netlist, &tech).unwrap();
+    let digests = record::digests(&netlist, &tech, &run.script).unwrap();
+    let solver = report.records.iter().find_map(|r| r["detail"]["solver"].as_str()).unwrap();
+    let version = record::ortools_version(solver).unwrap();
+    let text = record::write("--record tests/cases/inv_2_like.spice", &digests, version, report.placement.as_ref().unwrap(), &fingers, &netlist, &report.records).unwrap();
+    let file = work(&format!("{}_file", name)).join("inv_2_like.place");
+    std::fs::write(&file, &text).unwrap();
+    (file, text, run)
+}
+
+fn pinned(cell: &Path, tech: &tech::Tech, run: &solver::Runner, file: &Path) -> Result<Report, String> {
+    let mut report = Report::default();
+    slategen::generate(cell, tech, run, &mut report, Some(file)).map(|_| report)
+}
+
+#[test]
+fn a_recorded_placement_pins_the_fingers_and_keeps_its_search() {
+    let (file, text, run) = recorded_inv_2("recorded");
+    // folded devices are named by finger, as in the fold stage's netlist
+    assert!(text.starts_with("# Generated by slategen --record tests/cases/inv_2_like.spice\n"), "{}", text);
+    assert!(text.contains(" XN_F1 ") && text.contains(" XP_F2 "), "{}", text);
+    let cell = root().join("tests/cases/inv_2_like.spice");
+    let report = pinned(&cell, &template(&[]), &run, &file).unwrap();
+    assert!(report.records.iter().all(|r| !r["model"].as_str().unwrap_or("").contains("/place/w")));
+    let kept = report.recorded.unwrap();
+    let searched = text.lines().filter(|l| l.starts_with("solve ")).count();
+    assert!(searched > 1);
+    assert_eq!(kept["solves"].as_array().unwrap().len(), searched);
+    // a rerun of the search writes the same file
+    let (_, again, _) = recorded_inv_2("recorded_again");
+    assert_eq!(again, text);
+}
+
+#[test]
+fn a_changed_digested_input_fails_by_name() {
+    let (file, text, run) = recorded_inv_2("digested");
+    let cell = root().join("tests/cases/inv_2_like.spice");
+    let cases = [
+        (("li1_space = 0.175", "li1_space = 0.18"), "template's [rules]"),
+        (("passing = 6", "passing = 5"), "template's [place]"),
+        (("placements = 8", "placements = 7"), "template's [solver]"),
+        (("inv_2_like = \"refused\"", "inv_2_like = \"allowed\""), "cell's [held_contacts] entry"),
+        (("n_bottom = 0.30", "n_bottom = 0.295"), "template's geometry"),
+    ];
+    for (edit, named) in cases {
+        let err = pinned(&cell, &template(&[edit]), &run, &file).unwrap_err();
+        assert!(err.contains(&format!("the {} changed since", named)), "{}", err);
+    }
+
+    // the schematic counts by its devices, not its comments
+    let schematic = std::fs::read_to_string(&cell).unwrap();
+    let folder = file.parent().unwrap();
+    let commented = folder.join("commented.spice");
+    std::fs::write(&commented, schematic.replace("* An inverter", "* A wider inverter")).unwrap();
+    assert!(pinned(&commented, &template(&[]), &run, &file).is_ok());
+    let wider = folder.join("wider.spice");
+    std::fs::write(&wider, schematic.replace("w=0.84", "w=0.90")).unwrap();
+    let err = pinned(&wider, &template(&[]), &run, &file).unwrap_err();
+    assert!(err.contains("the schematic changed since"), "{}", err);
+
+    // the solver script, the sources and the OR-Tools version
+    let script = folder.join("solve.py");
+    std::fs::write(&script, std::fs::read_to_string(root().join("solver/solve.py")).unwrap() + "\n# edited\n").unwrap();
+    let mut edited = run.clone();
+    edited.script = script;
+    let err = pinned(&cell, &template(&[]), &edited, &file).unwrap_err();
+    assert!(err.contains("the solver script changed since"), "{}", err);
+    for (input, message) in [("sources", "the placement and fold sources changed since"), ("ortools", "was recorded with OR-Tools 0.1")] {
+        let line = text.lines().find(|l| l.starts_with(&format!("digest {} ", input))).unwrap();
+        let value = if input == "ortools" { "0.1".to_string() } else { "0".repeat(64) };
+        let changed = folder.join(format!("{}.place", input));
+        std::fs::write(&changed, text.replace(line, &format!("digest {} {}", input, value))).unwrap();
+        let err = pinned(&cell, &template(&[]), &run, &changed).unwrap_err();
+        assert!(err.contains(message), "{}", err);
+    }
+}
+
+#[test]
+fn an_undigested_section_does_not_count() {
+    let (file, _, run) = recorded_inv_2("undigested");
+    let cell = root().join("tests/cases/inv_2_like.spice");
+    let edits: [(&str, &str); 4] = [("passes = 3", "passes = 2"), ("ramp_ns = 400.0", "ramp_ns = 300.0"), ("inv_1 = \"refused\"", "inv_1 = \"allowed\""), ("step_ps = 5.0", "step_ps = 2.0")];
+    for edit in edits {
+        let outcome = pinned(&cell, &template(&[edit]), &run, &file);
+        assert!(outcome.is_ok(), "{:?}: {:?}", edit, outcome.err());
+    }
+}
+
+#[test]
+fn a_missing_or_garbled_digest_fails() {
+    let (file, text, run) = recorded_inv_2("garbled");
+    let cell = root().join("tests/cases/inv_2_like.spice");
+    let folder = file.parent().unwrap();
+    let rules = text.lines().find(|l| l.starts_with("digest rules ")).unwrap();
+    let first = text.lines().next().unwrap();
+    let cases = [
+        (text.replace(&format!("{}\n", rules), ""), "no digest of rules"),
+        (text.replace(rules, &rules[..rules.len() - 1]), "garbled digest of rules"),
+        (text.replace(rules, &format!("{} extra", rules)), "cannot read 'digest rules"),
+        (text.replace(rules, &rules.replace("digest rules", "digest colours")), "no input is named 'colours'"),
+        (text.replace(rules, &format!("{}\n{}", rules, rules)), "a second digest of rules"),
+        (text.replace(&format!("{}\n", first), ""), "belongs to a recorded placement, whose first line is missing"),
+        (text.replacen("solve {", "solve {\"model\":", 1), "garbled solve record"),
+        (text.replace(" XN_F2 ", " XN "), "XN is folded into 2 fingers; name them XN_F1 to XN_F2"),
+    ];
+    for (index, (changed, message)) in cases.iter().enumerate() {
+        let path = folder.join(format!("case{}.place", index));
+        std::fs::write(&path, changed).unwrap();
+        let err = pinned(&cell, &template(&[]), &run, &path).unwrap_err();
+        assert!(err.contains(message), "case {}: {}", index, err);
+    }
 }

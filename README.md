@@ -32,7 +32,7 @@ each with its reason, and no release is cut while that list holds a row.
 
 | path | contents |
 |---|---|
-| `cells/NAME.spice` | schematics |
+| `cells/NAME.spice` | schematics, and `cells/NAME.place` for a cell whose placement search is slow (a recorded placement, `doc/generator.rst`) |
 | `verilog/NAME.v` | Verilog models, written by `char/verilog.py` from the typical Liberty |
 | `lib/` | Liberty at the tt and ss corners, written by `char/liberty.py` |
 | `lef/` | LEF written by Magic, and the site |
@@ -42,7 +42,7 @@ each with its reason, and no release is cut while that list holds a row.
 | `block/` | the ncl_add4 adder: its netlist generator, netlist, testbench, flow configuration and platform writer (`doc/block.rst`) |
 | `char/` | the characteriser (ngspice on the extracted netlists), the Liberty writer and the Verilog models (`doc/characterisation.rst`) |
 | `benches/` | the sizing bench and its width search with drawn refinements (`doc/sizing.rst`), the inverter, rails and compare decks with their second sources (`doc/benches.rst`), the hold bench of the hysteresis cells (`doc/hold.rst`), and the Magic extraction of study cells and of tap_1 abutted to inv_1 |
-| `study/` | the sizing study: the study cells' schematics, th23w2_1's 16-device form (`study/forms/`), the search plan and its result, and which sizing each cell ships |
+| `study/` | the sizing study: the study cells' schematics, th23w2_1's 14-device form (`study/forms/`), the search plan and its result, and which sizing each cell ships |
 | `reports/` | committed reports of the checks |
 | `scripts/` | Magic scripts (LEF, GDS of a .mag, DRC) and the table that `make bench` prints |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
@@ -63,6 +63,7 @@ rest:
 | z3-solver 4.15.4.0 | PyPI | the second solver, to cross-check a model |
 | klayout 0.30.8 | PyPI | the margin and contact-count checks and the GDS tests, in the build's own virtual environment |
 | serde, serde_json, toml | crates.io | the generator reads the template and writes models |
+| sha2 | crates.io | digests of what a recorded placement was searched from |
 | make, gcc | Debian | the build and the Rust linker |
 
 Versions are pinned (`requirements.txt`, `gen/Cargo.lock`), so a rebuild solves the same
