@@ -117,15 +117,21 @@ fn main() {
     runner.probing = Some(tech.solver.probing);
     let mut failed = false;
     for path in &opts.schematics {
-        // the fingers as drawn, which the sizing study simulates
+        // The fingers as drawn, which the sizing study simulates. A schematic that cannot be
+        // read or folded is reported by the generation below, with its record.
         let folded = slategen::netlist::read(path)
-            .and_then(|netlist| slategen::fold::fold(&netlist, &tech).and_then(|fingers| slategen::fold::netlist_text(&netlist, &fingers)).map(|text| (netlist.name, text)))
-            .and_then(|(name, text)| write(&opts.out, "fold", &name, "spice", text.as_bytes()));
+            .and_then(|netlist| slategen::fold::fold(&netlist, &tech).and_then(|fingers| slategen::fold::netlist_text(&netlist, &fingers)).map(|text| (netlist.name, text)));
+        let written = match folded {
+            Ok((name, text)) => write(&opts.out, "fold", &name, "spice", text.as_bytes()),
+            Err(e) if opts.fold_only => Err(e),
+            Err(_) => Ok(()),
+        };
+        if let Err(e) = written {
+            eprintln!("slategen: {}", e);
+            failed = true;
+            continue;
+        }
         if opts.fold_only {
-            if let Err(e) = folded {
-                eprintln!("slategen: {}", e);
-                failed = true;
-            }
             continue;
         }
         let began = Instant::now();
