@@ -102,6 +102,18 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        machine (``taskset -c 2-7`` and ``taskset -c 0,1``). Of the 2-core run, the
        Python tests take 570 s, the spec check 328 s and the faults check 512 s, which
        runs the hold bench's 30 samples on a clean and a faulty copy
+   * - ``.ci/run`` on a clean clone, empty HOME, with the sizing study on the fold
+       stage's netlists, th23w2_1 drawn from its recorded placement, the 14-device
+       centred study cell of th23w2_1 and one hold bench per cell
+     - 1242 s on 6 cores
+     - 1829 s
+     - one run each at commit 4ad91d8, both green, started together on the 8-core
+       machine (``taskset -c 2-7`` and ``taskset -c 0,1``). Of the 2-core run, the
+       Python tests take 571 s, the spec check 436 s and the faults check 211 s, which
+       now reruns th22_1's hold deck alone. The rebuild and views tests reuse the
+       library of ``make lib``, th23w2_1 draws in 25.4 s from its placement against
+       76.1 s for its search, and the centred study cell of th23w2_1 draws in 15.6 s
+       against 417.8 s for the 16-device sizing that it replaces (``doc/generator.rst``)
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the

@@ -665,7 +665,8 @@ threshold decks on schematics at tt. F5 and F7 concern parts that later changes 
      - The patch carries th23w2_1's placement file, written by ``slategen --record`` on
        the swapped schematic.
      - ``RecordedPlacementTest.test_faults_on_a_recorded_cell_carry_its_placement``;
-       FAULTS_RUN
+       ``signoff run --only faults`` on the build of commit 4ad91d8, where the swapped
+       th23w2_1 is drawn from its placement (32 solves) and fails ``logic``
    * - F2
      - One hold bench for every hysteresis cell makes the lost-hold fault rerun every
        cell's 30 samples twice, past the 2-core budget once th23_1 and th33_1 join.
@@ -673,7 +674,8 @@ threshold decks on schematics at tt. F5 and F7 concern parts that later changes 
      - The locked limits give each cell its own bench, and ``signoff/slate.toml`` has
        ``hold_th22`` and ``hold_th23w2``, so the fault reruns th22_1 alone. The merged
        transients per longest move sequence land with th33_1's hold rows.
-     - the faults check of FAULTS_RUN; 2-core ``.ci/run`` in ``doc/budget.rst``
+     - the faults check of ``.ci/run`` at commit 4ad91d8 (6 of 6 caught, 211 s on two
+       cores against 512 s before); 2-core ``.ci/run`` in ``doc/budget.rst``
    * - F3
      - A digest of the whole template makes every placement stale on any edit of it, and
        one without the placement code misses a model change.

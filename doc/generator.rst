@@ -358,8 +358,9 @@ generator case th23_1 (40.9 s).
      - 76.1 s, work 35.130 (``make bench``)
      - 25.4 s, work 3.460, most of it routing (``taskset -c 7 slategen``)
 
-``make placements`` was run once on the tree of commit COMMIT_A, on core 6. It searched
-th23w2_1 again in 81.2 s and found the recorded placement, byte for byte.
+``make placements`` was run once on the tree of commit 4ea5224, on core 0 while a faults
+check shared the machine. It searched th23w2_1 again in 137.2 s and found the recorded
+file byte for byte.
 
 Measured
 --------
@@ -367,7 +368,7 @@ Measured
 ``make bench`` draws every library cell, generator case and study cell afresh, each in
 its own ``slategen`` run on one core, so each pays one Python start. It passes
 ``--search``, so a cell with a recorded placement is searched as well. The table is its
-run on core 7 on the tree of commit COMMIT_A, while the sizing bench ran on six other
+run on core 7 on the tree of commit 4ad91d8, while the sizing bench ran on six other
 cores, so the times are a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
 ``cons`` are the size of the first routing model, ``work`` is the sum of CP-SAT's
 deterministic time and ``largest`` is the solve that came nearest its own limit, as a

@@ -71,7 +71,7 @@ A folded device is not the device of the full width, because the kit's models de
 the finger width (Lab 04: Testing the W/L rule, Part 5). th12_1's 1.615 um B PMOS is drawn
 as 0.810 + 0.805 um, and th23w2_1's 2.01 um reset PMOS as two fingers each. The table gives
 their thresholds at tt on a 400 ns ramp, from the sizing bench's threshold runs on the tree
-of commit COMMIT_A: on the schematic with one device a line, on the fold stage's netlist, and on
+of commit 4ad91d8: on the schematic with one device a line, on the fold stage's netlist, and on
 the netlist of ``signoff sim signoff/slate.toml sizing --corner tt``.
 
 .. list-table::
@@ -98,44 +98,37 @@ the netlist of ``signoff sim signoff/slate.toml sizing --corner tt``.
      - 864.3
      - 861.5
 
-The fingers move th12_1's B thresholds by 8.5 mV, which is most of what extraction
-seemed to add when the study simulated one device. What is left is not static. Rising
-thresholds read higher and falling ones lower after extraction, because the output lags
-the ramp more with the wiring and junction capacitance of the layout. The table gives the
-largest shift of any threshold of each drawn sizing, extracted against its fold stage's
-netlist, from the same two runs as the figures below.
+The fingers raise th12_1's B thresholds by 8.5 mV. With one device a line, that move
+turned up only after extraction and read as a shift of the layout. What is left is not
+static: every rising threshold reads higher after extraction and every falling one
+lower, because the output lags the ramp more with the wiring and junction capacitance of
+the layout. The table gives the largest shift of any threshold of each drawn sizing,
+extracted against its fold stage's netlist, from the same two runs as the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - cell and version
      - largest threshold shift (mV)
-     - thresholds raised (rising) and lowered (falling)
    * - inv_1, both versions
      - 0.2
-     - yes
    * - th12_1, both versions (one sizing)
      - 2.3
-     - yes
    * - th22_1, drive ratio
      - 4.7
-     - yes
    * - th22_1, centred
      - 3.8
-     - yes
    * - th23w2_1, drive ratio (16 devices)
      - 6.2
-     - yes
    * - th23w2_1, centred (14 devices)
      - 4.7
-     - yes
 
 So th22_1 and th23w2_1 miss the aim of 3 mV between a drawn sizing and its simulated
 netlist, and ``signoff/pending`` keeps it with these figures. Two runs outside the bench
 show where the rest comes from, for th12_1 and both th23w2_1 cells of commit dc3bf6b.
-With the extracted capacitors removed and the devices' junction areas kept, about a
-third of the shift is left (th23w2_1's C rising moves by 2.7 mV where the full netlist
-moves by 6.2 mV). With a ramp of 1600 ns in place of 400 ns, the shift falls to less than
+With the extracted capacitors removed and the devices' junction areas kept, a fifth to a
+half of the shift is left (th23w2_1's C rising moves by 2.7 mV where the full netlist
+moves it by 6.2 mV, th12_1's B rising by 0.4 mV against 2.2 mV). With a ramp of 1600 ns in place of 400 ns, the shift falls to less than
 half (2.4 mV for the same transition, 0.7 mV for th12_1's B rising). The shift is a lag
 of the slow ramp, not a static error. We keep the 400 ns ramp, because the threshold
 runs of the sizing bench would take four times as long, and the guard band below takes
@@ -206,7 +199,7 @@ Each search is bounded by count: three drawings, two stages, two rounds and five
 candidates per device. Every measurement is kept with the netlists and bench settings
 it ran on, so a search run again on the same folder repeats only the drawings. The last
 search (``benches/search.py --jobs 8 th12_1 th23w2_1 th23w2_1_form14`` on the tree of
-commit COMMIT_A) ran about 2 h 20 min on 8 cores, in three starts on one folder, the last
+commit 4ad91d8) ran about 2 h 20 min on 8 cores, in three starts on one folder, the last
 reading back what the first two had finished. It left the entries of inv_1 and th22_1 in
 ``study/widths.toml`` as the search of commit 34b7128 wrote them, because neither has a
 folded device, so their fold netlists are their schematics. CI runs the sizing bench on
@@ -333,7 +326,7 @@ because the via spots of routing moved its layout after commit 12cc67e.
 Figures
 -------
 
-The tables below come from three runs on the tree of commit COMMIT_A: the sizing bench
+The tables below come from three runs on the tree of commit 4ad91d8: the sizing bench
 on the fold stage's netlists (``benches/sizing.py --schematic``, the "fold netlist"
 columns), the same bench through ``signoff sim signoff/slate.toml sizing --corner tt``, on
 the netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
