@@ -71,13 +71,6 @@ def inverter_widths(path=os.path.join(ROOT, "cells", "inv_1.spice")):
     return {found[device]: width for device, width in devices(text).items()}
 
 
-def subckt_name(text):
-    match = re.search(r"(?im)^\.subckt\s+(\S+)", text)
-    if not match:
-        raise sizing.MeasureError("the schematic holds no .subckt")
-    return match.group(1)
-
-
 # Drawable widths
 
 class Fingers:
@@ -300,7 +293,7 @@ class Search:
         self.gate = plan["gate"]
         with open(os.path.join(ROOT, plan["schematic"])) as handle:
             self.text = handle.read()
-        self.base = subckt_name(self.text)
+        self.base = sizing.subckt_name(self.text)
         self.kinds = kinds(self.text)
         self.order = list(self.kinds)
         self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths())
@@ -335,7 +328,7 @@ class Search:
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path, "w") as handle:
             handle.write(with_widths(self.text, self.base, name, widths))
-        folded = sizing.fold_netlists([path], os.path.join(self.folder, "schematic"))[name]
+        folded = sizing.fold_netlists([path], os.path.join(self.folder, "schematic"))[path]
         job = self.pool.submit(measure_one, self.gate, folded, name, self.version, self.config, os.path.join(self.folder, "runs", name))
         figures = job.result()
         with self.lock:

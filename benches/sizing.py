@@ -313,7 +313,7 @@ def model_header(bench):
 
 
 def fold_netlists(schematics, folder):
-    """The fold stage's netlist of each schematic, as slategen draws its fingers, by subcircuit name."""
+    """The fold stage's netlist of each schematic, as slategen draws its fingers, by schematic."""
     folder = os.path.abspath(folder)
     try:
         done = subprocess.run([SLATEGEN, "--tech", TECH, "--fold", "--out", folder, *schematics],
@@ -324,11 +324,12 @@ def fold_netlists(schematics, folder):
         raise MeasureError(f"slategen --fold failed: {(done.stderr or done.stdout).strip()}")
     found = {}
     for schematic in schematics:
-        name = subckt_of(schematic)
+        with open(os.path.join(ROOT, schematic)) as handle:
+            name = subckt_name(handle.read())
         path = os.path.join(folder, "fold", f"{name}.spice")
         if not os.path.isfile(path):
             raise MeasureError(f"slategen --fold wrote no netlist of {schematic}")
-        found[name] = path
+        found[schematic] = path
     return found
 
 
@@ -343,20 +344,19 @@ def schematic_run(folder, cells):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(model_header(bench))
-        handle.writelines(f'.include "{folded[subckt_of(path)]}"\n' for path in study)
+        handle.writelines(f'.include "{folded[path]}"\n' for path in study)
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for path in library:
-            with open(folded[subckt_of(path)]) as source:
+            with open(folded[path]) as source:
                 handle.write(source.read())
     return header, netlist, folder, bench["vdd"]
 
 
-def subckt_of(schematic):
-    with open(os.path.join(ROOT, schematic)) as handle:
-        match = re.search(r"(?im)^\.subckt\s+(\S+)", handle.read())
+def subckt_name(text):
+    match = re.search(r"(?im)^\.subckt\s+(\S+)", text)
     if not match:
-        raise MeasureError(f"{schematic} holds no .subckt")
+        raise MeasureError("the schematic holds no .subckt")
     return match.group(1)
 
 

@@ -64,7 +64,7 @@ class FoldNetlistTest(unittest.TestCase):
             simulated = sizing.fold_netlists([schematic for schematic, _ in cells.values()], folder)
             for cell, (schematic, extracted) in cells.items():
                 with self.subTest(cell=cell):
-                    body, ports = subcircuit(simulated[cell], cell)
+                    body, ports = subcircuit(simulated[schematic], cell)
                     drawn, drawn_ports = subcircuit(extracted, cell)
                     self.assertEqual(sorted(ports), sorted(drawn_ports))
                     self.assertEqual(fingers(body, ports), fingers(drawn, ports))
@@ -72,7 +72,8 @@ class FoldNetlistTest(unittest.TestCase):
     def test_folded_device_is_simulated_finger_by_finger(self):
         # th12_1's 1.615 um B PMOS is drawn as 0.810 + 0.805 um
         with tempfile.TemporaryDirectory() as folder:
-            path = sizing.fold_netlists([os.path.join("cells", "th12_1.spice")], folder)["th12_1"]
+            schematic = os.path.join("cells", "th12_1.spice")
+            path = sizing.fold_netlists([schematic], folder)[schematic]
             body, ports = subcircuit(path, "th12_1")
         found = fingers(body, ports)
         self.assertEqual((found[("p", 810, "B")], found[("p", 805, "B")], found[("p", 1615, "B")]), (1, 1, 0))
