@@ -199,9 +199,9 @@ def measure_one(gate_name, netlist, name, version, config, folder, driver=None):
                                  delays=kind == "delays", name="run")
         for move in results["c"]:
             entry = found.setdefault(move["transition"].label().lower(), {})
-            for key in ("threshold", "delay", "energy", "output_rises"):
-                if key in move:
-                    entry[key] = move[key]
+            for item in ("threshold", "delay", "energy", "output_rises"):
+                if item in move:
+                    entry[item] = move[item]
     with open(saved, "w") as handle:
         json.dump({"key": key, "figures": found}, handle)
     return found

@@ -80,6 +80,18 @@ in either row is never held, because it can leave on li1 through that site, and 
 is a series node of two fingers that share its contact column, which gets no contact
 (``tests/cases/aoi21.spice`` with ``aoi21_shared.place``).
 
+Nor is the middle contact of a folded device held by the device's other net, when the
+two fingers beside it are that device's own. The device acts as one wide transistor: the
+middle contact leaves on its own column through an mcon, and the outer net crosses over
+it on met1. This is what lets a folded device sit side by side with held contacts refused
+(below). Parallel devices that join the same two nets get no such exemption. When they
+alternate their contacts, as in ``tests/cases/parallel_three.spice``, they stay held,
+because a rule that freed them too let th23_1's search place at widths where nothing
+routes until its cell limit was spent. ``tests/cases/fold_held.spice`` places Z between
+two contacts of M beside the two fingers of XNA, in both mirror images. In
+``tests/cases/held_pair.spice``, M sits between two contacts of Z, with Z and M joined on
+one side and M and W on the other, and that contact stays held in both mirror images.
+
 A held contact often routes all the same, wherever the outer net can cross on li1 at
 some open site. th22_1 at its widths of commit 12cc67e
 (``tests/cases/th22_frozen.spice``) is drawn in 11 sites with held contacts, where the
@@ -158,6 +170,21 @@ placements that keep the rule reach the router.
 
 A rule that also asked the outer contacts to be held made th23_1's placement model too
 expensive to decide within its limit, so the rule stays as it is where it is refused.
+
+Folded devices
+~~~~~~~~~~~~~~
+
+At each width, the search first places each folded device with its fingers side by side,
+the first finger leftmost. The middle contact is then the inner contact of a run, and the
+outer net stays near the device. Where that model is INFEASIBLE, the same width is solved
+again with the fingers free, and both models share the ``placements`` (8) routing
+attempts of the width. A cell with no folded device has one model. Side by side is an
+order of the search and no rule, so a hand placement or a recorded one is checked against
+the free model. th22_frozen has two folded 1.22 um reset PMOS in series. Drawn well, they
+form a stack that is mirrored about VPWR, with the two fingers of the upper device apart.
+There is no side-by-side placement at 11 sites, so the free model draws the cell at 11,
+where a side-by-side rule would have taken 12. Solves of the side-by-side model are named
+``NAME/place/wW/aA/side`` in the record.
 
 Interchangeable fingers keep their index order, and of a placement and its mirror image
 only the one with the first finger in the left half is taken. The objective is the

@@ -6,7 +6,9 @@ import re
 import subprocess
 import sys
 import tomllib
+import types
 import unittest
+from unittest import mock
 
 import numpy
 
@@ -173,6 +175,20 @@ class SearchTest(TextFiles, unittest.TestCase):
         self.write("driver.spice", "* another driver\n")
         with self.assertRaises(sizing.MeasureError):
             search.measure_one("th22_1", netlist, "cand", "centred", {"vdd": 1.8}, folder, driver)
+
+    def test_a_run_it_wrote_is_read_back(self):
+        netlist = self.write("cand.spice", ".subckt cand A VGND VNB VPB VPWR Z\n.ends\n")
+        driver = self.write("driver.spice", ".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+        folder = os.path.join(self.folder.name, "written")
+        os.makedirs(folder)
+        move = {"transition": types.SimpleNamespace(label=lambda: "AR"), "threshold": 0.9}
+        header = mock.patch.object(search.sizing, "model_header", return_value="")
+        with header, mock.patch.object(search.sizing, "measure", return_value={"c": [move]}) as first:
+            figures = search.measure_one("th22_1", netlist, "cand", "centred", {"vdd": 1.8}, folder, driver)
+        self.assertEqual((first.call_count, figures), (1, {"ar": {"threshold": 0.9}}))
+        # the second call reads the record back and runs nothing
+        with header, mock.patch.object(search.sizing, "measure", side_effect=AssertionError("ran again")):
+            self.assertEqual(search.measure_one("th22_1", netlist, "cand", "centred", {"vdd": 1.8}, folder, driver), figures)
 
     def test_trim_keeps_only_the_folds_that_the_aim_needs(self):
         # XPA back on one finger costs 6 mV and leaves the aim, XPB costs 1 mV and stays inside

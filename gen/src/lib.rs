@@ -144,7 +144,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         }
         let frame = draw::draw(&netlist, &fingers, &placement, tech)?;
         // a placement given by hand must keep the rules of the placement model as well
-        let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, refuse_held, Some(&placement));
+        let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, placement.width, &[], &tech.place, refuse_held, false, Some(&placement));
         pm.model.name = format!("{}/place/fixed", netlist.name);
         let answer = runner.solve(&pm.model, tech.solver.place_limit)?;
         report.add(&pm.model.name, &answer.status, answer.work, answer.limit, pm.model.var_count(), pm.model.constraint_count(), json!({"width": placement.width, "seconds": answer.seconds, "solver": answer.solver}));
@@ -179,17 +179,25 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
         };
     }
 
+    // folded devices are placed side by side first, and freely once no such placement is left
+    let folded = place::folded(&fingers);
     for width in start..=last_width {
         let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
-        for attempt in 0..tech.solver.placements {
-            let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &cuts, &tech.place, refuse_held, None);
-            let name = format!("{}/place/w{}/a{}", netlist.name, width, attempt);
+        let mut side = folded;
+        let mut attempt = 0;
+        while attempt < tech.solver.placements {
+            let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &cuts, &tech.place, refuse_held, side, None);
+            let name = format!("{}/place/w{}/a{}{}", netlist.name, width, attempt, if side { "/side" } else { "" });
             pm.model.name = name.clone();
             let model = &pm.model;
             let answer = runner.solve(model, tech.solver.place_limit)?;
             report.add(&name, &answer.status, answer.work, answer.limit, model.var_count(), model.constraint_count(), json!({"width": width, "seconds": answer.seconds, "solver": answer.solver}));
             match answer.status {
                 Status::Optimal => {}
+                Status::Infeasible if side => {
+                    side = false;
+                    continue;
+                }
                 Status::Infeasible => {
                     last = format!("placement at {} sites is INFEASIBLE", width);
                     break;
@@ -221,6 +229,7 @@ pub fn generate(path: &Path, tech: &tech::Tech, runner: &Runner, report: &mut Re
                     last = format!("routing of placement {} at {} sites is INFEASIBLE ({})", attempt, width, why);
                     cuts.push(placement.sequence(&fingers));
                     cuts.push(placement.mirrored_sequence(&fingers));
+                    attempt += 1;
                 }
             }
         }

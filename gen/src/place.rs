@@ -87,6 +87,16 @@ pub fn signature(fingers: &[Finger], f: usize, flipped: bool) -> (String, String
     (gate, l.to_string(), r.to_string())
 }
 
+/// Whether any device is folded into several fingers.
+pub fn folded(fingers: &[Finger]) -> bool {
+    fingers.windows(2).any(|pair| pair[0].device == pair[1].device)
+}
+
+/// Whether a finger's source and drain are the two nets, in either order.
+fn joins_pair(f: &Finger, a: &str, b: &str) -> bool {
+    (f.source == a && f.drain == b) || (f.source == b && f.drain == a)
+}
+
 fn pair(f: &Finger) -> (&str, &str) {
     if f.source <= f.drain {
         (&f.source, &f.drain)
@@ -97,7 +107,9 @@ fn pair(f: &Finger) -> (&str, &str) {
 
 /// The placement model at one width. A pinned placement (one given by hand) fixes every
 /// finger, and the symmetry rules that only prune relabellings and mirror images are left out.
-pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts: &[Vec<Slot>], rules: &Place, refuse_held: bool, pinned: Option<&Placement>) -> PlaceModel {
+/// With `side_by_side` the fingers of each folded device sit next to each other, first finger
+/// leftmost; this orders the search and is no rule of a placement.
+pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts: &[Vec<Slot>], rules: &Place, refuse_held: bool, side_by_side: bool, pinned: Option<&Placement>) -> PlaceModel {
     let mut m = Model::new(&format!("{}/place/w{}", name, width));
     let positions: Vec<i64> = (1..width - 1).collect();
     let pw = width as usize;
@@ -200,6 +212,24 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
                 }
             }
         }
+    }
+
+    // the fingers of a folded device side by side, the first leftmost
+    for f in 1..fingers.len() {
+        if !side_by_side || fingers[f].device != fingers[f - 1].device {
+            continue;
+        }
+        for &p in &positions {
+            let here = occ[f - 1][p as usize].unwrap();
+            match occ[f][(p + 1) as usize] {
+                Some(next) => {
+                    m.implies(here.yes(), next.yes());
+                    m.implies(next.yes(), here.yes());
+                }
+                None => m.clause(&[here.no()]),
+            }
+        }
+        m.clause(&[occ[f][1].unwrap().no()]);
     }
 
     // interchangeable fingers keep their index order
@@ -402,9 +432,25 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
                 after[c as usize] = Some(v);
             }
             for b in row_nets.iter().filter(|b| *b != a) {
+                // a folded device joining a and b on both sides: its middle contact leaves on
+                // its own column, and a crosses over it
+                let devices: BTreeSet<usize> = fingers.iter().filter(|f| f.kind == *kind && joins_pair(f, a, b)).map(|f| f.device).collect();
+                let folds: Vec<Vec<usize>> = devices.iter().map(|&d| (0..fingers.len()).filter(|&f| fingers[f].device == d).collect::<Vec<usize>>()).filter(|own| own.len() >= 2).collect();
                 for c in 1..width {
                     if let Some(&d) = drawn.get(&(b.clone(), c)) {
-                        m.clause(&[d.no(), before[c as usize].unwrap().no(), after[c as usize].unwrap().no(), open[(c - 1) as usize].yes(), open[c as usize].yes()]);
+                        let mut clause = vec![d.no(), before[c as usize].unwrap().no(), after[c as usize].unwrap().no(), open[(c - 1) as usize].yes(), open[c as usize].yes()];
+                        if c >= 2 && c <= width - 2 {
+                            for own in &folds {
+                                let left: Vec<Var> = own.iter().map(|&f| occ[f][(c - 1) as usize].unwrap()).collect();
+                                let right: Vec<Var> = own.iter().map(|&f| occ[f][c as usize].unwrap()).collect();
+                                let (l, r, within) = (m.boolean(), m.boolean(), m.boolean());
+                                m.or_eq(l, &left);
+                                m.or_eq(r, &right);
+                                m.and_eq(within, &[l.yes(), r.yes()]);
+                                clause.push(within.yes());
+                            }
+                        }
+                        m.clause(&clause);
                     }
                 }
             }

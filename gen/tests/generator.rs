@@ -73,7 +73,7 @@ fn inv_2_enumerates_distinct_placements() {
     let mut cuts: Vec<Vec<place::Slot>> = Vec::new();
     let mut found = 0;
     for attempt in 0..20 {
-        let mut pm = place::build("inv_2_like", &fingers, &netlist.ports, 4, &cuts, &tech.place, true, None);
+        let mut pm = place::build("inv_2_like", &fingers, &netlist.ports, 4, &cuts, &tech.place, true, false, None);
         pm.model.name = format!("inv_2_like/a{}", attempt);
         let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
         if answer.status == solver::Status::Infeasible {
@@ -153,7 +153,7 @@ fn place_status_held(cell: &str, width: i64, rules: &tech::Place, refuse_held: b
     let tech = template(&[]);
     let netlist = netlist::read(&root().join(cell)).unwrap();
     let fingers = fold::fold(&netlist, &tech).unwrap();
-    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], rules, refuse_held, None);
+    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], rules, refuse_held, false, None);
     pm.model.name = format!("{}/w{}/p{}/s{}/h{}", netlist.name, width, rules.passing, rules.passing_strap, refuse_held);
     run.solve(&pm.model, tech.solver.place_limit).unwrap().status
 }
@@ -198,30 +198,102 @@ fn a_met1_strap_column_lets_one_net_pass() {
     assert_eq!(place_status("tests/cases/th12_uniform.spice", 7, &none, &run), solver::Status::Optimal);
 }
 
+/// The placement model's status for a hand placement, given as the text of a placement file.
+fn fixed_status(cell: &str, text: &str, tech: &tech::Tech, run: &solver::Runner) -> String {
+    let name = Path::new(cell).file_stem().unwrap().to_string_lossy().to_string();
+    let file = work(&format!("fixed_{}_{:x}", name, text.len() * 31 + text.bytes().map(|b| b as usize).sum::<usize>())).join(format!("{}.place", name));
+    std::fs::write(&file, text).unwrap();
+    let mut report = Report::default();
+    let outcome = slategen::generate(&root().join(cell), tech, run, &mut report, Some(&file));
+    match report.records.iter().find(|r| r["model"] == format!("{}/place/fixed", name)) {
+        Some(check) => check["status"].as_str().unwrap().to_string(),
+        None => format!("no check: {:?}", outcome.err()),
+    }
+}
+
 #[test]
-fn a_contact_between_two_of_another_net_needs_an_open_site() {
+fn a_held_contact_needs_an_open_site_or_its_own_folded_device_on_both_sides() {
     let tech = template(&[]);
     let run = runner("held_contact", python());
     // the model's own placement keeps the rule and routes
     let report = generate("tests/cases/parallel_three.spice", &tech, &run).unwrap();
     assert!(report.records.iter().any(|r| r["result"]["width"].as_i64() == Some(8)));
-    // Z at column 3 between M at 2 and 4, and M at 4 between Z at 3 and 5, gates on both sides
-    let held = work("held_contact_file").join("parallel_three.place");
-    std::fs::write(&held, "width 8\nN 1 XND VGND\nN 2 XNA M\nN 3 XNB Z\nN 4 XNC M\nP 1 XPD Z\nP 2 XPA VPWR\nP 3 XPB Q1\nP 4 XPC Q2\n").unwrap();
-    let mut report = Report::default();
-    let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &tech, &run, &mut report, Some(&held)).unwrap_err();
-    assert!(err.contains("breaks a rule of the placement model"), "{}", err);
-    // with no bound on passing nets the hand placement is still refused, and Z has its strap
+    // Z at column 3 between M at 2 and 4, and M at 4 between Z at 3 and 5, gates on both
+    // sides: three devices in parallel, not one folded device, so both contacts are held
+    let parallel = "width 8\nN 1 XND VGND\nN 2 XNA M\nN 3 XNB Z\nN 4 XNC M\nP 1 XPD Z\nP 2 XPA VPWR\nP 3 XPB Q1\nP 4 XPC Q2\n";
+    assert_eq!(fixed_status("tests/cases/parallel_three.spice", parallel, &tech, &run), "INFEASIBLE");
+    // with no bound on passing nets the hand placement is still refused
     let loose = template(&[("passing = 6", "passing = 99"), ("passing_strap = 1", "passing_strap = 99")]);
-    let err = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &loose, &run, &mut report, Some(&held)).unwrap_err();
-    assert!(err.contains("breaks a rule of the placement model"), "{}", err);
-    // with held contacts allowed for this cell alone, the placement model takes the same placement
-    let allowed = template(&[("parallel_three = \"refused\"", "parallel_three = \"allowed\"")]);
-    let mut report = Report::default();
-    let outcome = slategen::generate(&root().join("tests/cases/parallel_three.spice"), &allowed, &run, &mut report, Some(&held));
-    assert!(outcome.as_ref().err().is_none_or(|e| !e.contains("breaks a rule of the placement model")), "{:?}", outcome.err());
-    let check = report.records.iter().find(|r| r["model"] == "parallel_three/place/fixed").unwrap();
-    assert_eq!(check["status"], "OPTIMAL");
+    assert_eq!(fixed_status("tests/cases/parallel_three.spice", parallel, &loose, &run), "INFEASIBLE");
+    // Z between two contacts of M with XNA's two fingers beside it, and the mirror image;
+    // A and M pass over Z's met1 strap there, so the bound on passing nets is lifted
+    let fold = "width 5\nN 1 XND VGND\nN 2 XNA_F1 M\nN 3 XNA_F2 Z\nP 1 XPD Z\nP 2 XPA VPWR\n";
+    let fold_mirrored = "width 5\nN 1 XNA_F2 M\nN 2 XNA_F1 Z\nN 3 XND M\nP 2 XPA Z\nP 3 XPD VPWR\n";
+    for text in [fold, fold_mirrored] {
+        assert_eq!(fixed_status("tests/cases/fold_held.spice", text, &loose, &run), "OPTIMAL", "{}", text);
+    }
+    // M between two contacts of Z with XNA (Z and M) on one side and XNB (M and W) on the
+    // other, and the mirror image: held, with no open site beside it
+    let two_pairs = "width 6\nN 1 XNA Z\nN 2 XNB M\nN 3 XNC W\nN 4 XND Z\nP 1 XPA Z\nP 2 XPB VPWR\nP 3 XPC Z\nP 4 XPD VPWR\n";
+    let two_pairs_mirrored = "width 6\nN 1 XND VGND\nN 2 XNC Z\nN 3 XNB W\nN 4 XNA M\nP 1 XPD Z\nP 2 XPC VPWR\nP 3 XPB Z\nP 4 XPA VPWR\n";
+    for text in [two_pairs, two_pairs_mirrored] {
+        assert_eq!(fixed_status("tests/cases/held_pair.spice", text, &tech, &run), "INFEASIBLE", "{}", text);
+    }
+    // with held contacts allowed for a cell alone, the placement model takes its placements
+    let allowed = template(&[("held_pair = \"refused\"", "held_pair = \"allowed\""), ("parallel_three = \"refused\"", "parallel_three = \"allowed\"")]);
+    for text in [two_pairs, two_pairs_mirrored] {
+        assert_eq!(fixed_status("tests/cases/held_pair.spice", text, &allowed, &run), "OPTIMAL", "{}", text);
+    }
+    assert_eq!(fixed_status("tests/cases/parallel_three.spice", parallel, &allowed, &run), "OPTIMAL");
+}
+
+/// Placement status of a cell at one width, with folded devices side by side or free.
+fn side_status(cell: &str, width: i64, side_by_side: bool, run: &solver::Runner) -> (solver::Status, Option<place::Placement>, Vec<fold::Finger>) {
+    let tech = template(&[]);
+    let netlist = netlist::read(&root().join(cell)).unwrap();
+    let refuse_held = tech.refuses_held(&netlist.name).unwrap();
+    let fingers = fold::fold(&netlist, &tech).unwrap();
+    let mut pm = place::build(&netlist.name, &fingers, &netlist.ports, width, &[], &tech.place, refuse_held, side_by_side, None);
+    pm.model.name = format!("{}/w{}/side{}", netlist.name, width, side_by_side);
+    let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
+    let placement = (answer.status == solver::Status::Optimal).then(|| pm.decode(&fingers, &answer));
+    (answer.status, placement, fingers)
+}
+
+#[test]
+fn folded_devices_are_placed_side_by_side_first() {
+    use solver::Status::{Infeasible, Optimal};
+    let run = runner("side_by_side", python());
+    // inv_2_like at its bound: each device's fingers next to each other, first finger leftmost
+    let (status, placement, fingers) = side_status("tests/cases/inv_2_like.spice", 4, true, &run);
+    assert_eq!(status, Optimal);
+    for row in &placement.unwrap().slots {
+        let at = |f: usize| row.iter().position(|s| s.map_or(false, |(g, _)| g == f));
+        for f in 1..fingers.len() {
+            if fingers[f].device == fingers[f - 1].device {
+                if let (Some(first), Some(second)) = (at(f - 1), at(f)) {
+                    assert_eq!(second, first + 1);
+                }
+            }
+        }
+    }
+    // th22_frozen's folded reset stack places at 11 sites only with its fingers apart
+    assert_eq!(side_status("tests/cases/th22_frozen.spice", 11, true, &run).0, Infeasible);
+    assert_eq!(side_status("tests/cases/th22_frozen.spice", 11, false, &run).0, Optimal);
+    assert_eq!(side_status("tests/cases/th22_frozen.spice", 12, true, &run).0, Optimal);
+    // so its build turns to free placement at 11 sites and draws there
+    let report = generate("tests/cases/th22_frozen.spice", &template(&[]), &run).unwrap();
+    let placements: Vec<(&str, &str)> = report.records.iter().filter_map(|r| Some((r["model"].as_str()?, r["status"].as_str()?))).filter(|(m, _)| m.contains("/place/w11/")).collect();
+    assert_eq!(placements.first(), Some(&("th22_frozen/place/w11/a0/side", "INFEASIBLE")), "{:?}", placements);
+    assert!(placements.iter().any(|(m, s)| !m.ends_with("/side") && *s == "OPTIMAL"), "{:?}", placements);
+    let result = report.records.iter().find_map(|r| r.get("result")).unwrap();
+    assert_eq!(result["width"], 11);
+    // a cell with no folded device has one placement model
+    let report = generate("tests/cases/th22_uniform.spice", &template(&[]), &run).unwrap();
+    assert!(report.records.iter().all(|r| !r["model"].as_str().unwrap_or("").ends_with("/side")));
+    // a hand placement with a folded device's fingers apart keeps every rule
+    let apart = "width 6\nN 1 XN_F1 VGND\nN 3 XN_F2 Y\nP 1 XP_F1 VPWR\nP 3 XP_F2 Y\n";
+    assert_eq!(fixed_status("tests/cases/inv_2_like.spice", apart, &template(&[]), &run), "OPTIMAL");
 }
 
 #[test]
@@ -270,7 +342,7 @@ fn cuts_take_parallel_gates_as_one() {
     let run = runner("parallel_cut", python());
     let netlist = netlist::read(&root().join("tests/cases/th22_uniform.spice")).unwrap();
     let fingers = fold::fold(&netlist, &tech).unwrap();
-    let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, &[], &tech.place, true, None);
+    let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, &[], &tech.place, true, false, None);
     pm.model.name = "th22_uniform/parallel".into();
     let answer = run.solve(&pm.model, tech.solver.place_limit).unwrap();
     let placement = pm.decode(&fingers, &answer);
@@ -300,7 +372,7 @@ fn cuts_take_parallel_gates_as_one() {
     // the swapped placement keeps every rule, and the cut of the first one takes it away
     let cuts = vec![placement.sequence(&fingers), placement.mirrored_sequence(&fingers)];
     for (cut, status) in [(&[][..], solver::Status::Optimal), (&cuts[..], solver::Status::Infeasible)] {
-        let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, cut, &tech.place, true, Some(&hold));
+        let mut pm = place::build("th22_uniform", &fingers, &netlist.ports, 10, cut, &tech.place, true, false, Some(&hold));
         pm.model.name = format!("th22_uniform/swapped/{}", cut.len());
         assert_eq!(run.solve(&pm.model, tech.solver.place_limit).unwrap().status, status);
     }
@@ -407,7 +479,7 @@ fn z3_and_cpsat_agree_on_conb_1() {
     let fingers = fold::fold(&netlist, &tech).unwrap();
 
     // the same placement model has the same least objective under both
-    let pm = place::build("conb_1", &fingers, &netlist.ports, 4, &[], &tech.place, true, None);
+    let pm = place::build("conb_1", &fingers, &netlist.ports, 4, &[], &tech.place, true, false, None);
     let a = cpsat.solve(&pm.model, tech.solver.place_limit).unwrap();
     let b = z3.solve(&pm.model, tech.solver.place_limit).unwrap();
     assert_eq!((a.status.clone(), b.status.clone()), (solver::Status::Optimal, solver::Status::Optimal));
