@@ -85,9 +85,25 @@ two fingers beside it are that device's own. The device acts as one wide transis
 middle contact leaves on its own column through an mcon, and the outer net crosses over
 it on met1. This is what lets a folded device sit side by side with held contacts refused
 (below). Parallel devices that join the same two nets get no such exemption. When they
-alternate their contacts, as in ``tests/cases/parallel_three.spice``, they stay held,
-because a rule that freed them too let th23_1's search place at widths where nothing
-routes until its cell limit was spent. ``tests/cases/fold_held.spice`` places Z between
+alternate their contacts, as in ``tests/cases/parallel_three.spice``, they stay held.
+Two trial builds from a scratch copy of the generator, which was not committed, freed
+them as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - th33_1
+     - th23_1
+   * - parallel devices freed in both rows, folded devices always side by side
+     - 12 sites, 13.369 units (four placements at 11 sites, none routed)
+     - the cell limit spent routing at 19 sites
+   * - parallel devices freed in the P row only, on the tree of commit 367275e
+     - 14 sites, 37.711 units
+     - not run to the end
+
+In both, placements at the narrower widths reached the router and did not route, so the
+exemption stays with folded devices. ``tests/cases/fold_held.spice`` places Z between
 two contacts of M beside the two fingers of XNA, in both mirror images. In
 ``tests/cases/held_pair.spice``, M sits between two contacts of Z, with Z and M joined on
 one side and M and W on the other, and that contact stays held in both mirror images.
@@ -95,7 +111,7 @@ one side and M and W on the other, and that contact stays held in both mirror im
 A held contact often routes all the same, wherever the outer net can cross on li1 at
 some open site. th22_1 at its widths of commit 12cc67e
 (``tests/cases/th22_frozen.spice``) is drawn in 11 sites with held contacts, where the
-rule would take 14. Refusing every held contact in placement is therefore stricter than
+rule would take 13. Refusing every held contact in placement is therefore stricter than
 routing needs, and it costs sites. It also keeps placements that would never route away
 from the router. Which of the two matters more depends on
 the cell, so ``[held_contacts]`` of ``tech/slate.toml`` sets the rule for each cell by
@@ -108,9 +124,14 @@ runs below do.
 
 The setting of each cell comes from two runs of ``make bench``, one with every cell set
 to ``refused`` (``HELD=refused``) and one with every cell set to ``allowed``
-(``HELD=allowed``), each on one core at commit 6466314. A cell takes the setting that
-draws it in fewer sites, and ``refused`` where both draw the same width, so that only
-placements that keep the rule reach the router.
+(``HELD=allowed``), each on one core on the tree of commit 367275e, while the sizing
+search ran on seven other cores. A cell takes the setting that draws it in fewer sites,
+and ``refused`` where both draw the same width, so that only placements that keep the
+rule reach the router. th22_1 is the exception. It draws in 10 sites either way, and it
+keeps ``allowed`` because its sizing was confirmed drawn and extracted with that setting
+(``study/widths.toml``). With ``refused`` its layout would change, and its study figures
+would have to be measured again. The settings of the folded cases and of th23w2_1 come
+from ``make bench`` at the end of this document.
 
 .. list-table::
    :header-rows: 1
@@ -128,44 +149,44 @@ placements that keep the rule reach the router.
      - 4, 0.104
      - refused
    * - th12_1
-     - 8, 2.326
-     - 8, 1.883
+     - 8, 0.758
+     - 8, 1.135
      - refused
    * - th22_1
-     - 14, 3.864
-     - 11, 10.956
-     - allowed
-   * - th23w2_1
-     - 20, 35.130
-     - stops at the cell limit (121.8 units) after 36 placements at 15 to 19 sites, none routed
+     - 10, 1.629
+     - 10, 4.302
+     - allowed, kept (below)
+   * - th23w2_1 (16 devices, as shipped before)
+     - 18, 31.344
+     - stops at the cell limit (121.5 units) routing at 19 sites
      - refused
    * - th23_1 (case)
      - 17, 19.799
-     - stops at the cell limit (120.9 units) after 40 placements at 14 to 18 sites, none routed
+     - stops at the cell limit (120.9 units) routing at 18 sites
      - refused
    * - th33_1 (case)
      - 12, 1.878
      - 12, 15.200
      - refused
    * - th22_frozen (case)
-     - 14, 3.864
-     - 11, 10.956
+     - 13, 2.851
+     - 11, 11.047
      - allowed
    * - study_inv_1_centred
-     - 4, 0.035
-     - 4, 0.035
+     - 3, 0.002
+     - 3, 0.002
      - refused
-   * - study_th12_1_ratio
-     - 8, 2.326
-     - 8, 1.883
+   * - study_th12_1_centred
+     - 8, 0.758
+     - 8, 1.135
      - refused
-   * - study_th22_1_ratio
-     - 14, 3.864
-     - 11, 10.956
+   * - study_th22_1_centred
+     - 10, 3.229
+     - 10, 1.915
      - allowed
-   * - study_th23w2_1_centred
-     - 20, 75.071
-     - placement at 17 sites UNKNOWN at its 20-unit limit
+   * - study_th23w2_1_centred (14 devices, one finger)
+     - 13, 2.538
+     - 11, 18.558
      - refused
 
 A rule that also asked the outer contacts to be held made th23_1's placement model too
@@ -180,11 +201,36 @@ outer net stays near the device. Where that model is INFEASIBLE, the same width 
 again with the fingers free, and both models share the ``placements`` (8) routing
 attempts of the width. A cell with no folded device has one model. Side by side is an
 order of the search and no rule, so a hand placement or a recorded one is checked against
-the free model. th22_frozen has two folded 1.22 um reset PMOS in series. Drawn well, they
-form a stack that is mirrored about VPWR, with the two fingers of the upper device apart.
-There is no side-by-side placement at 11 sites, so the free model draws the cell at 11,
-where a side-by-side rule would have taken 12. Solves of the side-by-side model are named
-``NAME/place/wW/aA/side`` in the record.
+the free model. The free model's objective is the fewest met1 straps first, as before,
+and then the fewest folded devices with two consecutive fingers apart. The straps weigh
+one more than the number of such pairs, so the second count never outweighs a strap. A
+cell with no folded device keeps the objective it had. Solves of the side-by-side model
+are named ``NAME/place/wW/aA/side`` in the record.
+
+th22_frozen has two folded 1.22 um reset PMOS in series. Drawn well, they form a stack
+that is mirrored about VPWR, with the fingers of the device at ZN apart. There is no
+side-by-side placement at 11 sites, so the free model draws the cell at 11, where a
+side-by-side rule would have taken 12. The folded centred sizing of the 14-device
+th23w2_1 (``tests/cases/th23w2_form14_folded_centred.spice``) shows why the second term
+is there. Its free placements at 16 sites split three folded devices, and none of the
+eight routed before the cell limit was spent. With the term, the first placement at 16
+sites routes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, held contacts allowed
+     - free model, fewest straps only
+     - free model, then fewest devices apart
+   * - th23w2_form14_folded_centred
+     - the cell limit spent (127.7 units) routing at 16 sites (in the search's drawing)
+     - 16 sites, 14.115 units
+   * - th22_frozen
+     - 11 sites, 11.047 units
+     - 11 sites, 1.515 units
+
+Both columns come from one run each of ``slategen --search`` on one core, the first on
+the tree of commit 367275e and the second with this objective added to it.
 
 Interchangeable fingers keep their index order, and of a placement and its mirror image
 only the one with the first finger in the left half is taken. The objective is the

@@ -599,10 +599,46 @@ pub fn build(name: &str, fingers: &[Finger], ports: &[String], width: i64, cuts:
     }
 
     // fewest met1 straps; the router shortens the wires
-    let objective: Vec<(i64, Var)> = straps_on_met1.iter().map(|v| (1, *v)).collect();
+    let mut objective: Vec<(i64, Var)> = straps_on_met1.iter().map(|v| (1, *v)).collect();
+    // placed freely, then the fewest folded devices with their fingers apart
+    if !side_by_side && pinned.is_none() {
+        let apart = fingers_apart(&mut m, fingers, &occ, &positions);
+        let weight = apart.len() as i64 + 1;
+        for term in objective.iter_mut() {
+            term.0 = weight;
+        }
+        objective.extend(apart.iter().map(|v| (1, *v)));
+    }
     m.minimize(&objective);
 
     PlaceModel { model: m, assign, width }
+}
+
+/// For each two consecutive fingers of a folded device, a Boolean that is true when they are
+/// not neighbours in either order.
+fn fingers_apart(m: &mut Model, fingers: &[Finger], occ: &[Vec<Option<Var>>], positions: &[i64]) -> Vec<Var> {
+    let mut apart = Vec::new();
+    for f in 1..fingers.len() {
+        if fingers[f].device != fingers[f - 1].device {
+            continue;
+        }
+        let mut beside: Vec<Var> = Vec::new();
+        for &p in positions {
+            for (left, right) in [(f - 1, f), (f, f - 1)] {
+                if let (Some(here), Some(next)) = (occ[left][p as usize], occ[right].get((p + 1) as usize).copied().flatten()) {
+                    let v = m.boolean();
+                    m.and_eq(v, &[here.yes(), next.yes()]);
+                    beside.push(v);
+                }
+            }
+        }
+        let together = m.boolean();
+        m.or_eq(together, &beside);
+        let v = m.boolean();
+        m.clause(&[together.yes(), v.yes()]);
+        apart.push(v);
+    }
+    apart
 }
 
 impl PlaceModel {

@@ -281,6 +281,20 @@ fn folded_devices_are_placed_side_by_side_first() {
     assert_eq!(side_status("tests/cases/th22_frozen.spice", 11, true, &run).0, Infeasible);
     assert_eq!(side_status("tests/cases/th22_frozen.spice", 11, false, &run).0, Optimal);
     assert_eq!(side_status("tests/cases/th22_frozen.spice", 12, true, &run).0, Optimal);
+    // placed freely, one of the two reset PMOS keeps its fingers together, whichever comes
+    // first in the schematic
+    let text = std::fs::read_to_string(root().join("tests/cases/th22_frozen.spice")).unwrap();
+    let (first, second) = (text.lines().find(|l| l.starts_with("XPRA")).unwrap(), text.lines().find(|l| l.starts_with("XPRB")).unwrap());
+    let swapped = work("side_by_side_swapped").join("th22_frozen.spice");
+    std::fs::write(&swapped, text.replace(first, "@").replace(second, first).replace("@", second)).unwrap();
+    for cell in [root().join("tests/cases/th22_frozen.spice"), swapped] {
+        let (status, placement, fingers) = side_status(cell.to_str().unwrap(), 11, false, &run);
+        assert_eq!(status, Optimal);
+        let slots = &placement.unwrap().slots[1];
+        let at = |f: usize| slots.iter().position(|s| s.map_or(false, |(g, _)| g == f)).unwrap();
+        let apart = (1..fingers.len()).filter(|&f| fingers[f].device == fingers[f - 1].device && fingers[f].kind == netlist::Kind::P && at(f).abs_diff(at(f - 1)) != 1).count();
+        assert_eq!(apart, 1, "{}", cell.display());
+    }
     // so its build turns to free placement at 11 sites and draws there
     let report = generate("tests/cases/th22_frozen.spice", &template(&[]), &run).unwrap();
     let placements: Vec<(&str, &str)> = report.records.iter().filter_map(|r| Some((r["model"].as_str()?, r["status"].as_str()?))).filter(|(m, _)| m.contains("/place/w11/")).collect();
