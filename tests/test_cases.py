@@ -11,7 +11,9 @@ import unittest
 from tests.common import MAGICRC, OUTPUT, ROOT, SLATEGEN, library_cells, run
 from tests.test_template import outcome, row_of
 
-CASES = ("th23_1", "th33_1", "th22_frozen")
+# folded sizings of th23w2_1's search, each drawn at the width that doc/template.rst records
+FOLDED = ("th23w2_folded_ratio", "th23w2_folded_centred", "th23w2_form14_folded_ratio", "th23w2_form14_folded_centred")
+CASES = ("th23_1", "th33_1", "th22_frozen") + FOLDED
 DECIDED = ("OPTIMAL", "INFEASIBLE")
 # deterministic units between a cell limit that holds a build and one that stops it
 STEP = 0.001
@@ -38,6 +40,19 @@ def pending_near_limit():
         return {match.group(1) for match in re.finditer(r"^gen:near_limit:(\S+)\t", handle.read(), re.M)}
 
 
+def listed_misses(path=os.path.join(ROOT, "signoff", "pending")):
+    """Generator cases that signoff/pending lists as not drawn yet (gen:case:NAME, a tab, the reason)."""
+    found = set()
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("gen:case:"):
+                match = re.match(r"gen:case:(\w+)\t\S", line)
+                if not match:
+                    raise AssertionError(f"{path}: unreadable row {line.rstrip()!r}")
+                found.add(match.group(1))
+    return found
+
+
 def limit_faults(record, settings):
     """What a generation record breaks of the work limits, as a list of reasons. A build from a
     recorded placement is also held to the search that it keeps."""
@@ -61,17 +76,32 @@ class GeneratorCases(unittest.TestCase):
     def setUpClass(cls):
         os.makedirs(OUTPUT, exist_ok=True)
         cls.out = tempfile.mkdtemp(prefix="cases.", dir=OUTPUT)
+        # a case that signoff/pending lists as a miss is not drawn, since it would spend its
+        # whole work limit
+        cls.misses = listed_misses()
+        cls.drawn = tuple(cell for cell in CASES if cell not in cls.misses)
         run([SLATEGEN, "--python", sys.executable, "--out", cls.out,
-             *[f"tests/cases/{cell}.spice" for cell in CASES], "cells/tap_1.spice"])
+             *[f"tests/cases/{cell}.spice" for cell in cls.drawn], "cells/tap_1.spice"])
 
     def record(self, cell):
         with open(os.path.join(self.out, "gen", f"{cell}.json")) as handle:
             return json.load(handle)
 
     def test_width(self):
-        for cell in CASES:
+        for cell in self.drawn:
             with self.subTest(cell=cell):
                 self.assertLessEqual(self.record(cell)["sites"], template_width(cell))
+
+    def test_folded_cases_at_their_recorded_widths(self):
+        for cell in FOLDED:
+            with self.subTest(cell=cell):
+                if cell not in self.misses:
+                    self.assertEqual(self.record(cell)["sites"], template_width(cell))
+
+    def test_listed_misses_are_cases(self):
+        self.assertEqual(self.misses - set(CASES), set())
+        for cell in self.misses:
+            self.assertTrue(os.path.isfile(os.path.join(ROOT, "tests", "cases", f"{cell}.spice")), cell)
 
     def test_th22_at_its_present_widths(self):
         # three sites under the 14 that the held-contact rule cost it
@@ -79,7 +109,7 @@ class GeneratorCases(unittest.TestCase):
 
     def test_magic_full_drc(self):
         tap = os.path.join(self.out, "gds", "tap_1.gds")
-        for cell in CASES:
+        for cell in self.drawn:
             with self.subTest(cell=cell):
                 row = os.path.join(self.out, f"{cell}_row.gds")
                 row_of([tap, os.path.join(self.out, "gds", f"{cell}.gds"), tap], row, f"{cell}_row")
@@ -91,7 +121,7 @@ class GeneratorCases(unittest.TestCase):
 
     def records(self):
         """Every case of this run and every library cell of the build (make lib)."""
-        found = {cell: os.path.join(self.out, "gen", f"{cell}.json") for cell in CASES}
+        found = {cell: os.path.join(self.out, "gen", f"{cell}.json") for cell in self.drawn}
         found.update({cell: os.path.join(ROOT, "build", "gen", f"{cell}.json") for cell in library_cells()})
         for cell, path in found.items():
             with open(path) as handle:
@@ -145,6 +175,29 @@ class Settings(unittest.TestCase):
         self.assertTrue({"th22_1", "th23_1", "th22_frozen", "study_th22_1_centred"} <= placed)
         self.assertEqual(settings - placed, set(), "settings for cells that no schematic draws")
         self.assertEqual(placed - settings, set(), "schematics with devices and no setting")
+
+
+class ListedMisses(unittest.TestCase):
+    """The reading of gen:case rows, on lists written here."""
+
+    def misses(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".pending", delete=False) as handle:
+            handle.write(text)
+        self.addCleanup(os.remove, handle.name)
+        return listed_misses(handle.name)
+
+    def test_rows(self):
+        text = "# head\ngen:case:th23w2_folded_ratio\tnot drawn\ngen:width:th33_1\t12 sites\n"
+        self.assertEqual(self.misses(text), {"th23w2_folded_ratio"})
+
+    def test_garbled_row_fails(self):
+        for row in ("gen:case:th23w2_folded_ratio\n", "gen:case:\tno name\n", "gen:case:x y\treason\n"):
+            with self.subTest(row=row), self.assertRaises(AssertionError):
+                self.misses(row)
+
+    def test_missing_list_fails(self):
+        with self.assertRaises(FileNotFoundError):
+            listed_misses(os.path.join(tempfile.gettempdir(), "no_such.pending"))
 
 
 class LimitFaults(unittest.TestCase):

@@ -13,7 +13,7 @@ module th12_1 (
 );
   assign Z = A | B;
   specify
-    (A => Z) = (0.152, 0.164);
+    (A => Z) = (0.151, 0.163);
     (B => Z) = (0.168, 0.174);
   endspecify
 endmodule

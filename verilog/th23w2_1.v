@@ -32,7 +32,7 @@ module th23w2_1 (
   th23w2_1_state state (Z, A, B, C);
   specify
     (A => Z) = (0.217, 0.221);
-    (B => Z) = (0.358, 0.307);
-    (C => Z) = (0.343, 0.311);
+    (B => Z) = (0.350, 0.292);
+    (C => Z) = (0.324, 0.295);
   endspecify
 endmodule
