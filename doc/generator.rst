@@ -130,8 +130,13 @@ and ``refused`` where both draw the same width, so that only placements that kee
 rule reach the router. th22_1 is the exception. It draws in 10 sites either way, and it
 keeps ``allowed`` because its sizing was confirmed drawn and extracted with that setting
 (``study/widths.toml``). With ``refused`` its layout would change, and its study figures
-would have to be measured again. The settings of the folded cases and of th23w2_1 come
-from ``make bench`` at the end of this document.
+would have to be measured again. The folded cases and the new study cell were drawn with each setting
+in runs of their own (``slategen --search`` on one core, on the tree of commit 02b8b9b, or
+the search's drawings of the same sizings), and the 14-device ones take ``allowed``, as
+does th23w2_1's 14-device form in the search (``study_th23w2_1_form14_ratio``). The
+folded 16-device cases keep their cell's ``refused``, since neither setting draws them.
+The single-finger study cell that this page replaced drew in 13 sites refused and 11
+allowed.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +189,25 @@ from ``make bench`` at the end of this document.
      - 10, 3.229
      - 10, 1.915
      - allowed
-   * - study_th23w2_1_centred (14 devices, one finger)
-     - 13, 2.538
-     - 11, 18.558
+   * - study_th23w2_1_centred (14 devices, folded, as this page leaves it)
+     - placement at 20 sites undecided at its limit
+     - 16, 14.115
+     - allowed
+   * - th23w2_form14_folded_centred (case, the same sizing)
+     - placement at 20 sites undecided at its limit
+     - 16, 14.115
+     - allowed
+   * - th23w2_form14_folded_ratio (case)
+     - placement at 18 sites undecided at its limit
+     - the cell limit spent (125.2 units) at 16 sites
+     - allowed
+   * - th23w2_folded_ratio (case)
+     - placement at 18 sites FEASIBLE at its limit
+     - the cell limit spent (121.7 units) routing at 17 sites
+     - refused
+   * - th23w2_folded_centred (case)
+     - placement at 19 sites undecided at its limit
+     - placement at 17 sites FEASIBLE at its limit
      - refused
 
 A rule that also asked the outer contacts to be held made th23_1's placement model too
@@ -229,8 +250,9 @@ sites routes.
      - 11 sites, 11.047 units
      - 11 sites, 1.515 units
 
-Both columns come from one run each of ``slategen --search`` on one core, the first on
-the tree of commit 367275e and the second with this objective added to it.
+The first column comes from the search's drawing and from ``make bench HELD=allowed`` on
+the tree of commit 367275e, and the second from one ``slategen --search`` run on one core
+on the tree of commit 02b8b9b.
 
 Interchangeable fingers keep their index order, and of a placement and its mirror image
 only the one with the first finger in the left half is taken. The objective is the
@@ -243,10 +265,10 @@ ends, ``doc/template.rst``). Each row needs as many diffusion segments as its ne
 fingers need trails (half the odd-degree nets of each connected part, or one), and
 segments are two positions apart. ``slategen`` prints the bound with its result and
 records it. The search then widens one site at a time, at most ``extra_sites`` (6) sites
-past the bound. Three reset PMOS of 2 um in series fold into six fingers whose inner
-nodes can only alternate, and th23w2_1 with such a stack first places at 20 sites, 5
-past its bound. When a placement does not route, its net sequence and its mirror image are cut from the model and the next
-placement at that width is tried, up to eight. A cut names a parallel group instead of
+past the bound. Three reset PMOS of 2 um in series fold into six fingers, and th23w2_1 with such
+a stack draws at 18 sites, 3 past its bound (at 20 before folded devices were placed side
+by side first). When a placement does not route, its net sequence and its mirror image
+are cut from the model and the next placement at that width is tried, up to eight. A cut names a parallel group instead of
 its gates (fingers of one row that join the same two nets through different gates), so a
 placement with parallel gates permuted is not tried again. That is a guess, not a proof.
 The permuted placement moves the gate nets against their other columns and may route
@@ -416,206 +438,220 @@ fault patch that edits the schematic of a recorded cell carries its placement fi
 well, written by ``slategen --record`` on the patched schematic
 (``tests/faults/th23w2_swap.patch``).
 
-Only th23w2_1 searches for more than a minute on one core (the ``make bench`` run below),
-so it is the one recorded cell. Its search proves that 15 to 19 sites hold no placement
-before it places and routes at 20. The next slowest are th22_frozen (49.1 s) and the
-generator case th23_1 (40.9 s).
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - search on one core
-     - drawing from ``cells/th23w2_1.place`` on one core
-   * - th23w2_1
-     - 76.1 s, work 35.130 (``make bench``)
-     - 25.4 s, work 3.460, most of it routing (``taskset -c 7 slategen``)
-
-``make placements`` was run once on the tree of commit 4ea5224, on core 0 while a faults
-check shared the machine. It searched th23w2_1 again in 137.2 s and found the recorded
-file byte for byte.
+Only th23w2_1 searches for more than a minute on one core (79.6 s in the
+``make placements-update`` run on core 6 on the tree of commit 60ecdd7), so it is the
+one recorded cell. Its search proves that 15 to 17 sites hold no placement, in either
+model, before it places at 18, where its third side-by-side placement routes. The study's
+centred th23w2_1, whose folded 14-device sizing draws in 16 sites, searched in 27.7 s in
+the same run and 42.7 s in the ``make bench`` run below, and it is drawn afresh. It took
+65.8 s once, in a trial run while eight other processes shared the machine. The next
+slowest build is the generator case th23_1 (40.7 s).
 
 Measured
 --------
 
 ``make bench`` draws every library cell, generator case and study cell afresh, each in
 its own ``slategen`` run on one core, so each pays one Python start. It passes
-``--search``, so a cell with a recorded placement is searched as well. The table is its
-run on core 7 on the tree of commit 4ad91d8, while the sizing bench ran on six other
-cores, so the times are a rough guide and the work is exact. ``places`` counts placement solves, ``vars`` and
-``cons`` are the size of the first routing model, ``work`` is the sum of CP-SAT's
-deterministic time and ``largest`` is the solve that came nearest its own limit, as a
-share of that limit.
+``--search``, so a cell with a recorded placement is searched as well. The table gives two
+runs on core 7, before and after the placement of folded devices: on the tree of commit
+5afb029, and on the tree of commit 60ecdd7. Other runs shared the machine both times, so the times are a
+rough guide and the work is exact. ``work`` is the sum of CP-SAT's deterministic time
+and ``largest`` is the solve that came nearest its own limit, as a share of that limit.
+The folded cases did not exist before, and three of them are not drawn within their
+limits (``signoff/pending``, the bound computed from their fold netlists by the same
+rule).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - sites
      - bound
-     - places
-     - solves
-     - vars
-     - cons
-     - work
-     - largest (%)
-     - time (s)
+     - sites, before
+     - work, before
+     - largest (%), before
+     - sites, after
+     - work, after
+     - largest (%), after
+     - time after (s)
    * - inv_1
      - 3
      - 3
-     - 1
-     - 4
-     - 244
-     - 546
      - 0.002
      - 0.0
-     - 1.3
+     - 3
+     - 0.002
+     - 0.0
+     - 0.9
    * - tap_1
+     - -
      - 1
-     -
-     - 0
-     - 0
-     - 0
-     - 0
      - 0.000
-     -
+     - -
+     - 1
+     - 0.000
+     - -
      - 0.0
    * - conb_1
      - 4
      - 4
-     - 1
-     - 8
-     - 1,367
-     - 5,641
      - 0.104
      - 0.1
-     - 1.7
+     - 4
+     - 0.104
+     - 0.1
+     - 1.5
    * - th12_1
      - 8
      - 8
-     - 1
-     - 10
-     - 2,709
-     - 12,536
      - 1.378
      - 0.9
-     - 8.1
+     - 8
+     - 0.758
+     - 0.8
+     - 5.0
    * - th22_1
      - 10
      - 10
-     - 2
-     - 23
-     - 7,200
-     - 36,162
      - 4.302
      - 2.0
-     - 18.3
+     - 10
+     - 4.302
+     - 2.0
+     - 18.5
    * - th23w2_1
-     - 20
      - 15
-     - 6
-     - 37
-     - 12,267
-     - 62,381
+     - 20
      - 35.130
      - 78.3
-     - 76.1
+     - 18
+     - 32.164
+     - 33.1
+     - 156.0
    * - fill_1
+     - -
      - 1
-     -
-     - 0
-     - 0
-     - 0
-     - 0
      - 0.000
-     -
+     - -
+     - 1
+     - 0.000
+     - -
      - 0.0
    * - fill_2
+     - -
      - 2
-     -
-     - 0
-     - 0
-     - 0
-     - 0
      - 0.000
-     -
+     - -
+     - 2
+     - 0.000
+     - -
      - 0.0
    * - th23_1
-     - 17
      - 14
-     - 4
-     - 32
-     - 9,938
-     - 50,461
+     - 17
      - 19.799
      - 46.2
-     - 40.9
+     - 17
+     - 19.799
+     - 46.2
+     - 40.8
    * - th33_1
-     - 12
      - 10
-     - 3
-     - 18
-     - 6,530
-     - 33,335
+     - 12
      - 1.878
      - 2.4
-     - 8.8
+     - 12
+     - 1.878
+     - 2.4
+     - 8.7
    * - th22_frozen
-     - 11
      - 10
-     - 6
-     - 36
-     - 7,973
-     - 40,953
+     - 11
      - 10.956
      - 2.1
-     - 49.1
+     - 11
+     - 1.515
+     - 2.0
+     - 6.8
+   * - th23w2_folded_ratio
+     - 16
+     -
+     -
+     -
+     - not drawn
+     -
+     -
+     -
+   * - th23w2_folded_centred
+     - 15
+     -
+     -
+     -
+     - not drawn
+     -
+     -
+     -
+   * - th23w2_form14_folded_ratio
+     - 15
+     -
+     -
+     -
+     - not drawn
+     -
+     -
+     -
+   * - th23w2_form14_folded_centred
+     - 15
+     -
+     -
+     -
+     - 16
+     - 14.115
+     - 29.6
+     - 46.8
    * - study_inv_1_centred
      - 3
      - 3
-     - 1
-     - 4
-     - 244
-     - 546
      - 0.002
      - 0.0
-     - 1.1
+     - 3
+     - 0.002
+     - 0.0
+     - 1.0
    * - study_th12_1_centred
      - 8
      - 8
-     - 1
-     - 10
-     - 2,709
-     - 12,536
      - 1.378
      - 0.9
-     - 8.6
+     - 8
+     - 0.758
+     - 0.8
+     - 3.7
    * - study_th22_1_centred
      - 10
      - 10
-     - 1
-     - 15
-     - 6,090
-     - 30,990
      - 1.915
      - 2.0
-     - 9.8
-   * - study_th23w2_1_centred
+     - 10
+     - 1.915
+     - 2.0
+     - 6.1
+   * - study_th23w2_1_centred (one finger before, folded after)
+     - 15
      - 13
-     - 9
-     - 5
-     - 27
-     - 8,055
-     - 40,709
      - 2.538
      - 2.6
-     - 15.6
+     - 16
+     - 14.115
+     - 29.6
+     - 42.7
 
-tap_1, fill_1 and fill_2 are drawn from the template with no solve. th23w2_1's largest
-solve is its proof that 19 sites hold no placement, 15.7 of its 20 units. A build whose
+tap_1, fill_1 and fill_2 are drawn from the template with no solve. No library cell is
+wider than before. th23w2_1 is two sites narrower, and th22_frozen keeps its 11 sites for
+a seventh of the work. th12_1 keeps its 8 sites with its folded B PMOS now side by side,
+which moved its layout (its figures in ``doc/sizing.rst`` are of the new one). The
+study's centred th23w2_1 changed sizing (``doc/sizing.rst``). th23w2_1's largest solve is
+its proof that 17 sites hold no free placement, 6.6 of its 20 units. A build whose
 largest solve passes ``near_limit`` (80 %) of its limit gets a row in ``signoff/pending``,
 because one more site of widening could then leave a solve undecided, and
 ``tests/test_cases.py`` checks that the rows and the records agree. No build passes it
-now. The study's centred th23w2_1 is now the 14-device form on single fingers, which
-draws in 13 sites and 15.6 s, where the 16-device sizing of commit 12cc67e took 417.8 s
-for 20 sites.
+now.

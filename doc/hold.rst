@@ -126,6 +126,12 @@ at 0).
      - 0.0080
      - 0.0095
 
+th23w2_1 was redrawn in 18 sites at commit 60ecdd7 (``doc/generator.rst``), and the
+th23w2_1 rows above are of its 20-site layout. In ``signoff run signoff/slate.toml`` on
+the tree of commit 60ecdd7, ``hold_th23w2`` gives 0.983 held at 1 (sample 19) and 0.0095
+held at 0 (sample 30), the worst of 30 samples at tt, against 0.987 and 0.0073 before.
+The ss and nominal columns were not run again.
+
 In every run the operating point keeps the held level (1.0000 of VDD, or below 1e-5 at 0),
 so each figure is a transient excursion, the charge that an input edge couples into Z
 through the cell. The worst runs at tt without mismatch are A returning to 0 (th22_1 held

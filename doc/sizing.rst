@@ -103,7 +103,7 @@ turned up only after extraction and read as a shift of the layout. What is left 
 static: every rising threshold reads higher after extraction and every falling one
 lower, because the output lags the ramp more with the wiring and junction capacitance of
 the layout. The table gives the largest shift of any threshold of each drawn sizing,
-extracted against its fold stage's netlist, from the same two runs as the figures below.
+extracted against its fold stage's netlist.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +119,12 @@ extracted against its fold stage's netlist, from the same two runs as the figure
    * - th22_1, centred
      - 3.8
    * - th23w2_1, drive ratio (16 devices)
-     - 6.2
+     - 6.2 in 20 sites, 5.7 in 18 sites
    * - th23w2_1, centred (14 devices)
-     - 4.7
+     - 4.7 on one finger in 13 sites, 5.2 folded in 16 sites
+
+The figures of th23w2_1's layouts of this page come from the runs on the tree of commit
+60ecdd7 (``Figures`` below), and the others from the runs on the tree of commit 4ad91d8.
 
 So th22_1 and th23w2_1 miss the aim of 3 mV between a drawn sizing and its simulated
 netlist, and ``signoff/pending`` keeps it with these figures. Two runs outside the bench
@@ -197,13 +200,35 @@ then draws the result:
 
 Each search is bounded by count: three drawings, two stages, two rounds and five
 candidates per device. Every measurement is kept with the netlists and bench settings
-it ran on, so a search run again on the same folder repeats only the drawings. The last
-search (``benches/search.py --jobs 8 th12_1 th23w2_1 th23w2_1_form14`` on the tree of
-commit 4ad91d8) ran about 2 h 20 min on 8 cores, in three starts on one folder, the last
-reading back what the first two had finished. It left the entries of inv_1 and th22_1 in
-``study/widths.toml`` as the search of commit 34b7128 wrote them, because neither has a
-folded device, so their fold netlists are their schematics. CI runs the sizing bench on
-the chosen versions, not the search.
+it ran on, so a search run again on the same folder repeats only the drawings. Until
+commit 367275e the record was written with the wrong key (a loop variable had replaced
+it) and was never read back, so the restarts of earlier searches ran every simulation
+again. ``tests/test_sizing.py`` now writes a record and reads it back.
+
+The search was run twice for th23w2_1, on one folder, with 7 ngspice processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - units
+     - drawings made with
+   * - ``benches/search.py --jobs 7 th23w2_1 th23w2_1_form14``, started on the tree of
+       commit 5afb029 with the read-back fix, about 1 h 50 min
+     - th23w2_1 and th23w2_1_form14
+     - slategen of commit 367275e for the single-finger drawings and the 14-device
+       centred folded one, and of commit 02b8b9b for the other folded ones (the
+       binary was replaced between them)
+   * - ``benches/search.py --jobs 3 th23w2_1_form14``, on the tree of commit 02b8b9b,
+       reading back every simulation of the first run
+     - th23w2_1_form14
+     - slategen of commit 02b8b9b
+
+The records of ``study/widths.toml`` and of ``Figures`` below are the first run's for
+th23w2_1 and the second run's for th23w2_1_form14. Both gave the sizings of the search of
+commit 4ad91d8, since the search is deterministic up to its drawings. The entries of
+inv_1, th12_1 and th22_1 are those of the searches of commits 34b7128 and 4ad91d8. CI
+runs the sizing bench on the chosen versions, not the search.
 
 The two forms of th23w2_1
 -------------------------
@@ -211,9 +236,11 @@ The two forms of th23w2_1
 th23w2_1 has a 16-device form, in which the reset stack and the hold-0 branch each have
 their own A device, and a 14-device form (``study/forms/``), in which one A device at
 VPWR serves both. Both forms went through the same search, on their fold stage's
-netlists. Neither meets a row at any width that the generator draws within its cell
-limit. The folded column gives the sizing that the search predicted inside or near its
-aim, and why no layout came of it.
+netlists (runs above), with the placement change of commits 367275e and 02b8b9b (folded
+devices side by side first, then the fewest devices apart, ``doc/generator.rst``). The
+folded column gives the sizing that the search predicted inside or near its aim, and
+what the generator made of it. Each
+folded sizing is kept as a generator case in ``tests/cases/``.
 
 .. list-table::
    :header-rows: 1
@@ -223,36 +250,38 @@ aim, and why no layout came of it.
      - folded
    * - 16-device, drive ratio
      - 15 sites, 22.6 %
-     - four devices on two fingers, 1.8 % predicted. Placement at 19 sites undecided at
-       its work limit with held contacts refused, the cell limit spent routing at 18
-       sites with them allowed
+     - four devices on two fingers, 1.8 % predicted. Not drawn: with held contacts
+       refused, placement at 18 sites ends FEASIBLE at its work limit, and with them
+       allowed the cell limit is spent routing at 17 sites
+       (``th23w2_folded_ratio``)
    * - 16-device, centred
      - 14 sites, 79.9 mV
-     - five devices on two fingers, 40.5 mV predicted. Undecided at 20 sites refused,
-       the cell limit spent at 18 sites allowed
+     - five devices on two fingers, 40.5 mV predicted. Not drawn: undecided at 19 sites
+       refused, FEASIBLE at 17 sites allowed (``th23w2_folded_centred``)
    * - 14-device, drive ratio
      - 13 sites, 27.9 %
-     - six devices on two fingers, 2.2 % predicted. Undecided at 20 sites refused, the
-       cell limit spent at 19 sites allowed
+     - six devices on two fingers, 2.2 % predicted. Not drawn: the cell limit spent at
+       16 sites allowed, undecided at 18 sites refused (``th23w2_form14_folded_ratio``)
    * - 14-device, centred
-     - 13 sites, 33.7 mV
-     - six devices on two fingers, 14.6 mV predicted. Undecided at 21 sites refused, the
-       cell limit spent at 16 sites allowed
+     - 11 sites with held contacts allowed, 33.6 mV (13 sites and 33.7 mV refused)
+     - six devices on two fingers, 14.5 mV predicted. Drawn in 16 sites with held
+       contacts allowed, and 14.3 mV after extraction (``th23w2_form14_folded_centred``)
 
 On one finger, inv_1's output stage makes Z rise fast, while ZN rises slowly through
 three or four PMOS in series, so t_pHL stays 20 to 30 % longer than t_pLH, and the
-search folds four to six devices to close the gap. The generator then finds no layout
-within its limits with either held-contact setting, so the search ends each version with
-its single-finger drawing. Drawing such folded three-input cells near their lower bound
-is the generator's next step.
+search folds four to six devices to close the gap. Of the four folded sizings, the
+generator draws the centred one of the 14-device form, in 16 sites against a bound of
+15. The search predicted 14.5 mV for that drawing, the fold netlist gives 10.7 mV and the
+extracted cell 14.3 mV, in the second search run and in the sign-off run alike. The
+other three are listed misses of the generator in ``signoff/pending``.
 
-th23w2_1 therefore keeps the 16-device form at its widths of commit 12cc67e (20 sites),
-which meets the drive-ratio row (3.7 % after extraction). The study's centred version is
-the 14-device form at its single-finger sizing, the drawn sizing with the least error of
-either form: 33.7 mV in 13 sites, against 47.3 mV in 20 sites for the 16-device sizing of
-commit 12cc67e that it replaces. The centred row stays in ``signoff/pending``. Note that
-the two versions have different devices, and that ``XPRB`` and ``XPRC`` name the reset
-stack in the 16-device form and the reset pair in the 14-device one.
+th23w2_1 therefore keeps the 16-device form at its widths of commit 12cc67e, now drawn in
+18 sites instead of 20, which meets the drive-ratio row (2.0 % after extraction, against
+3.7 % in 20 sites). The study's centred version is the folded 14-device sizing in 16
+sites, which meets the centred row (14.3 mV) and replaces the single-finger study cell of
+commit 4ad91d8 (33.7 mV in 13 sites). Note that the two versions have different devices, and that ``XPRB`` and
+``XPRC`` name the reset stack in the 16-device form and the reset pair in the 14-device
+one.
 
 Choice
 ------
@@ -277,23 +306,24 @@ smaller t_pLH + t_pHL.
      - drive ratio
      - neither version meets its row on one finger (11.5 % and 24.0 mV in 7 sites), and
        both searches then fold B's PMOS into the same sizing in 8 sites, which meets both
-       rows (1.5 % and 18.4 mV). The centred study cell has the shipped widths
+       rows (0.4 % and 18.3 mV since its folded PMOS is placed side by side, 1.5 % and
+       18.4 mV before). The centred study cell has the shipped widths
    * - th22_1
      - drive ratio
      - both versions meet their rows on one finger in 10 sites, and the drive-ratio one
        is 6 % faster
    * - th23w2_1
      - drive ratio, 16 devices, as at commit 12cc67e
-     - no searched sizing of either form meets a row (see above). The centred study
-       cell is the 14-device form
+     - no searched sizing of either form meets the drive-ratio row in a layout that the
+       generator draws (see above). The centred study cell is the folded 14-device form
 
 Targets
 -------
 
-The change aimed at fewer sites and a smaller (t_pLH + t_pHL) times area than at commit
+The study aimed at fewer sites and a smaller (t_pLH + t_pHL) times area than at commit
 12cc67e, whose figures are those of the sign-off run at commit f59bede (the cells did
-not change between the two). The new figures are from the sign-off run at commit
-34b7128, and no library cell has changed since.
+not change between the two). The figures now are from the sign-off run on the tree of
+commit 60ecdd7.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +337,7 @@ not change between the two). The new figures are from the sign-off run at commit
      - 8
      - 8
      - 3604
-     - 3571
+     - 3576
    * - th22_1
      - 14
      - 10
@@ -315,27 +345,26 @@ not change between the two). The new figures are from the sign-off run at commit
      - 6747
    * - th23w2_1
      - 20
-     - 20
+     - 18
      - 16410
-     - 16798
+     - 14712
 
-th23w2_1's two targets (14 sites or fewer, and a smaller product) are missed and stand
-in ``signoff/pending`` with their figures. Its product grew although its widths did not,
-because the via spots of routing moved its layout after commit 12cc67e.
+th23w2_1's product is met (511.4 ps over 28.77 um2). Its width target (14 sites or
+fewer) is missed and stands in ``signoff/pending`` with its figure: none of the folded
+sizings that meet the drive-ratio row on the fold netlist is drawn within the limits.
 
 Figures
 -------
 
-The tables below come from three runs on the tree of commit 4ad91d8: the sizing bench
-on the fold stage's netlists (``benches/sizing.py --schematic``, the "fold netlist"
-columns), the same bench through ``signoff sim signoff/slate.toml sizing --corner tt``, on
-the netlists that ``signoff`` extracts for the library cells and ``benches/extract.tcl``
-for the study cells, and the search itself (``benches/search.py``, whose record is
-``study/widths.toml``). The search records cover th12_1 and both forms of th23w2_1, whose
-searches ran again. Area is the cell boundary, and single contacts are the diffusion
-nodes on one licon (``checks/contacts.py``). The search records list every drawn sizing
-with the held-contact setting that drew it, the aim, the figure predicted from the fold
-netlist, the fold netlist's own figure and the extracted one, in mV for centred versions
-and % for drive-ratio ones.
+The tables below come from runs on the tree of commit 60ecdd7: the sizing bench on the
+fold stage's netlists (``benches/sizing.py --schematic``, the "fold netlist" columns) and
+the same bench in ``signoff run signoff/slate.toml``, on the netlists that ``signoff``
+extracts for the library cells and ``benches/extract.tcl`` for the study cells. The
+search records are those of the two search runs above (``study/widths.toml``). Area is
+the cell boundary, and single contacts are the diffusion nodes on one licon
+(``checks/contacts.py``). The search records list every drawn sizing with the
+held-contact setting that drew it, the aim, the figure predicted from the fold netlist,
+the fold netlist's own figure and the extracted one, in mV for centred versions and % for
+drive-ratio ones.
 
 .. include:: sizing_figures.rst

@@ -206,7 +206,7 @@ row after folding, two positions for each diffusion trail past the first (a brea
 two empty positions), and the two empty end positions. A row needs one trail for each
 pair of nets of odd degree in each connected part, and at least one. The generator
 computes the bound from the schematic, starts its search there and prints it with its
-result. Drawn widths come from ``make bench`` at commit 34b7128 (``doc/generator.rst``),
+result. Drawn widths come from ``make bench`` on the tree of commit 60ecdd7 (``doc/generator.rst``),
 and the others are estimates until their cells are drawn. Where a cell is one site over
 its bound, the generator test ``a_site_over_the_bound_goes_to_the_passing_nets`` solves
 its placement at the bound with each placement rule lifted in turn. The causes of the
@@ -253,17 +253,18 @@ larger excesses come from the runs with the held-contact rule refused and allowe
      - 10
      - held contacts allowed
    * - th23w2_1
-     - 20
+     - 18
      - 15
-     - Held contacts. With the rule no placement holds 15 to 19 sites. Without it
-       placements exist from 15 sites, but none of the 36 tried up to 19 sites routes
-       before the cell limit is spent. Each of the three reset PMOS (2.01 um) takes two
-       fingers, and their inner nodes can only alternate
+     - Each of the three reset PMOS (2.01 um) takes two fingers. With held contacts
+       refused, no placement holds 15 to 17 sites in either model, and the third
+       side-by-side placement at 18 routes. With them allowed, the cell limit is spent
+       routing at 19 sites
    * - th23_1
      - 17
      - 14
      - generator case (``tests/cases/th23_1.spice``). Held contacts, as for th23w2_1,
-       with 14 to 16 sites free of placements under the rule
+       with 14 to 16 sites free of placements under the rule. It has no folded device, so
+       the placement of folded devices leaves it where it was
    * - th33_1
      - 12
      - 10
@@ -275,4 +276,22 @@ larger excesses come from the runs with the held-contact rule refused and allowe
      - 10
      - generator case (``tests/cases/th22_frozen.spice``), th22_1 at its widths of commit
        12cc67e. At 10 sites some half-column is passed by more nets than the tracks hold.
-       Held contacts are allowed, and with the rule it takes 14 sites
+       Held contacts are allowed, and with the rule it takes 13 sites
+   * - th23w2_form14_folded_centred
+     - 16
+     - 15
+     - generator case, the folded centred sizing of the 14-device th23w2_1, and the
+       study's centred th23w2_1. Held contacts allowed; at 15 sites no placement holds,
+       and the first free placement at 16 routes. With the rule, placement at 20 sites is
+       undecided at its limit
+   * - th23w2_form14_folded_ratio
+     - not drawn
+     - 15
+     - generator case, the folded drive-ratio sizing of the 14-device th23w2_1. With held
+       contacts allowed the cell limit is spent at 16 sites, and with the rule placement
+       at 18 sites is undecided at its limit (``signoff/pending``)
+   * - th23w2_folded_ratio, th23w2_folded_centred
+     - not drawn
+     - 16, 15
+     - generator cases, the folded sizings of the 16-device th23w2_1. Undecided
+       placements at 17 to 19 sites and a spent cell limit (``signoff/pending``)
