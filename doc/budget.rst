@@ -114,6 +114,16 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        library of ``make lib``, th23w2_1 draws in 25.4 s from its placement against
        76.1 s for its search, and the centred study cell of th23w2_1 draws in 15.6 s
        against 417.8 s for the 16-device sizing that it replaces (``doc/generator.rst``)
+   * - ``.ci/run`` on a clean clone, empty HOME, with folded devices placed side by side
+       first, th23w2_1 in 18 sites from its recorded placement, the folded 14-device
+       centred study cell drawn afresh and the folded generator cases
+     - 1088 s on 6 cores
+     - 1577 s
+     - one run each at commit 5a7a738, both green, started together on the 8-core
+       machine (``taskset -c 2-7`` and ``taskset -c 0,1``). Of the 2-core run, the
+       Python tests take 478 s, the spec check 367 s and the faults check 183 s. The
+       three folded cases that the generator does not draw are listed misses and are not
+       drawn in CI, since each would spend its whole work limit (``tests/test_cases.py``)
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the
