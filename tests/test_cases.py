@@ -11,7 +11,8 @@ import unittest
 from tests.common import MAGICRC, OUTPUT, ROOT, SLATEGEN, library_cells, run
 from tests.test_template import outcome, row_of
 
-# folded sizings of th23w2_1's search, each drawn at the width that doc/template.rst records
+# folded sizings of th23w2_1's search; each that signoff/pending does not list as a miss is
+# drawn at the width that doc/template.rst records
 FOLDED = ("th23w2_folded_ratio", "th23w2_folded_centred", "th23w2_form14_folded_ratio", "th23w2_form14_folded_centred")
 CASES = ("th23_1", "th33_1", "th22_frozen") + FOLDED
 DECIDED = ("OPTIMAL", "INFEASIBLE")

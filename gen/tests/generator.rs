@@ -201,7 +201,10 @@ fn a_met1_strap_column_lets_one_net_pass() {
 /// The placement model's status for a hand placement, given as the text of a placement file.
 fn fixed_status(cell: &str, text: &str, tech: &tech::Tech, run: &solver::Runner) -> String {
     let name = Path::new(cell).file_stem().unwrap().to_string_lossy().to_string();
-    let file = work(&format!("fixed_{}_{:x}", name, text.len() * 31 + text.bytes().map(|b| b as usize).sum::<usize>())).join(format!("{}.place", name));
+    // a folder of its own for every call
+    static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let file = work(&format!("fixed_{}_{}", name, call)).join(format!("{}.place", name));
     std::fs::write(&file, text).unwrap();
     let mut report = Report::default();
     let outcome = slategen::generate(&root().join(cell), tech, run, &mut report, Some(&file));
