@@ -224,9 +224,44 @@ def row(figure, value, reference, bound, holds):
     return {"figure": figure, "value": value, "reference": reference, "bound": bound, "holds": bool(holds)}
 
 
-def threshold(config, where, folder):
-    """V_M of inv_vtc against the ramp threshold of the sizing bench's own deck."""
-    vm = bench("inv_vtc", ["vm"], where["name"])["vm"] * where["vdd"]
+def ramp_margins(path, after_ns, vil, vih):
+    """NM_H and NM_L (V) of one ramp of the sizing bench, at its own V_IL and V_IH.
+
+    V_OH and V_OL are the ramp's output at V_IL and V_IH, as inv_vtc takes them.
+    """
+    vin, vout = sizing.read_curve(path, after_ns)
+    if len(vin) < 2 or not (numpy.all(numpy.isfinite(vin)) and numpy.all(numpy.isfinite(vout))):
+        raise MeasureError(f"{os.path.basename(path)} holds no finite ramp after {after_ns:g} ns")
+    order = numpy.argsort(vin, kind="stable")
+    vin, vout = vin[order], vout[order]
+    if not vin[0] <= vil < vih <= vin[-1]:
+        raise MeasureError(f"V_IL {vil:g} V and V_IH {vih:g} V are not in order inside the ramp of {os.path.basename(path)}")
+    high, low = (float(numpy.interp(level, vin, vout)) for level in (vil, vih))
+    return {"nm_high": high - vih, "nm_low": vil - low}
+
+
+def margins(deck, ramps, vdd, bound_mv):
+    """NM_H and NM_L of inv_vtc (shares of VDD) against those of each ramp (V)."""
+    if not ramps:
+        raise MeasureError("no ramp of the sizing bench to set the noise margins against")
+    rows = []
+    for edge, ramp in ramps:
+        for name, title in (("nm_high", "NM_H"), ("nm_low", "NM_L")):
+            try:
+                value, reference = float(deck[name]) * vdd, float(ramp[name])
+            except (KeyError, TypeError, ValueError) as error:
+                raise MeasureError(f"{title} of inv_vtc or of the ramp on {edge} is missing or not a number ({error})")
+            if not (math.isfinite(value) and math.isfinite(reference)):
+                raise MeasureError(f"{title} of inv_vtc or of the ramp on {edge} is not finite")
+            rows.append(row(f"{title} against the ramp's V_IL and V_IH, {edge} (V)", value, reference,
+                            f"{bound_mv} mV", abs(value - reference) * 1000 <= bound_mv))
+    return rows
+
+
+def inverter(config, where, folder):
+    """V_M and the noise margins of inv_vtc against the sizing bench's own ramps of inv_1."""
+    vdd = where["vdd"]
+    deck = bench("inv_vtc", ["vm", "nm_high", "nm_low"], where["name"])
     netlist = os.path.join(ROOT, "build", "extracted", "inv_1.spice")
     with open(netlist) as handle:
         pins = ports(handle.read(), "inv_1")
@@ -234,15 +269,23 @@ def threshold(config, where, folder):
     os.makedirs(folder, exist_ok=True)
     with open(header, "w") as handle:
         handle.write(models(where))
+    ramp = sizing.settings()
+    place = os.path.join(folder, "sizing")
     moves = sizing.measure(GATES["inv_1"], {"ratio": "inv_1"}, {"inv_1": pins}, pins, f'.include "{header}"\n',
-                           [netlist], os.path.join(folder, "sizing"), where["vdd"], sizing.settings(), delays=False,
-                           name="thresholds")["ratio"]
+                           [netlist], place, vdd, ramp, delays=False, name="thresholds")["ratio"]
+
+    vm = deck["vm"] * vdd
     rows = []
+    ramps = []
     for move in moves:
-        ramp = move["threshold"]
-        rows.append(row(f"V_M against the ramp threshold, {move['transition'].describe()} (V)", vm, ramp,
-                        f"{config['threshold_mv']} mV", abs(vm - ramp) * 1000 <= config["threshold_mv"]))
-    return rows
+        edge = move["transition"].describe()
+        rows.append(row(f"V_M against the ramp threshold, {edge} (V)", vm, move["threshold"],
+                        f"{config['threshold_mv']} mV", abs(vm - move["threshold"]) * 1000 <= config["threshold_mv"]))
+        # The sizing bench's own nm_high_mv and nm_low_mv take the ramp's extremes, the
+        # rails, as V_OH and V_OL, so the margins are taken again from its curve here.
+        curve = os.path.join(place, f"curve_ratio_{move['transition'].label()}.txt")
+        ramps.append((edge, ramp_margins(curve, 2 * ramp["settle_ns"], move["vil"], move["vih"])))
+    return rows + margins(deck, ramps, vdd, config["noise_margin_mv"])
 
 
 def fanout(config, where):
@@ -337,7 +380,7 @@ def leakage(config, where):
 def compare_all(folder):
     config = sizing.settings(TECH, "crosscheck")
     where = corner(config["corner"])
-    return threshold(config, where, folder) + fanout(config, where) + ties(config, where, folder) + leakage(config, where)
+    return inverter(config, where, folder) + fanout(config, where) + ties(config, where, folder) + leakage(config, where)
 
 
 def main():

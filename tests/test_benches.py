@@ -230,6 +230,103 @@ class JunctionTest(unittest.TestCase):
             crosscheck.devices(line.replace(" as=0.3317", ""), "sky130_fd_pr__pfet_01v8")
 
 
+class NoiseMarginTest(unittest.TestCase):
+    # inv_vtc's margins of inv_1 at tt as shares of 1.8 V, and the ramp's in V
+    DECK = {"nm_high": 0.403624, "nm_low": 0.382059}
+    RAMP = {"nm_high": 0.726523, "nm_low": 0.687706}
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def curve(self, text):
+        path = os.path.join(self.folder.name, f"curve_{len(os.listdir(self.folder.name))}.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def ramp(self, points, start_ns=5):
+        # wrdata columns: time, input, time, output
+        lines = [f"{(start_ns + index) * 1e-9:g} {vin:g} {(start_ns + index) * 1e-9:g} {vout:g}"
+                 for index, (vin, vout) in enumerate(points)]
+        return self.curve("\n".join(lines) + "\n")
+
+    def held(self, deck, ramp=None, bound=5.0):
+        rows = crosscheck.margins(deck, [("A rising", ramp or self.RAMP)], 1.8, bound)
+        self.assertEqual([row["figure"].split()[0] for row in rows], ["NM_H", "NM_L"])
+        return [row["holds"] for row in rows]
+
+    def test_margins_at_the_ramp_levels(self):
+        # out(0.7) = 1.73 and out(1.0) = 0.1, so NM_H = 0.73 and NM_L = 0.6
+        points = [(0.0, 1.8), (0.7, 1.73), (1.0, 0.1), (1.8, 0.0)]
+        for label, order in (("rising", points), ("falling", points[::-1])):
+            with self.subTest(label):
+                found = crosscheck.ramp_margins(self.ramp(order), 4, 0.7, 1.0)
+                self.assertAlmostEqual(found["nm_high"], 0.73, places=9)
+                self.assertAlmostEqual(found["nm_low"], 0.6, places=9)
+
+    def test_settling_left_out(self):
+        # the first point lies before the ramp and would pull the output at 0.7 V up
+        points = [(0.7, 1.8), (0.0, 1.8), (0.7, 1.73), (1.0, 0.1), (1.8, 0.0)]
+        found = crosscheck.ramp_margins(self.ramp(points, start_ns=3), 4, 0.7, 1.0)
+        self.assertAlmostEqual(found["nm_high"], 0.73, places=9)
+
+    def test_ramp_refused(self):
+        points = [(0.0, 1.8), (0.7, 1.73), (1.0, 0.1), (1.8, 0.0)]
+        cases = {
+            "missing": (os.path.join(self.folder.name, "absent.txt"), 0.7, 1.0),
+            "garbled": (self.curve("5e-09 0.0 5e-09 failed\n6e-09 1.8 6e-09 0.0\n"), 0.7, 1.0),
+            "not finite": (self.ramp([(0.0, 1.8), (0.7, float("nan")), (1.8, 0.0)]), 0.7, 1.0),
+            "one column": (self.curve("5e-09 0.0\n6e-09 1.8\n"), 0.7, 1.0),
+            "before the ramp": (self.ramp(points), 0.7, 1.0, 20),
+            "V_IL below the ramp": (self.ramp(points[1:]), 0.6, 1.0),
+            "V_IH above the ramp": (self.ramp(points[:-1]), 0.7, 1.1),
+            "V_IL above V_IH": (self.ramp(points), 1.0, 0.7),
+        }
+        for label, (path, vil, vih, *after) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasureError):
+                crosscheck.ramp_margins(path, after[0] if after else 4, vil, vih)
+
+    def test_agreeing(self):
+        self.assertEqual(self.held(self.DECK), [True, True])
+
+    def test_just_past_the_bound(self):
+        # 4.99 mV holds and 5.01 mV fails, above and below the ramp, for each margin
+        for name, place in (("nm_high", 0), ("nm_low", 1)):
+            for sign in (1, -1):
+                with self.subTest(name=name, sign=sign):
+                    inside = dict(self.DECK, **{name: (self.RAMP[name] + sign * 0.00499) / 1.8})
+                    outside = dict(self.DECK, **{name: (self.RAMP[name] + sign * 0.00501) / 1.8})
+                    self.assertEqual(self.held(inside), [True, True])
+                    held = self.held(outside)
+                    self.assertFalse(held[place])
+                    self.assertTrue(held[1 - place])
+
+    def test_swapped_fails(self):
+        swapped = {"nm_high": self.DECK["nm_low"], "nm_low": self.DECK["nm_high"]}
+        self.assertEqual(self.held(swapped), [False, False])
+        ramp = {"nm_high": self.RAMP["nm_low"], "nm_low": self.RAMP["nm_high"]}
+        self.assertEqual(self.held(self.DECK, ramp), [False, False])
+
+    def test_every_edge(self):
+        falling = dict(self.RAMP, nm_low=self.RAMP["nm_low"] + 0.010)
+        rows = crosscheck.margins(self.DECK, [("A rising", self.RAMP), ("A falling", falling)], 1.8, 5.0)
+        self.assertEqual([(row["figure"].split()[0], row["holds"]) for row in rows],
+                         [("NM_H", True), ("NM_L", True), ("NM_H", True), ("NM_L", False)])
+
+    def test_compare_refused(self):
+        cases = {
+            "no ramp": (self.DECK, []),
+            "deck without NM_L": ({"nm_high": 0.403624}, [("A rising", self.RAMP)]),
+            "ramp without NM_H": (self.DECK, [("A rising", {"nm_low": 0.687706})]),
+            "deck not finite": (dict(self.DECK, nm_high=float("nan")), [("A rising", self.RAMP)]),
+            "ramp garbled": (self.DECK, [("A rising", dict(self.RAMP, nm_low="failed"))]),
+        }
+        for label, (deck, ramps) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasureError):
+                crosscheck.margins(deck, ramps, 1.8, 5.0)
+
+
 class SecondSourceTest(unittest.TestCase):
     """Each bench figure of the typical corner against its second source (doc/benches.rst)."""
 
@@ -244,7 +341,7 @@ class SecondSourceTest(unittest.TestCase):
 
     def test_every_source(self):
         figures = " ".join(row["figure"] for row in self.rows)
-        for part in ("ramp threshold", "tplh_ps", "tphl_ps", "y_rise_slew_ps", "y_fall_slew_ps", "delay, rising against falling",
+        for part in ("ramp threshold", "NM_H against", "NM_L against", "tplh_ps", "tphl_ps", "y_rise_slew_ps", "y_fall_slew_ps", "delay, rising against falling",
                      "output slew, rising against falling", "tie present", "well drop at tt", "substrate drop at ss", "inv_1_leak_a0_na", "inv_1_leak_a1_na", "tap_1_leak_na", "fill_1_leak_na",
                      "fill_2_leak_na"):
             self.assertIn(part, figures)
