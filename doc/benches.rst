@@ -15,8 +15,8 @@ is described in ``doc/sizing.rst``.
      - figures
    * - ``inv_vtc.sp``
      - inv_1 with its input swept from 0 to VDD in 1 mV steps, no load
-     - the output at an input of 0 and of VDD first, then V_M, V_IL, V_IH, V_OH, V_OL,
-       both noise margins and the steepest gain, all as shares of VDD
+     - the output at an input of 0 and of VDD first, then V_M, V_IL, V_IH, V_OH, V_OL and
+       both noise margins as shares of VDD, and the steepest gain as a ratio of voltages
    * - ``inv_delay.sp``
      - a ramp into an inv_1 driver, the inv_1 under test, four inv_1 inputs as its load
      - t_pLH, t_pHL, their ratio, and the 20 % to 80 % slews at the input and output
@@ -43,7 +43,9 @@ cannot drift apart.
 V_M is where the output equals the input. V_IL and V_IH are the input levels where the
 slope of the curve falls through -1 and rises back through it, and V_OH and V_OL are the
 outputs there. NM_H is V_OH - V_IH and NM_L is V_IL - V_OL. The gain is the steepest
-slope's magnitude. The slope at V_M is printed too (``gain_vm``), but no row holds it.
+slope's magnitude. It is the change of the output over the change of the input, a ratio
+of two voltages that VDD does not scale. The slope at V_M is printed too (``gain_vm``),
+but no row holds it.
 
 Fanout-of-four delay
 --------------------
@@ -125,7 +127,7 @@ The figures below come from the sign-off run of ``make signoff`` on the tree of 
 7a3f5f1 (SIGNOFF OPEN, with every bench row of this document met) and from its faults
 check, in which all five faults were caught. The sign-off runs of ``.ci/run`` at commit
 ff39b88 printed the same figures. Shares are of VDD, which is 1.80 V at tt and 1.60 V at
-ss.
+ss, and the two gains are ratios of voltages.
 
 .. list-table:: inv_vtc
    :header-rows: 1
@@ -286,6 +288,10 @@ Second sources
    * - V_M
      - the ramp threshold of inv_1 from the sizing bench's own deck, on each input edge
      - 3 mV
+   * - NM_H and NM_L
+     - the same ramps, with V_IL and V_IH as the sizing bench finds them and V_OH and V_OL
+       the ramp's output at V_IL and at V_IH
+     - 5 mV
    * - t_pLH and t_pHL
      - the typical Liberty's ``cell_rise`` and ``cell_fall`` at the deck's input slew and
        a load of four times the Liberty's capacitance of A, and the two in the same
@@ -309,6 +315,14 @@ Second sources
    * - rail current of tap_1, fill_1 and fill_2
      - zero, for a netlist that holds no device, which the script checks
      - 1e-6 nA
+
+The sizing bench takes V_IL and V_IH as the first and last points of a 1 mV grid of its
+slow ramp's input where the magnitude of the slope is at least 1. Its own ``nm_low_mv``
+and ``nm_high_mv`` take V_OL and V_OH as the lowest and highest output of the ramp, which
+are the rails, so they are not the deck's margins. The comparison therefore reads the
+ramp's curve and takes V_OH and V_OL as its output at V_IL and at V_IH, as the deck does.
+The grid alone can move a ramp's margin by about 2 mV (1 mV on the input level and as much
+again on the output, where the slope is 1), and the bound of 5 mV allows for that.
 
 The drop with the tie in place can only be set against 1 uA times a 0 ohm short, so a
 deck that read the wrong operating point and printed 0 would still pass that comparison.
@@ -349,3 +363,30 @@ capacitor give 83.4 ps and 90.4 ps, and the driver's edge in place of the ramp g
 deck's 92.8 ps and 99.1 ps. The slew bound is wide for that reason, and the order rows
 carry the check of the edges.
 
+The noise margins were added to the comparison at commit d52281c. On the build of that
+commit, ``benches/crosscheck.py`` gave every figure of the table above again, and the
+following for the margins, each within its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - ramp, A rising
+     - ramp, A falling
+   * - NM_H (mV)
+     - 726.5
+     - 726.6
+     - 726.3
+   * - NM_L (mV)
+     - 687.7
+     - 687.7
+     - 687.9
+
+The deck's NM_H and NM_L lie 38.8 mV apart, so margins swapped, in the deck or in the
+comparison, miss the bound by more than 30 mV. The ramps of that run have V_IL = 765 mV and
+V_IH = 1019 mV on both edges (the deck's 0.4249 and 0.5662 of VDD are 764.8 mV and
+1019.1 mV). Read by the sizing bench itself, the same ramps give ``nm_low_mv`` = 765.0 and
+``nm_high_mv`` = 781.0, which are 77.3 mV and 54.5 mV above the deck's margins. That is
+more than the 38.8 mV between NM_H and NM_L. A bound wide enough to pass them would also
+pass the deck's NM_H set against ``nm_low_mv``, which is 38.5 mV off.
