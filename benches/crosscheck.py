@@ -388,7 +388,7 @@ def main():
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "crosscheck"), help="folder of the ngspice runs")
     args = parser.parse_args()
     try:
-        rows = compare_all(args.work)
+        rows = compare_all(os.path.abspath(args.work))
     except (MeasureError, OSError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* inv_1 transfer curve: the rails first, then the curve, in units of VDD
+* inv_1 transfer curve: the rails first, then the curve, with levels as shares of VDD and the gain in V/V
 .include $ROOT/build/benches/limits.spice
 .csparam supply = {vdd}
 
