@@ -1,6 +1,6 @@
 # SLATE: `make` builds the library, `make check` runs the tests and the whole sign-off.
 
-CELLS := inv_1 tap_1 conb_1 th12_1 th22_1 th23w2_1 fill_1 fill_2
+CELLS := inv_1 inv_2 buf_2 tap_1 conb_1 th12_1 th22_1 th23w2_1 th33_1 fill_1 fill_2
 # generator cases that are no library cells yet
 CASES := th23_1 th33_1 th22_frozen th23w2_folded_ratio th23w2_folded_centred th23w2_form14_folded_ratio th23w2_form14_folded_centred
 # sizing-study variants, drawn and extracted but never part of the library

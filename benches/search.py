@@ -54,13 +54,21 @@ def kinds(text):
     return found
 
 
-def drive_floor(text, output, inverter):
-    """The output stage keeps at least the widths of inv_1, so a cell of drive 1 drives what inv_1 drives."""
+def drive_of(cell):
+    """The drive of a cell, the number its name ends in (inv_2 drives 2)."""
+    match = re.fullmatch(r"\w+?_([1-9]\d*)", cell)
+    if not match:
+        raise sizing.MeasureError(f"{cell}: the name gives no drive")
+    return int(match.group(1))
+
+
+def drive_floor(text, output, inverter, drive=1):
+    """The output stage keeps at least inv_1's widths times the drive, so inv_2 drives what two inv_1 drive."""
     floor = {}
     for line in text.splitlines():
         match = re.match(r"(?i)^(x\w+)\s+(\S+)\s+\S+\s+(\S+)\s.*\bsky130_fd_pr__([np])fet_01v8\b", line)
         if match and output in (match.group(2), match.group(3)):
-            floor[match.group(1)] = inverter[match.group(4).lower()]
+            floor[match.group(1)] = round(inverter[match.group(4).lower()] * drive, 3)
     return floor
 
 
@@ -296,7 +304,11 @@ class Search:
         self.base = sizing.subckt_name(self.text)
         self.kinds = kinds(self.text)
         self.order = list(self.kinds)
-        self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths())
+        self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths(), drive_of(self.gate))
+        # a device whose floor needs two fingers has them from the start
+        self.least = {device: fingers.count(self.low(device), kind) for device, kind in self.kinds.items()}
+        if any(count is None or count > plan["fingers"] for count in self.least.values()):
+            raise sizing.MeasureError(f"{unit}: the drive floor {self.floor} is not drawable within {plan['fingers']} fingers")
         self.limit = row_limit(self.gate, version)
         self.guard = plan["guard"][version]
         self.seen = {}
@@ -311,7 +323,11 @@ class Search:
     def start(self, most):
         """NMOS at the narrowest finger and PMOS at the widest single one, whatever the schematic holds."""
         widths = {device: self.fingers.narrowest if kind == "n" else self.fingers.limit["p"] for device, kind in self.kinds.items()}
-        return {device: self.fingers.snap(max(width, self.low(device)), self.kinds[device], most) for device, width in widths.items()}
+        return {device: self.fingers.snap(max(width, self.low(device)), self.kinds[device], self.most(device, most))
+                for device, width in widths.items()}
+
+    def most(self, device, most):
+        return max(most, self.least[device])
 
     def low(self, device):
         return max(self.fingers.narrowest, self.floor.get(device, 0.0))
@@ -341,13 +357,13 @@ class Search:
     def descend(self, widths, most, shift, aim):
         """Rounds of sweeps, one device at a time, each over points drawable widths."""
         widths = dict(widths)
-        windows = {device: (self.low(device), self.fingers.spans(kind, most)[-1][1]) for device, kind in self.kinds.items()}
+        windows = {device: (self.low(device), self.fingers.spans(kind, self.most(device, most))[-1][1]) for device, kind in self.kinds.items()}
         points = self.plan["points"]
         best = self.score(self.schematic(widths), shift)
         for round_number in range(self.plan["rounds"]):
             for device in self.order:
                 kind = self.kinds[device]
-                values = sorted(set(self.fingers.sweep(kind, most, windows[device], points)) | {widths[device]})
+                values = sorted(set(self.fingers.sweep(kind, self.most(device, most), windows[device], points)) | {widths[device]})
                 with concurrent.futures.ThreadPoolExecutor(max_workers=len(values)) as threads:
                     figures = list(threads.map(lambda value: self.schematic(dict(widths, **{device: value})), values))
                 scores = [self.score(entry, shift) for entry in figures]
@@ -365,7 +381,7 @@ class Search:
         widths = dict(widths)
         for device in self.order:
             kind = self.kinds[device]
-            if self.fingers.count(widths[device], kind) == 1:
+            if self.fingers.count(widths[device], kind) == 1 or self.least[device] > 1:
                 continue
             trial = dict(widths, **{device: self.fingers.limit[kind]})
             score = self.score(self.schematic(trial), shift)

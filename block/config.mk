@@ -15,7 +15,7 @@ export PLACE_DENSITY = 0.6
 # every instance kept, the spares and their tie among them
 export PRE_FLOORPLAN_TCL = $(SLATE_ROOT)/block/keep.tcl
 
-# no buffer and no clock: the repair steps and clock tree synthesis are left out
+# no inserted buffer and no clock: the repair steps and clock tree synthesis are left out
 export REMOVE_ABC_BUFFERS = 1
 export GPL_TIMING_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1

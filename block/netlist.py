@@ -43,42 +43,46 @@ def adder():
         net.cell("th22_1", f"sum_n1_{bit}", A=same, B=c1, Z=terms[1])
         net.cell("th22_1", f"sum_p1_{bit}", A=propagate, B=c1, Z=terms[2])
         net.cell("th22_1", f"sum_n0_{bit}", A=same, B=c0, Z=terms[3])
-        net.cell("th12_1", f"sum1_{bit}", A=terms[0], B=terms[1], Z=f"s1[{bit}]")
-        net.cell("th12_1", f"sum0_{bit}", A=terms[2], B=terms[3], Z=f"s0[{bit}]")
+        rails = net.wire(f"s1_{bit}"), net.wire(f"s0_{bit}")
+        net.cell("th12_1", f"sum1_{bit}", A=terms[0], B=terms[1], Z=rails[0])
+        net.cell("th12_1", f"sum0_{bit}", A=terms[2], B=terms[3], Z=rails[1])
+        net.cell("buf_2", f"drive_s1_{bit}", A=rails[0], X=f"s1[{bit}]")
+        net.cell("buf_2", f"drive_s0_{bit}", A=rails[1], X=f"s0[{bit}]")
 
         # carry, with the generate or kill rail weighted
-        last = bit == BITS - 1
-        out = ("co0", "co1") if last else (net.wire(f"c0_{bit + 1}"), net.wire(f"c1_{bit + 1}"))
+        out = (net.wire(f"c0_{bit + 1}"), net.wire(f"c1_{bit + 1}"))
         net.cell("th23w2_1", f"carry1_{bit}", A=generate, B=propagate, C=c1, Z=out[1])
         net.cell("th23w2_1", f"carry0_{bit}", A=kill, B=propagate, C=c0, Z=out[0])
         carry = out
+    net.cell("buf_2", "drive_co1", A=carry[1], X="co1")
+    net.cell("buf_2", "drive_co0", A=carry[0], X="co0")
 
-    # completion: one th12 per output pair, then a th22 tree
+    # completion on the driven outputs: one th12 per pair, then th33 and th22 down to one node
     pairs = [(f"s0[{bit}]", f"s1[{bit}]") for bit in range(BITS)] + [("co0", "co1")]
     level = []
     for index, (zero, one) in enumerate(pairs):
         level.append(net.wire(f"pair_done_{index}"))
         net.cell("th12_1", f"complete_{index}", A=zero, B=one, Z=level[-1])
-    stage = 0
-    while len(level) > 1:
-        merged = []
-        for index in range(0, len(level) - 1, 2):
-            name = "done" if len(level) == 2 else net.wire(f"tree_done_{stage}_{index // 2}")
-            net.cell("th22_1", f"tree_{stage}_{index // 2}", A=level[index], B=level[index + 1], Z=name)
-            merged.append(name)
-        if len(level) % 2:
-            merged.append(level[-1])
-        level = merged
-        stage += 1
-    net.cell("inv_1", "acknowledge", A="done", Y="ko")
+    low, high = net.wire("tree_done_0"), net.wire("tree_done_1")
+    net.cell("th33_1", "tree_0", A=level[0], B=level[1], C=level[2], Z=low)
+    net.cell("th22_1", "tree_1", A=level[3], B=level[4], Z=high)
+    complete = net.wire("all_done")
+    net.cell("th22_1", "tree_2", A=low, B=high, Z=complete)
+
+    # ko is the acknowledge, and done its complement at twice the drive
+    net.cell("inv_1", "acknowledge", A=complete, Y="ko")
+    net.cell("inv_2", "drive_done", A="ko", Y="done")
 
     # spares for metal fixes, inputs held at NULL
     null = net.wire("tie_low")
     net.cell("conb_1", "tie", HI=net.wire("tie_high"), LO=null)
     net.cell("inv_1", "spare_inv", A=null, Y=net.wire("spare_inv_y"))
+    net.cell("inv_2", "spare_inv2", A=null, Y=net.wire("spare_inv2_y"))
+    net.cell("buf_2", "spare_buf2", A=null, X=net.wire("spare_buf2_x"))
     net.cell("th12_1", "spare_th12", A=null, B=null, Z=net.wire("spare_th12_z"))
     net.cell("th22_1", "spare_th22", A=null, B=null, Z=net.wire("spare_th22_z"))
     net.cell("th23w2_1", "spare_th23w2", A=null, B=null, C=null, Z=net.wire("spare_th23w2_z"))
+    net.cell("th33_1", "spare_th33", A=null, B=null, C=null, Z=net.wire("spare_th33_z"))
     return net
 
 

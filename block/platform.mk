@@ -12,8 +12,8 @@ export FILL_CELLS ?= fill_1 fill_2
 export TAP_CELL_NAME = tap_1
 export TIEHI_CELL_AND_PORT = conb_1 HI
 export TIELO_CELL_AND_PORT = conb_1 LO
-# the library has no buffer yet; the steps that would use one are skipped (doc/block.rst)
-export MIN_BUF_CELL_AND_PORTS = inv_1 A Y
+# buf_2 is named as the buffer, but the steps that would insert one are skipped (doc/block.rst)
+export MIN_BUF_CELL_AND_PORTS = buf_2 A X
 export ABC_DRIVER_CELL = inv_1
 export ABC_LOAD_IN_FF = 5
 

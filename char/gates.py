@@ -47,9 +47,12 @@ class Gate:
 
 GATES = {
     "inv_1": Gate(("A",), (1,), 1, output="Y", inverting=True),
+    "inv_2": Gate(("A",), (1,), 1, output="Y", inverting=True),
+    "buf_2": Gate(("A",), (1,), 1, output="X"),
     "th12_1": Gate(("A", "B"), (1, 1), 1),
     "th22_1": Gate(("A", "B"), (1, 1), 2),
     "th23w2_1": Gate(("A", "B", "C"), (2, 1, 1), 2),
+    "th33_1": Gate(("A", "B", "C"), (1, 1, 1), 3),
 }
 
 

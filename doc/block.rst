@@ -38,10 +38,13 @@ Each bit forms generate G = th22(a1, b1), kill K = th22(a0, b0), propagate
 P = th12(th22(a1, b0), th22(a0, b1)) and N = th12(G, K). The sum is
 s1 = th12(th22(P, c0), th22(N, c1)) and s0 = th12(th22(P, c1), th22(N, c0)). For now
 every bit carries with th23w2, co1 = th23w2(G; P, c1) and co0 = th23w2(K; P, c0), so a
-carry asserts as soon as G or K does, without waiting for the carry in. Completion takes
-th12 of each of the five output pairs and a tree of four th22, and ko comes from inv_1.
-One spare of each logic cell has its inputs tied to NULL by conb_1's LO, for metal fixes.
-The th23 carries, th33, buf_2 and inv_2 join when those cells exist.
+carry asserts as soon as G or K does, without waiting for the carry in. Each output rail
+leaves the block through a buf_2. Completion reads the driven outputs: th12 of each of
+the five output pairs, th33 of the first three and th22 of the last two, and a th22 of
+those two. inv_1 turns that node into ko, and inv_2 turns ko into done, so done leaves
+the block at twice the drive. One spare of each logic cell has its inputs tied to NULL
+by conb_1's LO, for metal fixes. The th23 carries of bits 0 and 2 join when th23_1
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -50,17 +53,26 @@ The th23 carries, th33, buf_2 and inv_2 join when those cells exist.
      - count
      - where
    * - th22_1
-     - 37
-     - 8 a bit, 4 in the completion tree, 1 spare
+     - 35
+     - 8 a bit, 2 in the completion tree, 1 spare
    * - th12_1
      - 22
      - 4 a bit, 5 on the output pairs, 1 spare
+   * - buf_2
+     - 11
+     - the 10 output rails, 1 spare
    * - th23w2_1
      - 9
      - 2 a bit, 1 spare
+   * - th33_1
+     - 2
+     - the completion tree, 1 spare
    * - inv_1
      - 2
      - ko and a spare
+   * - inv_2
+     - 2
+     - done and a spare
    * - conb_1
      - 1
      - the NULL tie of the spares
@@ -109,8 +121,9 @@ nothing can be connected to a dont_touch instance afterwards, and then puts
 tie. After routing, ``block/masters.tcl`` lists the masters in ``6_final.odb`` and fails
 if a row cell of the library is missing.
 
-The flow asks for a buffer in the resizer, the timing repair and clock tree synthesis,
-and SLATE has none until buf_2 exists. The design has no clock either, so
+The flow asks for a buffer in the resizer, the timing repair and clock tree synthesis.
+SLATE has buf_2, but a buffer that the flow inserts would change the netlist that the
+testbench and the completion tree were written for, and the design has no clock, so
 ``block/no_buffer.tcl`` replaces those three steps with a message and the configuration
 skips the rest of the repair (``REMOVE_ABC_BUFFERS``, ``SKIP_CTS_REPAIR_TIMING``,
 ``SKIP_INCREMENTAL_REPAIR``, ``DONT_BUFFER_PORTS``, and global placement without timing).

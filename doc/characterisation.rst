@@ -96,7 +96,7 @@ entry is 157.4 ps, as the sign-off measures it.
 Hysteresis cells
 ----------------
 
-th22_1 and th23w2_1 are sequential cells in Liberty. A ``statetable`` over the inputs
+th22_1, th23w2_1 and th33_1 are sequential cells in Liberty. A ``statetable`` over the inputs
 and the internal node ``IQ`` gives the next state for every input vector (``H`` where the
 set function holds, ``L`` where every input is 0, ``N`` for hold), and ``Z`` has the
 function ``IQ``. Each input has one timing group for the rising output and one for the
@@ -130,11 +130,24 @@ input completes the set or the reset.
      - C
      - ``!A&B``
      - ``!A&!B``
+   * - th33_1
+     - A
+     - ``B&C``
+     - ``!B&!C``
+   * - th33_1
+     - B
+     - ``A&C``
+     - ``!A&!C``
+   * - th33_1
+     - C
+     - ``A&B``
+     - ``!A&!B``
 
 Where a condition allows several side states (th23w2_1's A rising), every one of them
 is simulated at each grid point, and the entry is the delay of the slowest, with that
-state's output slew and energy. The JSON keeps which side state was the slowest. inv_1
-and th12_1 are combinational, with one timing group per input and no condition.
+state's output slew and energy. The JSON keeps which side state was the slowest. inv_1,
+inv_2, buf_2 and th12_1 are combinational, with one timing group per input and no
+condition.
 
 Power and capacitance
 ---------------------

@@ -161,8 +161,12 @@ finger limits from ``tech/slate.toml`` as the fold stage does.
 
 NMOS between 0.655 and 0.835 um fits neither one finger nor two of 0.42 um, so the
 search moves such a width to the nearer end. No device goes past two fingers. The
-devices that drive the output keep at least the widths of inv_1 (0.42 and 1.07 um), so
-that every cell of drive 1 settles at the largest load of the Liberty tables. An
+devices that drive the output keep at least the widths of inv_1 (0.42 and 1.07 um) times
+the cell's drive, the number that ends its name, so that every cell settles at the
+largest load of its Liberty tables, which scale with the drive too. For inv_2 and buf_2's
+output stage that floor is 0.84 and 2.14 um, which takes two fingers, so those devices
+start and stay on two fingers, and the rest of the cell still starts on one. Without the
+floor, the narrowest inv_2 that meets inv_2's rows would be inv_1 again. An
 earlier search without that floor balanced th23w2_1's delays with a 0.575 um output
 PMOS, and the characteriser refused it at the slow corner (Z 34 mV short of its rail at
 120 fF).
@@ -183,7 +187,8 @@ then draws the result:
    dc3bf6b: of the delay mismatch for a drive-ratio version, and of the largest single
    threshold shift for a centred one (``study/search.toml``). The centred study cells of
    th12_1 and th23w2_1 were other sizings then, with shifts of 1.9 and 8.7 mV. The
-   14-device form takes th23w2_1's guards.
+   14-device form takes th23w2_1's guards. inv_2 and buf_2 take inv_1's guards and
+   th33_1 takes th22_1's, because none of them had been drawn before its search.
 2. Every search starts from the same point, whatever the schematic holds: NMOS at
    0.42 um and PMOS at 1.105 um, the output stage no narrower than inv_1. Every device
    stays on one finger. The best sizing is drawn by ``slategen`` with the cell's

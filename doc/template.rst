@@ -226,12 +226,12 @@ larger excesses come from the runs with the held-contact rule refused and allowe
      -
    * - inv_2
      - 4
-     -
-     - estimate: two fingers a side, outputs at both ends
+     - 4
+     - two fingers a side, drawn in its sizing commit
    * - buf_2
      - 5
-     -
-     - estimate: inv_1 and inv_2 sharing their rails
+     - 5
+     - an inv_1 and two fingers a side, drawn in its sizing commit
    * - conb_1
      - 4
      - 4

@@ -15,7 +15,7 @@ import netlist  # noqa: E402
 import write_platform  # noqa: E402
 
 BLOCK = os.path.join(ROOT, "block")
-LOGIC = ("inv_1", "conb_1", "th12_1", "th22_1", "th23w2_1")
+LOGIC = ("inv_1", "inv_2", "buf_2", "conb_1", "th12_1", "th22_1", "th23w2_1", "th33_1")
 ROUTED = os.path.join(ROOT, "build", "block", "results", "slate", "ncl_add4", "base")
 
 

@@ -122,9 +122,10 @@ class GeneratorCases(unittest.TestCase):
 
     def records(self):
         """Every case of this run and every library cell of the build (make lib)."""
-        found = {cell: os.path.join(self.out, "gen", f"{cell}.json") for cell in self.drawn}
-        found.update({cell: os.path.join(ROOT, "build", "gen", f"{cell}.json") for cell in library_cells()})
-        for cell, path in found.items():
+        # th33_1 is a case and a library cell under one name, at different widths
+        found = [(cell, os.path.join(self.out, "gen", f"{cell}.json")) for cell in self.drawn]
+        found += [(cell, os.path.join(ROOT, "build", "gen", f"{cell}.json")) for cell in library_cells()]
+        for cell, path in found:
             with open(path) as handle:
                 yield cell, json.load(handle)
 

@@ -16,7 +16,7 @@ STEP = 4e-9
 EDGE = 50e-12
 SAMPLE_LEAD = 100e-12
 MAX_STEP = 50e-12
-NETS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Z": "z"}
+NETS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 
 
 def bits(values):
@@ -24,18 +24,20 @@ def bits(values):
 
 
 def schedule(gate):
-    """Steps as (where, input vector, expected Z), run after run."""
+    """Steps as (where, input vector, expected output), run after run."""
     steps = []
+    # a one-input cell flips its input once
+    orders = list(itertools.permutations(gate.inputs, 2)) or [(name,) for name in gate.inputs]
     for values in gate.vectors():
         for state in (0, 1):
             try:
                 path = path_to(gate, values, state)
             except ValueError:
                 continue
-            for first, second in itertools.permutations(gate.inputs, 2):
-                run = f"{bits(values)} Z={state}, {first} then {second}"
+            for order in orders:
+                run = f"{bits(values)} {gate.output}={state}, {' then '.join(order)}"
 
-                # the first vector of a path sets Z whatever came before
+                # the first vector of a path sets the output whatever came before
                 level = 0
                 for number, vector in enumerate(path):
                     level = gate.next(vector, level)
@@ -43,7 +45,7 @@ def schedule(gate):
                 assert level == state, run
 
                 vector = values
-                for name in (first, second):
+                for name in order:
                     vector = dict(vector, **{name: 1 - vector[name]})
                     level = gate.next(vector, level)
                     steps.append((f"{run}, flip {name}", vector, level))
@@ -60,11 +62,11 @@ def source(pin, steps):
 
 
 def mismatches(gate, netlist, subckt, folder):
-    """The number of steps, and every step where Z is off the model's level; a missing measure raises."""
+    """The number of steps, and every step where the output is off the model's level; a missing measure raises."""
     steps = schedule(gate)
     with open(netlist) as handle:
         pins = ports(handle.read(), subckt)
-    nets = [pin.lower() if pin in gate.inputs else NETS[pin] for pin in pins]
+    nets = [pin.lower() if pin in gate.inputs else "z" if pin == gate.output else NETS[pin] for pin in pins]
 
     body = [f"vpwr vpwr 0 {VDD:g}"]
     body += [source(pin, steps) for pin in gate.inputs]
@@ -82,17 +84,22 @@ def mismatches(gate, netlist, subckt, folder):
     for name, (where, _, level) in zip(names, steps):
         volts = found[name]
         if not (volts > 0.9 * VDD if level else volts < 0.1 * VDD):
-            wrong.append(f"{where}: Z = {volts:.3f} V, expected {level}")
+            wrong.append(f"{where}: {gate.output} = {volts:.3f} V, expected {level}")
     return len(steps), wrong
 
 
 class TruthTableTest(TextFiles, unittest.TestCase):
     CELLS = [
+        ("inv_2", "cells/inv_2.spice", "inv_2"),
+        ("inv_2", "study/study_inv_2_centred.spice", "study_inv_2_centred"),
+        ("buf_2", "cells/buf_2.spice", "buf_2"),
+        ("buf_2", "study/study_buf_2_centred.spice", "study_buf_2_centred"),
         ("th12_1", "cells/th12_1.spice", "th12_1"),
         ("th22_1", "cells/th22_1.spice", "th22_1"),
         ("th23w2_1", "cells/th23w2_1.spice", "th23w2_1"),
         ("th23w2_1", "study/forms/study_th23w2_1_form14_ratio.spice", "study_th23w2_1_form14_ratio"),
         ("th23w2_1", "study/study_th23w2_1_centred.spice", "study_th23w2_1_centred"),
+        ("th33_1", "cells/th33_1.spice", "th33_1"),
     ]
 
     def test_every_reachable_state(self):

@@ -27,6 +27,15 @@ def move(threshold=None, delay=None, rises=None):
     return {"threshold": threshold, "delay": delay, "output_rises": rises}
 
 
+def floor_shortfall(text, output, inverter, drive):
+    """Output devices narrower than the drive floor, or a note that there are none."""
+    floor = search.drive_floor(text, output, inverter, drive)
+    if not floor:
+        return ["no output device"]
+    widths = search.devices(text)
+    return [device for device, least in sorted(floor.items()) if widths[device] < least - 1e-9]
+
+
 class FiguresTest(unittest.TestCase):
     def test_worst_threshold_in_both_orders(self):
         low, high = move(threshold=0.885), move(threshold=0.930)
@@ -206,6 +215,43 @@ class SearchTest(TextFiles, unittest.TestCase):
         self.assertEqual(search.drive_floor(text, "Z", inverter), {"XNZ": 0.42, "XPZ": 1.07})
         self.assertEqual(search.drive_floor(text, "Y", inverter), {})
         self.assertEqual(search.inverter_widths(), inverter)
+
+    def test_drive_comes_from_the_name(self):
+        self.assertEqual([search.drive_of(cell) for cell in ("inv_1", "inv_2", "buf_2", "th23w2_1")], [1, 2, 2, 1])
+        for garbled in ("inv", "inv_0", "inv_x2", "inv_2_", ""):
+            with self.assertRaises(sizing.MeasureError, msg=garbled):
+                search.drive_of(garbled)
+
+    def test_floor_scales_with_the_drive(self):
+        inverter = {"n": 0.42, "p": 1.07}
+        text = ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
+                "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.14 l=0.15\n")
+        self.assertEqual(search.drive_floor(text, "Y", inverter, 2), {"XN": 0.84, "XP": 2.14})
+        self.assertEqual(search.drive_floor(text, "Y", inverter, 1), {"XN": 0.42, "XP": 1.07})
+
+    def test_every_drive_2_version_keeps_the_floor(self):
+        inverter = search.inverter_widths()
+        checked = 0
+        for cell in sizing.choices():
+            if search.drive_of(cell) < 2:
+                continue
+            paths = [os.path.join(CELLS, f"{cell}.spice")] + [os.path.join(ROOT, "study", f"study_{cell}_{version}.spice") for version in ("ratio", "centred")]
+            for path in filter(os.path.isfile, paths):
+                with open(path) as handle:
+                    text = handle.read()
+                shortfall = floor_shortfall(text, GATES[cell].output, inverter, search.drive_of(cell))
+                self.assertEqual(shortfall, [], path)
+                checked += 1
+        # the shipped and the study version of inv_2 and buf_2
+        self.assertEqual(checked, 4)
+
+    def test_a_device_under_the_floor_is_found(self):
+        inverter = {"n": 0.42, "p": 1.07}
+        for width, short in ((0.835, ["XN"]), (0.84, [])):
+            text = (f"XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={width} l=0.15\n"
+                    "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.14 l=0.15\n")
+            self.assertEqual(floor_shortfall(text, "Y", inverter, 2), short, width)
+        self.assertEqual(floor_shortfall("", "Y", inverter, 2), ["no output device"])
 
     def test_row_limits_are_the_locked_ones(self):
         self.assertEqual(search.row_limit("th23w2_1", "centred"), 20)

@@ -11,6 +11,25 @@ written by hand in `cells/`. It places the transistors and routes li1 and met1 b
 constraint models with OR-Tools CP-SAT (z3 can be selected instead), and writes the cell
 as a Magic `.mag` and as GDS. Magic writes the LEF from the `.mag`.
 
+## Cells
+
+| cell | function | sites |
+|---|---|---|
+| inv_1 | Y = !A | 3 |
+| inv_2 | Y = !A, twice the drive of inv_1 | 4 |
+| buf_2 | X = A, twice the drive of inv_1 | 5 |
+| conb_1 | HI = 1 and LO = 0, each through a transistor | 4 |
+| tap_1 | ties the N well to VPWR and the substrate to VGND | 1 |
+| fill_1, fill_2 | well and implant continuity | 1, 2 |
+| th12_1 | Z = A + B | 8 |
+| th22_1 | Z rises when A and B are 1, falls when both are 0, holds otherwise | 10 |
+| th23w2_1 | A weighs 2, threshold 2: Z rises when A is 1 or B and C are 1, falls when all are 0 | 18 |
+| th33_1 | Z rises when A, B and C are 1, falls when all are 0, holds otherwise | SITES_TH33 |
+
+th23_1 is the twelfth cell of the first release and is not in the library yet.
+`doc/template.rst` gives the lower bound of each width and `doc/sizing.rst` the sizing
+that each logic cell ships.
+
 ## Set-up
 
 On a fresh machine of the kind this project runs on:
