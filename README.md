@@ -24,7 +24,7 @@ as a Magic `.mag` and as GDS. Magic writes the LEF from the `.mag`.
 | th12_1 | Z = A + B | 8 |
 | th22_1 | Z rises when A and B are 1, falls when both are 0, holds otherwise | 10 |
 | th23w2_1 | A weighs 2, threshold 2: Z rises when A is 1 or B and C are 1, falls when all are 0 | 18 |
-| th33_1 | Z rises when A, B and C are 1, falls when all are 0, holds otherwise | SITES_TH33 |
+| th33_1 | Z rises when A, B and C are 1, falls when all are 0, holds otherwise | 12 |
 
 th23_1 is the twelfth cell of the first release and is not in the library yet.
 `doc/template.rst` gives the lower bound of each width and `doc/sizing.rst` the sizing
