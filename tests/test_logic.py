@@ -100,6 +100,7 @@ class TruthTableTest(TextFiles, unittest.TestCase):
         ("th23w2_1", "study/forms/study_th23w2_1_form14_ratio.spice", "study_th23w2_1_form14_ratio"),
         ("th23w2_1", "study/study_th23w2_1_centred.spice", "study_th23w2_1_centred"),
         ("th33_1", "cells/th33_1.spice", "th33_1"),
+        ("th33_1", "study/study_th33_1_centred.spice", "study_th33_1_centred"),
     ]
 
     def test_every_reachable_state(self):
