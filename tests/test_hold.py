@@ -1,10 +1,11 @@
-"""The hold bench: its runs, its worst case, and the operating point against a long hold."""
+"""The hold bench: its runs and their merged instances, its worst case, and the operating point against a long hold."""
 
 import os
 import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 from tests.common import OUTPUT, ROOT, run
 
@@ -46,11 +47,68 @@ class SequenceTest(unittest.TestCase):
 
     def test_pair_moves_together(self):
         config = {"settle_ns": 2.0, "edge_ns": 0.05, "hold_ns": 2.0}
-        points, final = hold.levels(GATES["th23w2_1"], 1, [("A",), ("B", "C")], config)
+        path = [("A",), ("B", "C")]
+        points, states = hold.levels(GATES["th23w2_1"], 1, path, hold.spans(path, 2, config), config)
         self.assertEqual(points["A"], [(0.0, 1), (2.0, 1), (2.05, 0)])
-        self.assertEqual(points["B"], [(0.0, 1), (4.0, 1), (4.05, 0)])
+        self.assertEqual(points["B"], [(0.0, 1), (8.0, 1), (8.05, 0)])
         self.assertEqual(points["B"], points["C"])
-        self.assertEqual(final, {"A": 0, "B": 0, "C": 0})
+        self.assertEqual(states, [{"A": 0, "B": 1, "C": 1}, {"A": 0, "B": 0, "C": 0}])
+
+
+class MergeTest(unittest.TestCase):
+    config = {"settle_ns": 2.0, "hold_ns": 2.0}
+
+    def test_longest(self):
+        self.assertEqual([hold.describe(path) for path in hold.longest(hold.sequences(GATES["th22_1"], 1))], ["A", "B"])
+        self.assertEqual(sorted(hold.describe(path) for path in hold.longest(hold.sequences(GATES["th23w2_1"], 1))), sorted([
+            "A, then B", "A, then C", "B, then A", "B, then C", "C, then A", "C, then B", "A and B", "A and C", "B and C"]))
+        self.assertEqual([hold.describe(path) for path in hold.longest(hold.sequences(GATES["th23w2_1"], 0))], ["B", "C"])
+
+    def test_every_state_visited(self):
+        for cell in ("th22_1", "th23w2_1", "th33_1"):
+            for held in (1, 0):
+                runs = hold.sequences(GATES[cell], held)
+                visited = hold.cover(cell, held, hold.longest(runs))
+                self.assertEqual(visited, {tuple(path) for path in runs}, (cell, held))
+
+    def test_state_left_out(self):
+        # every plan one longest run short of the full one
+        for cell in ("th22_1", "th23w2_1", "th33_1"):
+            for held in (1, 0):
+                plan = hold.longest(hold.sequences(GATES[cell], held))
+                for dropped in plan:
+                    with self.assertRaises(MeasureError) as caught:
+                        hold.cover(cell, held, [path for path in plan if path is not dropped])
+                    self.assertIn(hold.describe(dropped), str(caught.exception))
+
+    def test_prefix_in_place_of_its_run(self):
+        plan = hold.longest(hold.sequences(GATES["th23w2_1"], 1))
+        cut = [path[:1] if hold.describe(path) == "C, then B" else path for path in plan]
+        with self.assertRaises(MeasureError) as caught:
+            hold.cover("th23w2_1", 1, cut)
+        self.assertIn("C, then B", str(caught.exception))
+
+    def test_garbled_plan(self):
+        plan = hold.longest(hold.sequences(GATES["th23w2_1"], 1))
+        for bad in ([("D",)], "AB", [], [("A",), "B"], [("A",), ()], None):
+            with self.assertRaises(MeasureError, msg=repr(bad)):
+                hold.cover("th23w2_1", 1, plan + [bad])
+        # A alone sets th23w2_1, so it is no state held at 0
+        with self.assertRaises(MeasureError) as caught:
+            hold.cover("th23w2_1", 0, [[("B",)], [("C",)], [("A",)]])
+        self.assertIn("A is not one of its runs", str(caught.exception))
+
+    def test_hold_times_kept(self):
+        self.assertEqual(hold.spans([("A",), ("B",)], 2, self.config), [(2.0, 8.0), (8.0, 12.0)])
+        self.assertEqual(hold.spans([("A", "B")], 2, self.config), [(2.0, 8.0)])
+        # each state is held from its move as long as its own run was, up to the stop of one instance per run
+        for cell in ("th22_1", "th23w2_1", "th33_1"):
+            runs = [path for held in (1, 0) for path in hold.sequences(GATES[cell], held)]
+            most = max(len(path) for path in runs)
+            stop = 2.0 + (most + 1) * 2.0
+            for path in runs:
+                span = hold.spans(path, most, self.config)[-1]
+                self.assertEqual(span[1] - span[0], stop - (2.0 + (len(path) - 1) * 2.0), (cell, path))
 
 
 class WorstTest(unittest.TestCase):
@@ -82,20 +140,50 @@ class DeckTest(unittest.TestCase):
 
     def test_instances_and_start(self):
         lines, tags = hold.deck("th22_1", self.pins, self.driver, 1.8, self.config)
-        self.assertEqual([(held, hold.describe(path)) for _, held, path in tags], [(1, "A"), (1, "B"), (0, "A"), (0, "B")])
+        self.assertEqual([(held, hold.describe(path)) for _, held, path, _ in tags], [(1, "A"), (1, "B"), (0, "A"), (0, "B")])
         text = "\n".join(lines)
         self.assertEqual(text.count(" th22_1"), 4)
         # each run is held where it starts
         self.assertIn(".nodeset v(z_h0)=1.8 v(x_h0.zn)=0", text)
         self.assertIn(".nodeset v(z_l2)=0 v(x_l2.zn)=1.8", text)
-        self.assertIn("meas tran tran_h0 min v(z_h0)", text)
-        self.assertIn("meas tran tran_l2 max v(z_l2)", text)
+        self.assertIn("meas tran tran_h0_1 min v(z_h0) from=2n to=6n", text)
+        self.assertIn("meas tran tran_l2_1 max v(z_l2) from=2n to=6n", text)
+        self.assertEqual(text.count("\nop\n"), 1)
 
     def test_operating_point_at_the_end_state(self):
         lines, _ = hold.deck("th22_1", self.pins, self.driver, 1.8, self.config)
         # run h0 ends with A back at 0: its driver's own input holds 1.8 V, B's holds 0
         self.assertTrue(any(line.startswith("v_h0_A drv_h0_A 0 dc 1.8 ") for line in lines))
         self.assertTrue(any(line.startswith("v_h0_B drv_h0_B 0 dc 0 ") for line in lines))
+
+    def test_merged_runs(self):
+        pins = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Z"]
+        lines, tags = hold.deck("th23w2_1", pins, self.driver, 1.8, self.config)
+        self.assertEqual(len(tags), 11)
+        text = "\n".join(lines)
+        self.assertEqual(text.count(" th23w2_1"), 11)
+        self.assertIn("tran 0.001n 12n 0 0.02n", text)
+        first = next(tag for tag, held, path, _ in tags if held and hold.describe(path) == "A, then B")
+        together = next(tag for tag, held, path, _ in tags if held and hold.describe(path) == "A and B")
+        self.assertIn(f"meas tran tran_{first}_1 min v(z_{first}) from=2n to=8n", text)
+        self.assertIn(f"meas tran tran_{first}_2 min v(z_{first}) from=8n to=12n", text)
+        self.assertIn(f"meas tran tran_{together}_1 min v(z_{together}) from=2n to=8n", text)
+        self.assertNotIn(f"tran_{together}_2", text)
+        # the first op sees A back at 0, the second also B
+        self.assertTrue(any(line.startswith(f"v_{first}_A drv_{first}_A 0 dc 1.8 ") for line in lines))
+        self.assertTrue(any(line.startswith(f"v_{first}_B drv_{first}_B 0 dc 0 ") for line in lines))
+        control = lines[lines.index(".control"):]
+        self.assertEqual(control.count("op"), 2)
+        second = control.index("op", control.index("op") + 1)
+        self.assertIn(f"alter v_{first}_B dc = 1.8", control[:second])
+        self.assertNotIn(f"alter v_{together}_A dc = 1.8", control)
+        self.assertIn(f"let op_{first}_2 = v(z_{first})", control[second:])
+
+    def test_deck_refuses_a_state_left_out(self):
+        with mock.patch.object(hold, "longest", lambda runs: runs[1:]):
+            with self.assertRaises(MeasureError) as caught:
+                hold.deck("th22_1", self.pins, self.driver, 1.8, self.config)
+        self.assertIn("passes through A", str(caught.exception))
 
     def test_refused(self):
         folder = tempfile.TemporaryDirectory()
