@@ -5,12 +5,11 @@ A hysteresis cell must keep its output while its inputs are partly nulled: held 
 while inputs return to NULL short of the reset, and held at NULL while inputs arrive short
 of the set. In our static form the hold devices drive ZN in every such state, so the output
 should move only by what an input edge couples into it. The hold bench,
-``benches/hold.py``, measures that excursion for th22_1 and th23w2_1 as they ship. Each
-cell has a command bench of its own in ``signoff/slate.toml`` (``hold_th22`` and
-``hold_th23w2``), which runs one ngspice deck on the netlists that ``signoff`` extracts, so
-the lost-hold fault reruns th22_1's deck alone. th23_1 and th33_1 get theirs
-(``hold_th23`` and ``hold_th33``) when they are drawn. The bench already knows th33_1, so
-its generator case (``tests/cases/th33_1.spice``) can be measured before then.
+``benches/hold.py``, measures that excursion for th22_1, th23w2_1 and th33_1 as they
+ship. Each cell has a command bench of its own in ``signoff/slate.toml`` (``hold_th22``,
+``hold_th23w2`` and ``hold_th33``), which runs one ngspice deck on the netlists that
+``signoff`` extracts, so the lost-hold fault reruns th22_1's deck alone. th23_1 gets
+``hold_th23`` when it is drawn.
 
 Runs
 ----
