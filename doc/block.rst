@@ -143,8 +143,8 @@ from run to run (5.7e34, 4.6e11 and minus infinity were seen), and two runs stop
 with a Tcl domain error in that report, once after global routing and once after clock
 tree synthesis.
 
-The figures below are from ``make block`` on the tree of this document's commit, with
-th12_1 in 8 sites and th22_1 in 10 after the sizing search (``doc/sizing.rst``).
+The figures below are from ``make block`` and ``signoff run signoff/slate.toml`` on the
+tree of commit cc0bc14, with inv_2, buf_2 and th33_1 in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,16 @@ th12_1 in 8 sites and th22_1 in 10 after the sizing search (``doc/sizing.rst``).
    * - figure
      - value
    * - die
-     - 58.2 um by 58.2 um, core 2685 um2 in 15 rows
+     - 60.0 um by 60.0 um, core 2941 um2 in 16 rows
    * - cells of the netlist
-     - 71, 1216 um2, 45 % of the core
+     - 84, 1255 um2, 43 % of the core
    * - instances after the flow
-     - 574, with 25 tap_1, 441 fill_2 and 37 fill_1
+     - 648, with 27 tap_1, 491 fill_2 and 46 fill_1
    * - detailed route
-     - 1083 um of wire, 0 violations
+     - 1152 um of wire, 0 violations
    * - signoff ``routed``
      - every row cell used as now drawn, DRC clean in Magic and in the kit's KLayout
-       deck, LVS 753 devices matched
+       deck, LVS 783 devices matched
 
 The router places its li1-to-met1 vias from the LEF alone. Magic writes no cut layer
 into the LEF, so ``scripts/lef.tcl`` adds every mcon of a cell that is off the rails as

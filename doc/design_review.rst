@@ -672,10 +672,13 @@ threshold decks on schematics at tt. F5 and F7 concern parts that later changes 
        cell's 30 samples twice, past the 2-core budget once th23_1 and th33_1 join.
      - high
      - The locked limits give each cell its own bench, and ``signoff/slate.toml`` has
-       ``hold_th22`` and ``hold_th23w2``, so the fault reruns th22_1 alone. The merged
-       transients per longest move sequence land with th33_1's hold rows.
+       ``hold_th22``, ``hold_th23w2`` and ``hold_th33``, so the fault reruns th22_1 alone.
+       The bench has one instance per longest move sequence (commit b181488), with every
+       state held as long as before. That saves no time: the deck is half again as long,
+       and a sample of th33_1 costs 15.2 s of CPU against 15.6 s (``doc/hold.rst``)
      - the faults check of ``.ci/run`` at commit 4ad91d8 (6 of 6 caught, 211 s on two
-       cores against 512 s before); 2-core ``.ci/run`` in ``doc/budget.rst``
+       cores against 512 s before); the comparison and cost runs of ``doc/hold.rst``;
+       2-core ``.ci/run`` in ``doc/budget.rst``
    * - F3
      - A digest of the whole template makes every placement stale on any edit of it, and
        one without the placement code misses a model change.
@@ -696,8 +699,10 @@ threshold decks on schematics at tt. F5 and F7 concern parts that later changes 
    * - F5
      - inv_2 and buf_2 could shrink to inv_1's widths, because their rows equal inv_1's.
      - medium
-     - A drive floor, to be built with inv_2 and buf_2.
-     - not built yet (``release1:cell:inv_2``, ``release1:cell:buf_2``)
+     - A drive floor: the output devices keep inv_1's widths times the drive, 0.84 and
+       2.14 um for inv_2 and buf_2.
+     - ``SearchTest.test_every_drive_2_version_keeps_the_floor`` and
+       ``test_a_device_under_the_floor_is_found`` (``tests/test_sizing.py``)
    * - F6
      - 1.615 um folds into 0.810 + 0.805 um, and a schematic that listed fingers as
        devices would hide from the generator which fingers form one device.
@@ -711,3 +716,29 @@ threshold decks on schematics at tt. F5 and F7 concern parts that later changes 
      - The next release waits for a measured cost that fits.
      - not built yet
 
+
+The reviewers also found two faults without a failing case in the changed plan. Both were
+fixed with inv_2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F8
+     - No second source covers the inverter's noise margins, so NM_H and NM_L swapped
+       would pass.
+     - low
+     - ``benches/crosscheck.py`` sets inv_vtc's NM_H and NM_L against the sizing bench's
+       ramps of inv_1 within 5 mV, and the two margins lie 38.8 mV apart
+       (``doc/benches.rst``).
+     - ``SecondSourceTest`` and the margin cases of ``tests/test_benches.py``
+   * - F9
+     - ``doc/benches.rst`` called the gain a share of VDD.
+     - low
+     - The gain is given as a ratio of voltages, there and in ``benches/inv_vtc.sp``.
+     - ``doc/benches.rst`` as of commit d356fb8

@@ -179,6 +179,12 @@ the tree of commit 60ecdd7, ``hold_th23w2`` gives 0.983 held at 1 (sample 19) an
 held at 0 (sample 30), the worst of 30 samples at tt, against 0.987 and 0.0073 before.
 The ss and nominal columns were not run again.
 
+th33_1 has its rows from the merged bench only. In ``signoff run signoff/slate.toml`` on
+the tree of commit cc0bc14, ``hold_th33`` gives 0.964 held at 1 (sample 28) and 0.022
+held at 0 (sample 10), the worst of 30 samples at tt, and in both samples the worst state
+is A and C moving together. The same run gives th22_1 and th23w2_1 the merged figures of
+the last section. th33_1's ss and nominal figures were not run.
+
 In every run the operating point keeps the held level (1.0000 of VDD, or below 1e-5 at 0),
 so each figure is a transient excursion, the charge that an input edge couples into Z
 through the cell. The worst runs at tt without mismatch are A returning to 0 (th22_1 held

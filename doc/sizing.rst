@@ -122,12 +122,21 @@ extracted against its fold stage's netlist.
      - 6.2 in 20 sites, 5.7 in 18 sites
    * - th23w2_1, centred (14 devices)
      - 4.7 on one finger in 13 sites, 5.2 folded in 16 sites
+   * - inv_2, drive ratio and centred
+     - 0.2 and 0.3
+   * - buf_2, both versions
+     - 1.3
+   * - th33_1, drive ratio
+     - 7.6
+   * - th33_1, centred
+     - 5.2
 
 The figures of th23w2_1's layouts of this page come from the runs on the tree of commit
-60ecdd7 (``Figures`` below), and the others from the runs on the tree of commit 4ad91d8.
+60ecdd7, those of inv_2, buf_2 and th33_1 from the runs on the tree of commit cc0bc14
+(``Figures`` below), and the others from the runs on the tree of commit 4ad91d8.
 
-So th22_1 and th23w2_1 miss the aim of 3 mV between a drawn sizing and its simulated
-netlist, and ``signoff/pending`` keeps it with these figures. Two runs outside the bench
+So th22_1, th23w2_1 and th33_1 miss the aim of 3 mV between a drawn sizing and its
+simulated netlist, and ``signoff/pending`` keeps it with these figures. Two runs outside the bench
 show where the rest comes from, for th12_1 and both th23w2_1 cells of commit dc3bf6b.
 With the extracted capacitors removed and the devices' junction areas kept, a fifth to a
 half of the shift is left (th23w2_1's C rising moves by 2.7 mV where the full netlist
@@ -229,8 +238,17 @@ The search was run twice for th23w2_1, on one folder, with 7 ngspice processes:
      - th23w2_1_form14
      - slategen of commit 02b8b9b
 
+inv_2, buf_2 and th33_1 were searched in one run, ``benches/search.py --jobs 5 inv_2
+buf_2 th33_1``, on the tree of commit a94320d with the drive floor of commit 16eeedd
+added, in 41 minutes. Every drawing used slategen of commit a94320d. inv_2, buf_2 and
+th33_1's drive-ratio version met their rows with the first drawing. th33_1's centred
+version missed on one finger (25.3 mV in 12 sites), and the corrected search folded the
+A and B devices of the reset stack, which met the row at 13.3 mV in 17 sites.
+
 The records of ``study/widths.toml`` and of ``Figures`` below are the first run's for
-th23w2_1 and the second run's for th23w2_1_form14. Both gave the sizings of the search of
+th23w2_1, the second run's for th23w2_1_form14 and the third run's for inv_2, buf_2 and
+th33_1. Their "most fingers" column is the search's stage, so inv_2 and buf_2 read 1
+there, although their output devices are on two fingers by the floor. The first two gave the sizings of the search of
 commit 4ad91d8, since the search is deterministic up to its drawings. The entries of
 inv_1, th12_1 and th22_1 are those of the searches of commits 34b7128 and 4ad91d8. CI
 runs the sizing bench on the chosen versions, not the search.
@@ -321,6 +339,17 @@ smaller t_pLH + t_pHL.
      - drive ratio, 16 devices, as at commit 12cc67e
      - no searched sizing of either form meets the drive-ratio row in a layout that the
        generator draws (see above). The centred study cell is the folded 14-device form
+   * - inv_2
+     - drive ratio
+     - both versions meet their rows in 4 sites, the bound, and the drive-ratio one is
+       3 % faster. Only the NMOS differs (0.995 um against the floor's 0.84 um)
+   * - buf_2
+     - drive ratio
+     - both versions meet their rows in 5 sites, the bound, and the drive-ratio one is
+       2 % faster
+   * - th33_1
+     - drive ratio
+     - 12 sites on one finger (bound 10), against 17 sites for the folded centred version
 
 Targets
 -------
@@ -361,11 +390,11 @@ sizings that meet the drive-ratio row on the fold netlist is drawn within the li
 Figures
 -------
 
-The tables below come from runs on the tree of commit 60ecdd7: the sizing bench on the
+The tables below come from runs on the tree of commit cc0bc14: the sizing bench on the
 fold stage's netlists (``benches/sizing.py --schematic``, the "fold netlist" columns) and
 the same bench in ``signoff run signoff/slate.toml``, on the netlists that ``signoff``
 extracts for the library cells and ``benches/extract.tcl`` for the study cells. The
-search records are those of the two search runs above (``study/widths.toml``). Area is
+search records are those of the three search runs above (``study/widths.toml``). Area is
 the cell boundary, and single contacts are the diffusion nodes on one licon
 (``checks/contacts.py``). The search records list every drawn sizing with the
 held-contact setting that drew it, the aim, the figure predicted from the fold netlist,

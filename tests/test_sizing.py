@@ -207,6 +207,12 @@ class SearchTest(TextFiles, unittest.TestCase):
             self.assertEqual(widths, {"XPA": 2.0, "XPB": 1.105}, order)
             self.assertAlmostEqual(best[0], 13.0)
 
+    def test_trim_leaves_a_floor_of_two_fingers(self):
+        stub = TrimStub(["XPA", "XPB"])
+        stub.least = {"XPA": 1, "XPB": 2}
+        widths, _ = stub.trim({"XPA": 2.0, "XPB": 2.0}, (12.0, None), {}, 15.0)
+        self.assertEqual(widths, {"XPA": 2.0, "XPB": 2.0})
+
     def test_output_stage_keeps_the_drive_of_inv_1(self):
         inverter = {"n": 0.42, "p": 1.07}
         text = ("XNZ Z ZN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
@@ -252,6 +258,18 @@ class SearchTest(TextFiles, unittest.TestCase):
                     "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.14 l=0.15\n")
             self.assertEqual(floor_shortfall(text, "Y", inverter, 2), short, width)
         self.assertEqual(floor_shortfall("", "Y", inverter, 2), ["no output device"])
+
+    def test_a_floor_of_two_fingers_starts_on_two(self):
+        with open(os.path.join(ROOT, "study", "search.toml"), "rb") as handle:
+            plans = tomllib.load(handle)
+        plan = dict(plans["search"], **plans["inv_2"])
+        found = search.Search("inv_2", plan, "ratio", {}, "unused", None, search.Fingers(), None)
+        self.assertEqual(found.least, {"XN": 2, "XP": 2})
+        self.assertEqual(found.start(1), {"XN": 0.84, "XP": 2.14})
+
+        # one finger cannot hold the floor
+        with self.assertRaises(sizing.MeasureError):
+            search.Search("inv_2", dict(plan, fingers=1), "ratio", {}, "unused", None, search.Fingers(), None)
 
     def test_row_limits_are_the_locked_ones(self):
         self.assertEqual(search.row_limit("th23w2_1", "centred"), 20)
@@ -312,6 +330,7 @@ class TrimStub(search.Search):
     def __init__(self, order):
         self.fingers = search.Fingers()
         self.kinds = {"XPA": "p", "XPB": "p"}
+        self.least = {"XPA": 1, "XPB": 1}
         self.order = order
         self.version, self.config, self.trace = "centred", {"vdd": 1.8}, []
 
