@@ -144,7 +144,8 @@ reports: $(GDS)
 	$(PYTHON) checks/contacts.py --report reports/contacts.txt $(GDS)
 
 # generation figures of every cell, generator case and study cell, each drawn afresh in its
-# own run on one core; HELD=refused or HELD=allowed sets the held-contact rule of every cell
+# own run on one core into a folder of its source folder, because th33_1 is a cell and a case;
+# HELD=refused or HELD=allowed sets the held-contact rule of every cell
 BENCH_CORE ?= 0
 BENCH := $(CELLS:%=cells/%.spice) $(CASES:%=tests/cases/%.spice) $(STUDY:%=study/%.spice)
 BENCH_OUT := build/bench$(HELD:%=-%)
@@ -155,8 +156,8 @@ endif
 bench: $(SLATEGEN) $(VENV)/.done
 	rm -rf $(BENCH_OUT) && mkdir -p $(BENCH_OUT)
 	sed -e '$(HELD_EDIT)' tech/slate.toml > $(BENCH_OUT)/slate.toml
-	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --tech $(BENCH_OUT)/slate.toml --search --out $(BENCH_OUT) $$schematic; done
-	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),$(BENCH_OUT)/gen/$(basename $(notdir $(s))).json)
+	for schematic in $(BENCH); do taskset -c $(BENCH_CORE) $(SLATEGEN) --python $(PYTHON) --tech $(BENCH_OUT)/slate.toml --search --out $(BENCH_OUT)/$$(dirname $$schematic) $$schematic; done
+	$(PYTHON) scripts/genstats.py $(foreach s,$(BENCH),$(BENCH_OUT)/$(dir $(s))gen/$(basename $(notdir $(s))).json)
 
 # recorded placements: the search of every cell that keeps one, run again on one core each.
 # `make placements` fails where a search no longer finds its recorded placement, and

@@ -124,6 +124,18 @@ or Liberty yet. Later rows add the characterisation at tt and ss, the second fau
        Python tests take 478 s, the spec check 367 s and the faults check 183 s. The
        three folded cases that the generator does not draw are listed misses and are not
        drawn in CI, since each would spend its whole work limit (``tests/test_cases.py``)
+   * - ``.ci/run`` on a clean clone, empty HOME, with inv_2, buf_2 and th33_1 in the
+       library, their study cells (study_th33_1_centred from its recorded placement),
+       their characterisation at tt and ss, ``hold_th33`` at 30 samples, the merged hold
+       bench, the noise-margin second source and ncl_add4 with the new cells
+     -
+     - 1967 s
+     - one run at commit c887fb4 under ``taskset -c 0,1``, green, while a
+       ``make bench`` run used core 7. The Python tests take 491 s, the spec check 631 s
+       (``hold_th33`` and the sizing bench's three new cells), the arcs check 190 s, the
+       logic check 116 s and the faults check 153 s. That leaves 1033 s to 50 minutes
+       for th23_1 with its study cell, characterisation and hold rows, ref_hs_maj3_1 and
+       the full block. The 8-core time was not measured for this change
 
 Before the study, ``.ci/run`` took 326 s on 8 cores and 371 s on 2 (commits 5c585ff and
 4b5ef0e). The generator runs one process at a time, so its time hardly changes with the

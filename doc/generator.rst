@@ -438,9 +438,10 @@ fault patch that edits the schematic of a recorded cell carries its placement fi
 well, written by ``slategen --record`` on the patched schematic
 (``tests/faults/th23w2_swap.patch``).
 
-Only th23w2_1 searches for more than a minute on one core (79.6 s in the
-``make placements-update`` run on core 6 on the tree of commit 60ecdd7), so it is the
-one recorded cell. Its search proves that 15 to 17 sites hold no placement, in either
+Two cells search for more than a minute on one core, so they are the recorded ones:
+th23w2_1 (79.6 s in the ``make placements-update`` run on core 6 on the tree of commit
+60ecdd7) and the centred study cell of th33_1 (121.4 s in the run that recorded it, on
+core 3 on the tree of commit 4f52f70, while other runs shared the machine). Its search proves that 15 to 17 sites hold no placement, in either
 model, before it places at 18, where its third side-by-side placement routes. The study's
 centred th23w2_1, whose folded 14-device sizing draws in 16 sites, searched in 27.7 s in
 the same run and 42.7 s in the ``make bench`` run below, and it is drawn afresh. It took
@@ -449,6 +450,62 @@ slowest build is the generator case th23_1 (40.7 s).
 
 Measured
 --------
+
+The cells of commit 16eeedd went through ``make bench BENCH_CORE=7`` on the tree of
+commit c887fb4, with each source folder's cells drawn into a folder of their own (th33_1
+is a library cell and a generator case under one name). The other rows of that run
+repeat the sites and work of the table below, and only the times moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites (bound)
+     - solves
+     - work
+     - largest (%)
+     - time (s)
+   * - inv_2
+     - 4 (4)
+     - 6
+     - 0.349
+     - 0.3
+     - 3.5
+   * - buf_2
+     - 5 (5)
+     - 6
+     - 0.026
+     - 0.0
+     - 1.7
+   * - th33_1, library cell
+     - 12 (10)
+     - 25
+     - 4.163
+     - 6.2
+     - 17.1
+   * - study_inv_2_centred
+     - 4 (4)
+     - 6
+     - 0.349
+     - 0.3
+     - 2.0
+   * - study_buf_2_centred
+     - 5 (5)
+     - 6
+     - 0.025
+     - 0.0
+     - 0.8
+   * - study_th33_1_centred
+     - 17 (14)
+     - 46
+     - 35.790
+     - 21.4
+     - 104.9
+
+study_th33_1_centred folds the A and B devices of its reset stack. Its search finds no
+placement at 14 and 15 sites, and at 16 sites six side-by-side placements that do not
+route before the model holds no more. The first placement at 17 routes. Drawn from its
+recorded placement it takes 22 solves and 1.756 units.
 
 ``make bench`` draws every library cell, generator case and study cell afresh, each in
 its own ``slategen`` run on one core, so each pays one Python start. It passes

@@ -227,11 +227,11 @@ larger excesses come from the runs with the held-contact rule refused and allowe
    * - inv_2
      - 4
      - 4
-     - two fingers a side, drawn in its sizing commit
+     - two fingers a side, as drawn at commit 16eeedd
    * - buf_2
      - 5
      - 5
-     - an inv_1 and two fingers a side, drawn in its sizing commit
+     - an inv_1 and two fingers a side, as drawn at commit 16eeedd
    * - conb_1
      - 4
      - 4
@@ -268,9 +268,11 @@ larger excesses come from the runs with the held-contact rule refused and allowe
    * - th33_1
      - 12
      - 10
-     - generator case (``tests/cases/th33_1.spice``). At 10 sites as th22_frozen. At 11 sites
-       placements exist with held contacts allowed, but none of the four routes with a
-       via spot for every port. Both settings draw it at 12 sites, so it keeps the rule
+     - the library cell, on one finger at its drive-ratio sizing, and the generator case
+       (``tests/cases/th33_1.spice``, uniform widths) both. At 10 sites as th22_frozen.
+       At 11 sites the case has placements with held contacts allowed, but none of the
+       four routes with a via spot for every port. Both settings draw the case at 12
+       sites, so it keeps the rule
    * - th22_frozen
      - 11
      - 10
