@@ -54,14 +54,6 @@ def kinds(text):
     return found
 
 
-def drive_of(cell):
-    """The drive of a cell, the number its name ends in (inv_2 drives 2)."""
-    match = re.fullmatch(r"\w+?_([1-9]\d*)", cell)
-    if not match:
-        raise sizing.MeasureError(f"{cell}: the name gives no drive")
-    return int(match.group(1))
-
-
 def drive_floor(text, output, inverter, drive=1):
     """The output stage keeps at least inv_1's widths times the drive, so inv_2 drives what two inv_1 drive."""
     floor = {}
@@ -304,7 +296,7 @@ class Search:
         self.base = sizing.subckt_name(self.text)
         self.kinds = kinds(self.text)
         self.order = list(self.kinds)
-        self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths(), drive_of(self.gate))
+        self.floor = drive_floor(self.text, sizing.GATES[self.gate].output, inverter_widths(), sizing.drive(self.gate))
         # a device whose floor needs two fingers has them from the start
         self.least = {device: fingers.count(self.low(device), kind) for device, kind in self.kinds.items()}
         if any(count is None or count > plan["fingers"] for count in self.least.values()):

@@ -15,7 +15,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from char.gates import GATES, preset, transitions  # noqa: E402
+from char.gates import GATES, drive, preset, transitions  # noqa: E402
 from char.ngspice import MeasureError, ports, run_deck  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "slate.toml")

@@ -54,17 +54,10 @@ def corners(path=LIMITS):
     return found
 
 
-def drive(cell):
-    match = re.search(r"_(\d+)$", cell)
-    if not match:
-        raise MeasureError(f"{cell} has no drive suffix")
-    return int(match.group(1))
-
-
 def grid(cell, config):
     """(slews in s, loads in F) of a cell's tables."""
     slews = [value * 1e-9 for value in config["slews_ns"]]
-    low, high = config["load_min_pf"], config["load_max_pf"] * drive(cell)
+    low, high = config["load_min_pf"], config["load_max_pf"] * gates.drive(cell)
     count = len(slews)
     loads = [float(f"{low * (high / low) ** (k / (count - 1)):.5g}") * 1e-12 for k in range(count)]
     return slews, loads

@@ -1,6 +1,9 @@
 """Logic of the library cells, as the sizing study and the characteriser see it."""
 
 import itertools
+import re
+
+from char.ngspice import MeasureError
 
 
 class Gate:
@@ -43,6 +46,14 @@ class Gate:
                 if enough and not any(set(term) <= set(names) for term in found):
                     found.append(names)
         return found
+
+
+def drive(cell):
+    """The drive of a cell, the number its name ends in (inv_2 drives 2)."""
+    match = re.fullmatch(r"\w+?_([1-9]\d*)", cell)
+    if not match:
+        raise MeasureError(f"{cell} has no drive suffix")
+    return int(match.group(1))
 
 
 GATES = {

@@ -223,10 +223,10 @@ class SearchTest(TextFiles, unittest.TestCase):
         self.assertEqual(search.inverter_widths(), inverter)
 
     def test_drive_comes_from_the_name(self):
-        self.assertEqual([search.drive_of(cell) for cell in ("inv_1", "inv_2", "buf_2", "th23w2_1")], [1, 2, 2, 1])
+        self.assertEqual([sizing.drive(cell) for cell in ("inv_1", "inv_2", "buf_2", "th23w2_1")], [1, 2, 2, 1])
         for garbled in ("inv", "inv_0", "inv_x2", "inv_2_", ""):
             with self.assertRaises(sizing.MeasureError, msg=garbled):
-                search.drive_of(garbled)
+                sizing.drive(garbled)
 
     def test_floor_scales_with_the_drive(self):
         inverter = {"n": 0.42, "p": 1.07}
@@ -239,13 +239,13 @@ class SearchTest(TextFiles, unittest.TestCase):
         inverter = search.inverter_widths()
         checked = 0
         for cell in sizing.choices():
-            if search.drive_of(cell) < 2:
+            if sizing.drive(cell) < 2:
                 continue
             paths = [os.path.join(CELLS, f"{cell}.spice")] + [os.path.join(ROOT, "study", f"study_{cell}_{version}.spice") for version in ("ratio", "centred")]
             for path in filter(os.path.isfile, paths):
                 with open(path) as handle:
                     text = handle.read()
-                shortfall = floor_shortfall(text, GATES[cell].output, inverter, search.drive_of(cell))
+                shortfall = floor_shortfall(text, GATES[cell].output, inverter, sizing.drive(cell))
                 self.assertEqual(shortfall, [], path)
                 checked += 1
         # the shipped and the study version of inv_2 and buf_2
