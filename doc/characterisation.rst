@@ -86,12 +86,20 @@ each stop the cell with its name, corner, arc and grid point. No figure is ever 
 out or set to zero.
 
 The start state matters for the hysteresis cells, because the floating nodes of the
-series stacks keep the charge of the last vectors. In a first version of the
-characteriser, which dropped B and C together from an all-1 preset, th23w2_1's A falling
-(B and C at 0, slew 0.1225 ns, 0.5 fF, tt) took 175.9 ps, while the sign-off's arcs
-check, which reaches that state from A=1 alone, measured 147.8 ps to 168 ps. Every run
-now reaches its start state the way a one-input-at-a-time NCL wave would, and the same
-entry is 157.4 ps, as the sign-off measures it.
+series stacks keep the charge of the earlier vectors. Each table entry is the delay from
+the start state in the table above, and from no other history. For th23w2_1's A falling
+with B and C at 0, the run starts at 100 and A falls alone, with no move before it. A
+NULL wave in which B or C falls before A also reaches 100, and after it A's falling
+delay exceeds its entries by more than the 5 % to which the sign-off holds the tables.
+PH1 and PH2, the nodes of the hold-0 stack, float while Z is 1 and keep what the earlier
+vectors left on them, and ZN must charge them through XPHA as A falls. We have one
+figure for this case, from th23w2_1 as drawn at commit 2081119 (tt, slew 0.1225 ns,
+0.5 fF). After B and C fell together from 111, A's fall took 175.9 ps against the
+entry's 157.4 ps, 12 % over. This case fails. Neither the characterisation nor the
+sign-off's re-simulation of the tables runs it, so timing from these entries or from the
+Verilog delays is optimistic after such a wave. On the present drawing the same entry
+reads 162.5 ps. The sizing bench reaches 100 the same way (B and C fall together from
+111), but it sets the two sizings against each other, never against the Liberty.
 
 Hysteresis cells
 ----------------
