@@ -86,14 +86,14 @@ each stop the cell with its name, corner, arc and grid point. No figure is ever 
 out or set to zero.
 
 The start state matters for the hysteresis cells, because the floating nodes of the
-series stacks keep the charge of the earlier vectors. Each table entry is the delay from
-the start state in the table above, and from no other history. For th23w2_1's A falling
-with B and C at 0, the run starts at 100 and A falls alone, with no move before it. A
-NULL wave in which B or C falls before A also reaches 100, and after it A's falling
-delay exceeds its entries by more than the 5 % to which the sign-off holds the tables.
-PH1 and PH2, the nodes of the hold-0 stack, float while Z is 1 and keep what the earlier
-vectors left on them, and ZN must charge them through XPHA as A falls. We have one
-figure for this case, from th23w2_1 as drawn at commit 2081119 (tt, slew 0.1225 ns,
+series stacks keep the charge of the earlier vectors. Each table entry is measured from
+the start state in the table above and stands for that history alone. For th23w2_1's A
+falling with B and C at 0, the run starts at 100 and A falls alone, with no move before
+it. A NULL wave in which B or C falls before A also reaches 100, and after it A's
+falling delay exceeds its entries by more than the 5 % to which the sign-off holds the
+tables. PH1 and PH2, the nodes of the hold-0 stack, float while Z is 1 and keep what the
+earlier vectors left on them, and ZN must charge them through XPHA as A falls. We have
+one figure for this case, from th23w2_1 as drawn at commit 2081119 (tt, slew 0.1225 ns,
 0.5 fF). After B and C fell together from 111, A's fall took 175.9 ps against the
 entry's 157.4 ps, 12 % over. This case fails. Neither the characterisation nor the
 sign-off's re-simulation of the tables runs it, so timing from these entries or from the
